@@ -1,0 +1,25 @@
+KIT ?= sky130
+PYTHON ?= .venv/bin/python
+VENV := .venv/.installed
+
+.PHONY: demo test primitives signoff clean
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+primitives: $(VENV)
+	$(PYTHON) -m ostprim primitives --kit $(KIT) --sweep designs/primitives_$(KIT).toml --out build/$(KIT)
+
+signoff: primitives
+	signoff run signoff/primitives_$(KIT).toml
+
+demo: signoff
+
+test: $(VENV)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build spec

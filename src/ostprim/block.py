@@ -1,0 +1,96 @@
+import os
+import tempfile
+
+import klayout.db as db
+
+
+DBU = 0.001
+
+
+class Block:
+    """A layout cell, its ports and its subcircuit, written together."""
+
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self.ports = []
+        self.devices = []
+        self.width_um = None
+
+    # DRAWING
+
+    def layer(self, key):
+        number, datatype = self.kit.layers[key]
+        return self.layout.layer(number, datatype)
+
+    def box(self, key, x1, y1, x2, y2):
+        snap = self.kit.snap
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        if x2 - x1 <= 0 or y2 - y1 <= 0:
+            raise ValueError(f"empty {key} box in {self.name}")
+        shape = db.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU))
+        self.cell.shapes(self.layer(key)).insert(shape)
+        return (x1, y1, x2, y2)
+
+    def port(self, net, metal, box):
+        """Pin shape and label of a port, on its metal."""
+        x1, y1, x2, y2 = self.box(metal + "_pin", *box)
+        text = db.Text(net, db.Trans(round((x1 + x2) / 2 / DBU), round((y1 + y2) / 2 / DBU)))
+        self.cell.shapes(self.layer(metal + "_label")).insert(text)
+        if net not in self.ports:
+            self.ports.append(net)
+
+    def device(self, kind, d, g, s, b, w, l):
+        self.devices.append((kind, d, g, s, b, w, l))
+
+    def bbox_um(self):
+        box = self.cell.bbox()
+        return (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+    # NETLIST
+
+    def subcircuit(self, port_order=None):
+        order = port_order or self.ports
+        missing = set(self.ports) - set(order)
+        if missing:
+            raise ValueError(f"ports {sorted(missing)} not in the port order of {self.name}")
+        lines = [f".subckt {self.name} {' '.join(order)}"]
+        for index, (kind, d, g, s, b, w, l) in enumerate(self.devices, start=1):
+            lines.append(self.kit.device_line(f"XM{index}", kind, d, g, s, b, w, l))
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    # OUTPUT
+
+    def write(self, gds_path, spice_path, port_order=None):
+        """Write both files under temporary names first, so a failure leaves neither."""
+        netlist = self.subcircuit(port_order)
+        written = []
+        try:
+            for path, writer in ((gds_path, self._write_gds), (spice_path, self._write_text(netlist))):
+                folder = os.path.dirname(os.path.abspath(path))
+                os.makedirs(folder, exist_ok=True)
+                handle, temporary = tempfile.mkstemp(dir=folder, suffix=os.path.splitext(path)[1])
+                os.close(handle)
+                written.append((temporary, path))
+                writer(temporary)
+        except Exception:
+            for temporary, _ in written:
+                os.unlink(temporary)
+            raise
+        for temporary, path in written:
+            os.replace(temporary, path)
+
+    def _write_gds(self, path):
+        self.layout.write(path)
+
+    @staticmethod
+    def _write_text(text):
+        def writer(path):
+            with open(path, "w") as handle:
+                handle.write(text)
+        return writer

@@ -1,0 +1,116 @@
+from collections import Counter
+
+
+class PatternError(ValueError):
+    pass
+
+
+# PATTERN STRINGS
+
+def _counts(counts):
+    if not counts:
+        raise PatternError("no devices given")
+    for name, count in counts.items():
+        if not isinstance(name, str) or len(name) != 1:
+            raise PatternError(f"device name {name!r} must be one character")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise PatternError(f"unit count of {name} must be a whole number of at least 1, got {count!r}")
+    return dict(counts)
+
+
+def interdigitate(counts):
+    """Spread each device's units evenly along a row.
+
+    Unit i of a device with n units sits at (i + 0.5) / n of the row. Ties go to the
+    device with more units, then to the name, so the result does not depend on the
+    order in which the counts are given."""
+    counts = _counts(counts)
+    slots = []
+    for name, count in counts.items():
+        slots += [((i + 0.5) / count, -count, name) for i in range(count)]
+    return "".join(name for _, _, name in sorted(slots))
+
+
+def common_centroid(counts):
+    """Mirror-symmetric sequence, so every device has its centroid at the row centre."""
+    counts = _counts(counts)
+    odd = sorted(name for name, count in counts.items() if count % 2)
+    if len(odd) > 1:
+        raise PatternError(f"common centroid needs at most one odd unit count, got {', '.join(odd)} odd")
+    half = {name: count // 2 for name, count in counts.items() if count // 2}
+    left = interdigitate(half) if half else ""
+    middle = odd[0] if odd else ""
+    return left + middle + left[::-1]
+
+
+def centroid(sequence, name):
+    places = [i for i, unit in enumerate(sequence) if unit == name]
+    if not places:
+        raise PatternError(f"{name} is not in {sequence}")
+    return sum(places) / len(places)
+
+
+def check_sequence(sequence, counts):
+    if Counter(sequence) != Counter(counts):
+        raise PatternError(f"sequence {sequence} does not hold the counts {counts}")
+
+
+# TRACKS
+
+def route_to_tracks(block, rows, nets, pitch_um, margin):
+    """Run every row terminal up a met1 riser to its net's met2 track.
+
+    Tracks cross the whole pitch above the rows, one per net in the given order, with
+    the net's pin on both side edges, so that cells abut into a tile."""
+    kit = block.kit
+    r = kit.rules
+    terminals = [t for row in rows for t in row.columns + row.straps + [row.body]]
+    for terminal in terminals:
+        if terminal.net not in nets:
+            raise ValueError(f"net {terminal.net} has no track")
+    base = max(row.bbox[3] for row in rows) + r["m2_space"] + 0.1
+    via = r["via_size"]
+    pad_y = via / 2 + r["m1_via_enclosure_one"]
+    tracks = {}
+    for index, net in enumerate(nets):
+        centre = kit.snap(base + kit.track_height / 2 + index * kit.track_pitch)
+        tracks[net] = centre
+        box = (0, centre - kit.track_height / 2, pitch_um, centre + kit.track_height / 2)
+        block.box("met2", *box)
+        edge = 2 * kit.track_height
+        block.port(net, "met2", (0, box[1], edge, box[3]))
+        block.port(net, "met2", (pitch_um - edge, box[1], pitch_um, box[3]))
+    for terminal in terminals:
+        x1, y1, x2, _ = terminal.box
+        centre_x = (x1 + x2) / 2
+        centre_y = tracks[terminal.net]
+        block.box("met1", x1, y1, x2, centre_y + pad_y)
+        block.box("via1", centre_x - via / 2, centre_y - via / 2, centre_x + via / 2, centre_y + via / 2)
+    top = base + len(nets) * kit.track_pitch
+    block.box("boundary", 0, min(row.bbox[1] for row in rows) - margin, pitch_um, top + margin)
+    return tracks
+
+
+def place_rows(block, specs, pitch_um, margin):
+    """Place finger rows left to right from the margin, diffusions on one line.
+
+    Rows of one polarity share their tap edge, so that taps, implants and wells
+    merge. An n row keeps a gap to a p row that clears the well spacing to n diffusion."""
+    from .block import Block
+    from .kits.base import ParameterError
+    kit = block.kit
+    rows = []
+    x = margin
+    for spec in specs:
+        probe = kit.mos_row(Block(kit, "probe"), 0, 0, **spec)
+        if rows and rows[-1].kind == spec["kind"]:
+            x -= rows[-1].skirt[1] + probe.skirt[0]
+        elif rows:
+            x += kit.row_gap
+        y0 = margin - probe.bbox[1]
+        row = kit.mos_row(block, x - probe.bbox[0], y0, **spec)
+        rows.append(row)
+        x = row.bbox[2]
+    if x + margin > pitch_um + 1e-9:
+        raise ParameterError(f"the rows need {x + margin:.3f} um, over the pitch_um of {pitch_um}")
+    return rows

@@ -1,0 +1,265 @@
+import math
+
+from .base import Kit, ParameterError, Row, Terminal
+
+
+# Rule values in um, from the SkyWater SKY130 PDK design rules, section
+# "Periphery Rules", by rule name.
+RULES = {
+    "poly_width": 0.15,  # poly.1a
+    "poly_space": 0.21,  # poly.2
+    "poly_diff_space": 0.075,  # poly.4
+    "diff_past_gate": 0.25,  # poly.7
+    "poly_endcap": 0.13,  # poly.8
+    "diff_width": 0.15,  # difftap.1
+    "diff_space": 0.27,  # difftap.3
+    "ndiff_nwell_space": 0.34,  # difftap.9
+    "nwell_pdiff_enclosure": 0.18,  # difftap.8
+    "nwell_ntap_enclosure": 0.18,  # difftap.10
+    "ptap_nwell_space": 0.13,  # difftap.11
+    "nwell_width": 0.84,  # nwell.1
+    "nwell_space": 1.27,  # nwell.2a
+    "licon_size": 0.17,  # licon.1
+    "licon_space": 0.17,  # licon.2
+    "diff_licon_enclosure": 0.04,  # licon.5a
+    "diff_licon_enclosure_one": 0.06,  # licon.5c
+    "tap_licon_enclosure_one": 0.12,  # licon.7
+    "poly_licon_enclosure": 0.05,  # licon.8
+    "poly_licon_enclosure_one": 0.08,  # licon.8a
+    "licon_gate_space": 0.055,  # licon.11
+    "poly_licon_diff_space": 0.19,  # licon.14
+    "poly_licon_pdiff_space": 0.235,  # licon.9 with psd.5a
+    "gate_width": 0.42,  # diff/tap.2, least drawn transistor W
+    "npc_licon_enclosure": 0.10,  # licon.15
+    "diff_licon_npc_space": 0.09,  # licon.4
+    "npc_width": 0.27,  # npc.1
+    "implant_diff_enclosure": 0.125,  # nsd.5a, psd.5a
+    "implant_width": 0.38,  # nsd.1, psd.1
+    "li_width": 0.17,  # li.1
+    "li_space": 0.17,  # li.3
+    "li_licon_enclosure_one": 0.08,  # li.5
+    "li_area": 0.0561,  # li.6
+    "mcon_size": 0.17,  # ct.1
+    "mcon_space": 0.19,  # ct.2
+    "m1_width": 0.14,  # m1.1
+    "m1_space": 0.14,  # m1.2
+    "m1_mcon_enclosure": 0.03,  # m1.4
+    "m1_mcon_enclosure_one": 0.06,  # m1.5
+    "m1_area": 0.083,  # m1.6
+    "via_size": 0.15,  # via.1a
+    "via_space": 0.17,  # via.2
+    "m1_via_enclosure": 0.055,  # via.4a
+    "m1_via_enclosure_one": 0.085,  # via.5a
+    "m2_width": 0.14,  # m2.1
+    "m2_space": 0.14,  # m2.2
+    "m2_via_enclosure": 0.055,  # m2.4
+    "m2_via_enclosure_one": 0.085,  # m2.5
+}
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "boundary": (235, 4),
+}
+
+
+class Sky130(Kit):
+    name = "sky130"
+    grid = 0.005
+    layers = LAYERS
+    rules = RULES
+    models = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
+    least_modelled_w = {"n": 0.36, "p": 0.42}  # model bins
+    least_w = {"n": 0.42, "p": 0.42}  # the drawn least, diff/tap.2 above the model bins
+    least_l = 0.15
+    switch_w_step = 0.01  # keeps W/2 on the 5 nm grid
+
+    # Routing pitch on met1 risers and met2 tracks, with a via pad at each end
+    riser_width = 0.26
+    track_height = 0.26
+    track_pitch = 0.40
+    row_gap = 0.40  # clears n diffusion from a neighbouring well (difftap.9)
+    edge_margin = 0.64  # half the well spacing (nwell.2a), for abutment
+
+    def check_finger(self, kind, w, l):
+        if w < self.least_w[kind] - 1e-9:
+            raise ParameterError(f"finger W {w} um is under the least drawn W {self.least_w[kind]} um")
+        if l < self.least_l - 1e-9:
+            raise ParameterError(f"L {l} um is under {self.least_l} um")
+        for value in (w, l):
+            if not self.on_grid(value):
+                raise ParameterError(f"{value} um is off the {self.grid} um grid")
+
+    def device_line(self, name, kind, d, g, s, b, w, l):
+        return f"{name} {d} {g} {s} {b} {self.models[kind]} w={w:g} l={l:g}"
+
+    # FINGER ROW
+
+    def column_width(self, l):
+        """Inner source/drain column, wide enough for gate pads side by side."""
+        r = self.rules
+        contact = 2 * r["licon_gate_space"] + r["licon_size"]
+        pad = r["licon_size"] + 2 * r["poly_licon_enclosure"]
+        return self.snap(max(contact, pad + r["poly_space"] - l if l < pad else contact))
+
+    def end_width(self):
+        r = self.rules
+        return r["licon_gate_space"] + r["licon_size"] + r["diff_licon_enclosure_one"]
+
+    def row_geometry(self, w, l, gate_count):
+        inner = self.column_width(l)
+        end = self.end_width()
+        gates = [end + k * (l + inner) for k in range(gate_count)]
+        centres = [end - self.rules["licon_gate_space"] - self.rules["licon_size"] / 2]
+        centres += [gates[k] - inner / 2 for k in range(1, gate_count)]
+        centres.append(gates[-1] + l + self.rules["licon_gate_space"] + self.rules["licon_size"] / 2)
+        length = 2 * end + gate_count * l + (gate_count - 1) * inner
+        return gates, [self.snap(c) for c in centres], self.snap(length)
+
+    def contact_stack(self, low, high, size, space, enclosure):
+        """Cut positions along one axis, centred in [low, high]."""
+        room = high - low - 2 * enclosure
+        count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
+        span = count * size + (count - 1) * space
+        start = self.snap(low + (high - low - span) / 2)
+        return [start + i * (size + space) for i in range(count)]
+
+    def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps):
+        """Draw one diffusion with its gates, contacts up to met1 and a body tap.
+
+        gates: net of each gate, left to right; a gate on body_net is tied to the tap
+        below the row. columns: net of each source/drain column. straps: gate nets
+        in the order of their li straps above the row."""
+        r = self.rules
+        self.check_finger(kind, w, l)
+        if len(columns) != len(gates) + 1:
+            raise ValueError("a row needs one more column than gates")
+        lc = r["licon_size"]
+        gate_x, centres, length = self.row_geometry(w, l, len(gates))
+        gate_x = [x0 + g for g in gate_x]
+        centres = [x0 + c for c in centres]
+        row = Row(kind=kind)
+
+        # DIFFUSION AND IMPLANT
+        block.box("diff", x0, y0, x0 + length, y0 + w)
+        implant = "nsdm" if kind == "n" else "psdm"
+        tap_implant = "psdm" if kind == "n" else "nsdm"
+        grow = r["implant_diff_enclosure"]
+        block.box(implant, x0 - grow, y0 - grow, x0 + length + grow, y0 + w + grow)
+
+        # SOURCE AND DRAIN COLUMNS
+        cuts = self.contact_stack(y0, y0 + w, lc, r["licon_space"], r["diff_licon_enclosure_one"])
+        li_low = cuts[0] - r["li_licon_enclosure_one"] - 0.005
+        li_high = cuts[-1] + lc + r["li_licon_enclosure_one"] + 0.005
+        mcons = self.contact_stack(li_low, li_high, r["mcon_size"], r["mcon_space"], 0.0)
+        m1_low = mcons[0] - r["m1_mcon_enclosure_one"]
+        m1_high = mcons[-1] + r["mcon_size"] + r["m1_mcon_enclosure_one"]
+        for centre, net in zip(centres, columns):
+            for y in cuts:
+                block.box("licon", centre - lc / 2, y, centre + lc / 2, y + lc)
+            block.box("li", centre - lc / 2, li_low, centre + lc / 2, li_high)
+            for y in mcons:
+                block.box("mcon", centre - lc / 2, y, centre + lc / 2, y + lc)
+            half = self.riser_width / 2
+            row.columns.append(Terminal(net, "met1", (centre - half, m1_low, centre + half, m1_high)))
+
+        # GATES AND TOP STRAPS
+        pad_width = max(l, lc + 2 * r["poly_licon_enclosure"])
+        strap_pitch = lc + r["li_licon_enclosure_one"] + r["li_space"]
+        strap_base = y0 + w + r["poly_licon_pdiff_space"] + 0.01
+        last_column = centres[-1] + self.riser_width / 2
+        riser_x = [self.snap(last_column + r["m1_space"] + self.riser_width / 2 + s * self.track_pitch)
+                   for s in range(len(straps))]
+        top = y0 + w + r["poly_endcap"]
+        for s, net in enumerate(straps):
+            y = self.snap(strap_base + s * strap_pitch)
+            members = [k for k, g in enumerate(gates) if g == net]
+            if not members:
+                raise ValueError(f"strap {net} has no gate")
+            for k in members:
+                cx = gate_x[k] + l / 2
+                block.box("poly", gate_x[k], y0 - r["poly_endcap"], gate_x[k] + l, y + lc + r["poly_licon_enclosure_one"])
+                block.box("poly", cx - pad_width / 2, y - r["poly_licon_enclosure_one"], cx + pad_width / 2,
+                          y + lc + r["poly_licon_enclosure_one"])
+                block.box("licon", cx - lc / 2, y, cx + lc / 2, y + lc)
+            first = gate_x[members[0]] + l / 2 - lc / 2 - r["li_licon_enclosure_one"]
+            rx = riser_x[s]
+            strap_top = y + lc + r["li_licon_enclosure_one"]
+            block.box("li", first, y, rx + lc / 2 + r["li_licon_enclosure_one"], strap_top)
+            block.box("mcon", rx - lc / 2, y + 0.04, rx + lc / 2, y + 0.04 + lc)
+            row.straps.append(Terminal(net, "met1", (rx - self.riser_width / 2, y + 0.04 - r["m1_mcon_enclosure_one"],
+                                                     rx + self.riser_width / 2, strap_top)))
+            top = strap_top
+        if straps:
+            block.box("npc", x0, strap_base - r["npc_licon_enclosure"], x0 + length,
+                      strap_base + (len(straps) - 1) * strap_pitch + lc + r["npc_licon_enclosure"])
+        right = riser_x[-1] + self.riser_width / 2 if straps else last_column
+
+        # BODY-TIED GATES
+        pad_top = y0 - 0.28
+        tied = [k for k, g in enumerate(gates) if g == body_net]
+        for k in tied:
+            cx = gate_x[k] + l / 2
+            block.box("poly", gate_x[k], pad_top - lc - r["poly_licon_enclosure_one"], gate_x[k] + l, y0 + w + r["poly_endcap"])
+            block.box("poly", cx - pad_width / 2, pad_top - lc - r["poly_licon_enclosure_one"], cx + pad_width / 2,
+                      pad_top + r["poly_licon_enclosure_one"])
+            block.box("licon", cx - lc / 2, pad_top - lc, cx + lc / 2, pad_top)
+        if tied:
+            block.box("npc", x0, pad_top - lc - r["npc_licon_enclosure"], x0 + length, pad_top + r["npc_licon_enclosure"])
+        for k, g in enumerate(gates):
+            if g not in straps and g != body_net:
+                raise ValueError(f"gate net {g} has neither a strap nor the body")
+
+        # BODY TAP
+        tap_top = pad_top - lc - r["poly_licon_pdiff_space"] - 0.01
+        tap_height = lc + 2 * r["tap_licon_enclosure_one"]
+        tap_low = tap_top - tap_height
+        body_x = self.snap(x0 + centres[0] - x0 - self.riser_width / 2 - r["m1_space"] - self.riser_width / 2)
+        tap_left = body_x - self.riser_width / 2 - 0.1
+        tap_right = right + 0.1
+        block.box("tap", tap_left, tap_low, tap_right, tap_top)
+        block.box(tap_implant, tap_left - grow, tap_low - grow, tap_right + grow, tap_top + grow)
+        cut_y = tap_low + r["tap_licon_enclosure_one"]
+        tap_cuts = self.contact_stack(tap_left, tap_right, lc, r["licon_space"], r["tap_licon_enclosure_one"])
+        for x in tap_cuts:
+            block.box("licon", x, cut_y, x + lc, cut_y + lc)
+        li_left = tap_cuts[0] - r["li_licon_enclosure_one"]
+        li_right = tap_cuts[-1] + lc + r["li_licon_enclosure_one"]
+        block.box("li", li_left, cut_y, li_right, cut_y + lc)
+        for x in self.contact_stack(li_left, li_right, r["mcon_size"], r["mcon_space"], 0.0):
+            block.box("mcon", x, cut_y, x + lc, cut_y + lc)
+        rail = (li_left - r["m1_mcon_enclosure_one"], cut_y - r["m1_mcon_enclosure"],
+                li_right + r["m1_mcon_enclosure_one"], cut_y + lc + r["m1_mcon_enclosure"])
+        block.box("met1", *rail)
+        for k in tied:
+            cx = gate_x[k] + l / 2
+            block.box("li", cx - lc / 2, cut_y, cx + lc / 2, pad_top + r["li_licon_enclosure_one"])
+        row.body = Terminal(body_net, "met1", (body_x - self.riser_width / 2, rail[1], body_x + self.riser_width / 2, rail[3]))
+
+        # WELL
+        left = min(tap_left - grow, rail[0])
+        right = max(tap_right + grow, rail[2])
+        if kind == "p":
+            enclosure = r["nwell_pdiff_enclosure"]
+            well = (min(x0, tap_left) - enclosure, tap_low - enclosure,
+                    max(x0 + length, tap_right) + enclosure, y0 + w + enclosure)
+            block.box("nwell", *well)
+            left, right = min(left, well[0]), max(right, well[2])
+        row.bbox = (left, tap_low - grow, right, top)
+        row.skirt = (tap_left - left, right - tap_right)
+        return row

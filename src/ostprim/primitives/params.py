@@ -1,0 +1,37 @@
+import math
+import numbers
+
+from ..kits.base import ParameterError
+
+
+def number(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ParameterError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def in_range(name, value, low, high, step=None, unit="um"):
+    value = number(name, value)
+    if value < low - 1e-9 or value > high + 1e-9:
+        raise ParameterError(f"{name} = {value:g} {unit} is out of its range {low:g} to {high:g} {unit}")
+    if step is not None and abs(value / step - round(value / step)) > 1e-6:
+        raise ParameterError(f"{name} = {value:g} {unit} is not a multiple of {step:g} {unit} in its range {low:g} to {high:g} {unit}")
+    return value
+
+
+def whole(name, value, low, high, step=1):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{name} must be a whole number, got {value!r}")
+    if value < low or value > high or (value - low) % step:
+        raise ParameterError(f"{name} = {value} is out of its range {low} to {high} in steps of {step}")
+    return value
+
+
+def choice(name, value, options):
+    if value not in options:
+        raise ParameterError(f"{name} = {value!r} is not one of {', '.join(options)}")
+    return value
+
+
+PITCH_RANGE = (5.0, 20.0)
+L_RANGE = (0.15, 0.8)

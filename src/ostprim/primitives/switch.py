@@ -1,0 +1,66 @@
+from dataclasses import dataclass
+
+from ..block import Block
+from ..geometry import place_rows, route_to_tracks
+from .params import L_RANGE, PITCH_RANGE, choice, in_range
+
+KINDS = ("nmos", "pmos", "tg")
+W_LARGEST = 4.0
+
+
+@dataclass(frozen=True)
+class SwitchParams:
+    kind: str = "nmos"
+    w: float = 0.84
+    l: float = 0.15
+    pitch_um: float = 10.0
+
+
+def least_w(kit, kind):
+    """Twice the least drawn W, so that the half-size dummy is drawn and modelled."""
+    polarities = {"nmos": ("n",), "pmos": ("p",), "tg": ("n", "p")}[kind]
+    return max(2 * kit.least_w[p] for p in polarities)
+
+
+def check(kit, params):
+    choice("kind", params.kind, KINDS)
+    in_range("w", params.w, least_w(kit, params.kind), W_LARGEST, kit.switch_w_step)
+    in_range("l", params.l, *L_RANGE, kit.grid)
+    in_range("pitch_um", params.pitch_um, *PITCH_RANGE)
+
+
+def ports(kind):
+    return {"nmos": ["A", "Y", "GN", "DN", "VSS"],
+            "pmos": ["A", "Y", "GP", "DP", "VDD"],
+            "tg": ["A", "Y", "GN", "GP", "DN", "DP", "VDD", "VSS"]}[kind]
+
+
+def build(kit, params, name="switch"):
+    check(kit, params)
+    w, l = params.w, params.l
+    half = kit.snap(w / 2)
+    specs = []
+
+    # MAIN DEVICE, THEN DUMMY ON THE HELD SIDE
+    if params.kind in ("nmos", "tg"):
+        specs.append(dict(kind="n", w=w, l=l, gates=["GN"], columns=["A", "Y"], body_net="VSS", straps=["GN"]))
+        specs.append(dict(kind="n", w=half, l=l, gates=["DN"], columns=["Y", "Y"], body_net="VSS", straps=["DN"]))
+    if params.kind in ("pmos", "tg"):
+        specs.append(dict(kind="p", w=half, l=l, gates=["DP"], columns=["Y", "Y"], body_net="VDD", straps=["DP"]))
+        specs.append(dict(kind="p", w=w, l=l, gates=["GP"], columns=["A", "Y"], body_net="VDD", straps=["GP"]))
+
+    block = Block(kit, name)
+    rows = place_rows(block, specs, params.pitch_um, kit.edge_margin)
+    route_to_tracks(block, rows, ports(params.kind), params.pitch_um, kit.edge_margin)
+    for spec in specs:
+        polarity, gate = spec["kind"], spec["gates"][0]
+        source, drain = spec["columns"]
+        block.device(polarity, drain, gate, source, spec["body_net"], spec["w"], l)
+    block.width_um = params.pitch_um
+    return block
+
+
+def generate(kit, params, gds_path, spice_path, name="switch"):
+    block = build(kit, params, name)
+    block.write(gds_path, spice_path, ports(params.kind))
+    return block
