@@ -17,6 +17,7 @@ class Block:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.ports = []
+        self.pins = []
         self.devices = []
         self.width_um = None
 
@@ -41,6 +42,7 @@ class Block:
         x1, y1, x2, y2 = self.box(metal + "_pin", *box)
         text = db.Text(net, db.Trans(round((x1 + x2) / 2 / DBU), round((y1 + y2) / 2 / DBU)))
         self.cell.shapes(self.layer(metal + "_label")).insert(text)
+        self.pins.append((net, metal, (x1, y1, x2, y2)))
         if net not in self.ports:
             self.ports.append(net)
 
@@ -70,6 +72,7 @@ class Block:
         """Write both files under temporary names first, so a failure leaves neither."""
         netlist = self.subcircuit(port_order)
         written = []
+        replaced = []
         try:
             for path, writer in ((gds_path, self._write_gds), (spice_path, self._write_text(netlist))):
                 folder = os.path.dirname(os.path.abspath(path))
@@ -78,12 +81,16 @@ class Block:
                 os.close(handle)
                 written.append((temporary, path))
                 writer(temporary)
+            for temporary, path in written:
+                os.replace(temporary, path)
+                replaced.append(path)
         except Exception:
             for temporary, _ in written:
-                os.unlink(temporary)
+                if os.path.exists(temporary):
+                    os.unlink(temporary)
+            for path in replaced:
+                os.unlink(path)
             raise
-        for temporary, path in written:
-            os.replace(temporary, path)
 
     def _write_gds(self, path):
         self.layout.write(path)

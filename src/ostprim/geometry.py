@@ -32,11 +32,15 @@ def interdigitate(counts):
 
 
 def common_centroid(counts):
-    """Mirror-symmetric sequence, so every device has its centroid at the row centre."""
+    """Mirror-symmetric sequence, so every device has its centroid at the row centre.
+
+    Only mirror-symmetric rows are drawn, so at most one device may have an odd count.
+    Some counts with two or more odd devices have a centroid that is not mirrored, and
+    those are refused too."""
     counts = _counts(counts)
     odd = sorted(name for name, count in counts.items() if count % 2)
     if len(odd) > 1:
-        raise PatternError(f"common centroid needs at most one odd unit count, got {', '.join(odd)} odd")
+        raise PatternError(f"a mirror-symmetric row needs at most one odd unit count, got {', '.join(odd)} odd")
     half = {name: count // 2 for name, count in counts.items() if count // 2}
     left = interdigitate(half) if half else ""
     middle = odd[0] if odd else ""
@@ -57,11 +61,12 @@ def check_sequence(sequence, counts):
 
 # TRACKS
 
-def route_to_tracks(block, rows, nets, pitch_um, margin):
+def route_to_tracks(block, rows, nets, pitch_um, margin, global_nets):
     """Run every row terminal up a met1 riser to its net's met2 track.
 
-    Tracks cross the whole pitch above the rows, one per net in the given order, with
-    the net's pin on both side edges, so that cells abut into a tile."""
+    One track per net, in port order, above the rows. A global net's track crosses the
+    whole pitch with a pin on both side edges, so that cells abut into a tile. A column
+    net's track stops short of both edges, so that neighbouring columns stay apart."""
     kit = block.kit
     r = kit.rules
     terminals = [t for row in rows for t in row.columns + row.straps + [row.body]]
@@ -71,15 +76,20 @@ def route_to_tracks(block, rows, nets, pitch_um, margin):
     base = max(row.bbox[3] for row in rows) + r["m2_space"] + 0.1
     via = r["via_size"]
     pad_y = via / 2 + r["m1_via_enclosure_one"]
+    edge = 2 * kit.track_height
     tracks = {}
     for index, net in enumerate(nets):
         centre = kit.snap(base + kit.track_height / 2 + index * kit.track_pitch)
         tracks[net] = centre
-        box = (0, centre - kit.track_height / 2, pitch_um, centre + kit.track_height / 2)
-        block.box("met2", *box)
-        edge = 2 * kit.track_height
-        block.port(net, "met2", (0, box[1], edge, box[3]))
-        block.port(net, "met2", (pitch_um - edge, box[1], pitch_um, box[3]))
+        low, high = centre - kit.track_height / 2, centre + kit.track_height / 2
+        if net in global_nets:
+            block.box("met2", 0, low, pitch_um, high)
+            block.port(net, "met2", (0, low, edge, high))
+            block.port(net, "met2", (pitch_um - edge, low, pitch_um, high))
+        else:
+            inset = kit.column_track_inset
+            block.box("met2", inset, low, pitch_um - inset, high)
+            block.port(net, "met2", (inset, low, inset + edge, high))
     for terminal in terminals:
         x1, y1, x2, _ = terminal.box
         centre_x = (x1 + x2) / 2

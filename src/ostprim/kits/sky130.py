@@ -95,6 +95,7 @@ class Sky130(Kit):
     track_pitch = 0.40
     row_gap = 0.40  # clears n diffusion from a neighbouring well (difftap.9)
     edge_margin = 0.64  # half the well spacing (nwell.2a), for abutment
+    column_track_inset = 0.35  # column nets of neighbours stay 0.7 um apart
 
     def check_finger(self, kind, w, l):
         if w < self.least_w[kind] - 1e-9:

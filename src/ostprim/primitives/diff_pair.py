@@ -2,12 +2,14 @@ from dataclasses import dataclass
 
 from ..block import Block
 from ..geometry import PatternError, common_centroid, interdigitate, place_rows, route_to_tracks
-from .params import L_RANGE, PITCH_RANGE, choice, in_range, whole
+from .params import L_RANGE, choice, in_range, whole
 
 KINDS = ("nmos", "pmos")
 PATTERNS = ("interdigitated", "common_centroid")
 W_LARGEST = 5.0
+PITCH_RANGE = (6.5, 20.0)  # the least pair row is about 6.1 um wide
 FINGERS = (2, 6, 2)
+GLOBAL_NETS = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -80,7 +82,7 @@ def build(kit, params, name="diff_pair"):
                 body_net=tie, straps=["GA", "GB"])
     block = Block(kit, name)
     rows = place_rows(block, [spec], params.pitch_um, kit.edge_margin)
-    route_to_tracks(block, rows, ports(params.kind), params.pitch_um, kit.edge_margin)
+    route_to_tracks(block, rows, ports(params.kind), params.pitch_um, kit.edge_margin, GLOBAL_NETS)
     for k, gate in enumerate(gates):
         block.device(spec["kind"], columns[k + 1], gate, columns[k], tie, params.w, params.l)
     block.width_um = params.pitch_um

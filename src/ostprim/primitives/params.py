@@ -20,8 +20,9 @@ def in_range(name, value, low, high, step=None, unit="um"):
 
 
 def whole(name, value, low, high, step=1):
-    if isinstance(value, bool) or not isinstance(value, int):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ParameterError(f"{name} must be a whole number, got {value!r}")
+    value = int(value)
     if value < low or value > high or (value - low) % step:
         raise ParameterError(f"{name} = {value} is out of its range {low} to {high} in steps of {step}")
     return value
@@ -33,5 +34,4 @@ def choice(name, value, options):
     return value
 
 
-PITCH_RANGE = (5.0, 20.0)
 L_RANGE = (0.15, 0.8)

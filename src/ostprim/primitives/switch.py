@@ -2,10 +2,12 @@ from dataclasses import dataclass
 
 from ..block import Block
 from ..geometry import place_rows, route_to_tracks
-from .params import L_RANGE, PITCH_RANGE, choice, in_range
+from .params import L_RANGE, choice, in_range
 
 KINDS = ("nmos", "pmos", "tg")
 W_LARGEST = 4.0
+PITCH_RANGE = (5.0, 20.0)
+GLOBAL_NETS = ("GN", "GP", "DN", "DP", "VDD", "VSS")  # phases and supplies cross the pitch
 
 
 @dataclass(frozen=True)
@@ -35,6 +37,16 @@ def ports(kind):
             "tg": ["A", "Y", "GN", "GP", "DN", "DP", "VDD", "VSS"]}[kind]
 
 
+def tracks(kind):
+    """Track order, bottom to top.
+
+    The held node's track lies between the switch gate and its dummy gate, whose edges
+    are opposite, so that their couplings to it cancel."""
+    return {"nmos": ["A", "GN", "Y", "DN", "VSS"],
+            "pmos": ["A", "GP", "Y", "DP", "VDD"],
+            "tg": ["A", "GP", "GN", "Y", "DN", "DP", "VDD", "VSS"]}[kind]
+
+
 def build(kit, params, name="switch"):
     check(kit, params)
     w, l = params.w, params.l
@@ -51,7 +63,7 @@ def build(kit, params, name="switch"):
 
     block = Block(kit, name)
     rows = place_rows(block, specs, params.pitch_um, kit.edge_margin)
-    route_to_tracks(block, rows, ports(params.kind), params.pitch_um, kit.edge_margin)
+    route_to_tracks(block, rows, tracks(params.kind), params.pitch_um, kit.edge_margin, GLOBAL_NETS)
     for spec in specs:
         polarity, gate = spec["kind"], spec["gates"][0]
         source, drain = spec["columns"]

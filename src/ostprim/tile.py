@@ -1,0 +1,39 @@
+import klayout.db as db
+
+from .block import DBU, Block
+
+
+def abut(block, count, global_nets, name=None):
+    """Columns of one block side by side at its pitch, drawn flat.
+
+    Global nets keep their names and join through the abutting tracks. Column nets
+    take the column index as a suffix (A0, A1, ...), so a short between neighbours
+    shows up in LVS."""
+    kit = block.kit
+    pitch = block.width_um
+    tile = Block(kit, name or f"{block.name}_x{count}")
+    skip = {block.layer(key) for key in kit.layers if key.endswith("_label") or key.endswith("_pin")}
+
+    # SHAPES
+    for index in range(count):
+        shift = db.Trans(round(index * pitch / DBU), 0)
+        for layer_index in block.layout.layer_indexes():
+            if layer_index in skip:
+                continue
+            info = block.layout.get_info(layer_index)
+            target = tile.layout.layer(info.layer, info.datatype)
+            for shape in block.cell.shapes(layer_index).each():
+                tile.cell.shapes(target).insert(shape.polygon.transformed(shift))
+
+    # PINS AND DEVICES
+    def rename(net, index):
+        return net if net in global_nets else f"{net}{index}"
+
+    for index in range(count):
+        for net, metal, (x1, y1, x2, y2) in block.pins:
+            offset = index * pitch
+            tile.port(rename(net, index), metal, (x1 + offset, y1, x2 + offset, y2))
+        for kind, d, g, s, b, w, l in block.devices:
+            tile.device(kind, *(rename(net, index) for net in (d, g, s, b)), w, l)
+    tile.width_um = count * pitch
+    return tile

@@ -1,0 +1,9 @@
+[[cell]]
+name = "switch_ref"
+family = "switch"
+
+[[array]]
+name = "switch_ref_x3"
+of = "switch_ref"
+count = 3
+pitch_um = 5.0

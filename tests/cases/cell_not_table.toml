@@ -1,0 +1,1 @@
+cell = ["switch_ref", "diff_pair_ref"]

@@ -1,0 +1,2 @@
+[[cell]]
+family = "switch"

@@ -1,0 +1,3 @@
+[[cell]]
+name = "switch_ref"
+kind = "nmos"

@@ -1,0 +1,3 @@
+[[cell]]
+name = "mirror_ref"
+family = "mirror"

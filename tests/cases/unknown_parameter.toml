@@ -1,0 +1,4 @@
+[[cell]]
+name = "switch_ref"
+family = "switch"
+width = 0.84

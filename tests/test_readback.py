@@ -1,0 +1,149 @@
+import shutil
+
+import pytest
+
+from ostprim import kits, sweep
+from ostprim.primitives import FAMILIES, diff_pair, switch
+
+from readback import compare, read_spice, scaled, spice_lines, track_order
+from support import read_toml, sweep_names, sweep_path
+
+SWEEP_CELLS = [(kit_name, name) for kit_name in kits.KITS for name in sweep_names(kit_name)]
+
+EXTRA_POINTS = {
+    "extra_switch_p_long": (switch, switch.SwitchParams(kind="pmos", w=4.0, l=0.8, pitch_um=10.0)),
+    "extra_switch_tg_mid": (switch, switch.SwitchParams(kind="tg", w=1.5, l=0.3, pitch_um=15.0)),
+    "extra_diff_pair_n_cc4": (diff_pair, diff_pair.DiffPairParams(kind="nmos", w=2.37, l=0.2, fingers=4,
+                                                                  pattern="common_centroid", pitch_um=12.0)),
+    "extra_diff_pair_p_id6": (diff_pair, diff_pair.DiffPairParams(kind="pmos", w=0.6, l=0.8, fingers=6,
+                                                                  pattern="interdigitated", pitch_um=20.0)),
+}
+
+
+def column_pitch(kit_name, name):
+    """Pitch of the cell an array repeats, or None for a single cell."""
+    description = read_toml(sweep_path(kit_name))
+    arrays = {array["name"]: array for array in description.get("array", [])}
+    if name not in arrays:
+        return None
+    source = next(cell for cell in description["cell"] if cell["name"] == arrays[name]["of"])
+    params_class = FAMILIES[source["family"]][1]
+    return params_class(**{key: value for key, value in source.items() if key not in ("name", "family")}).pitch_um
+
+
+@pytest.fixture(scope="module")
+def built_sweeps(tmp_path_factory):
+    built = {}
+
+    def build(kit_name):
+        if kit_name not in built:
+            folder = tmp_path_factory.mktemp(f"sweep_{kit_name}")
+            sweep.build(kit_name, str(sweep_path(kit_name)), str(folder))
+            built[kit_name] = folder
+        return built[kit_name]
+    return build
+
+
+# SWEEP AND EXTRA POINTS
+
+@pytest.mark.parametrize("kit_name, name", SWEEP_CELLS)
+def test_sweep_cell_layout_matches_netlist(built_sweeps, kit_name, name):
+    folder = built_sweeps(kit_name)
+    kit = kits.load(kit_name)
+    assert compare(folder / f"{name}.gds", folder / f"{name}.spice", kit, column_pitch(kit_name, name)) == []
+
+
+@pytest.mark.parametrize("name", EXTRA_POINTS)
+def test_extra_point_layout_matches_netlist(kit, out_dir, name):
+    module, params = EXTRA_POINTS[name]
+    module.generate(kit, params, str(out_dir / f"{name}.gds"), str(out_dir / f"{name}.spice"), name)
+    assert compare(out_dir / f"{name}.gds", out_dir / f"{name}.spice", kit) == []
+
+
+# PERTURBED NETLISTS
+
+def wider_first_device(lines):
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens[0][0].lower() in "xm":
+            lines[index] = " ".join(f"w={scaled(t[2:], 2)}" if t.lower().startswith("w=") else t for t in tokens)
+            return lines
+
+
+def longer_last_device(lines):
+    for index in reversed(range(len(lines))):
+        tokens = lines[index].split()
+        if tokens[0][0].lower() in "xm":
+            lines[index] = " ".join(f"l={scaled(t[2:], 2)}" if t.lower().startswith("l=") else t for t in tokens)
+            return lines
+
+
+def dropped_device(lines):
+    index = next(i for i, line in enumerate(lines) if line[0].lower() in "xm")
+    return lines[:index] + lines[index + 1:]
+
+
+def swapped_ports(lines):
+    index = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    tokens = lines[index].split()
+    tokens[2], tokens[3] = tokens[3], tokens[2]
+    lines[index] = " ".join(tokens)
+    return lines
+
+
+PERTURBATIONS = {
+    "wider": (wider_first_device, "W="),
+    "longer": (longer_last_device, "L="),
+    "dropped": (dropped_device, "device count"),
+    "swapped": (swapped_ports, "port order"),
+}
+
+
+@pytest.mark.parametrize("perturbation", PERTURBATIONS)
+@pytest.mark.parametrize("module, params", [
+    (switch, switch.SwitchParams(kind="tg")),
+    (diff_pair, diff_pair.DiffPairParams()),
+], ids=["switch", "diff_pair"])
+def test_perturbed_netlist_is_reported(kit, out_dir, tmp_path, module, params, perturbation):
+    gds, spice = out_dir / "cell.gds", out_dir / "cell.spice"
+    module.generate(kit, params, str(gds), str(spice), "cell")
+    assert compare(gds, spice, kit) == []
+
+    edit, expected = PERTURBATIONS[perturbation]
+    copy = tmp_path / "perturbed.spice"
+    shutil.copy(spice, copy)
+    copy.write_text("\n".join(edit(spice_lines(copy.read_text()))) + "\n")
+    problems = compare(gds, copy, kit)
+    assert any(expected in problem for problem in problems), problems
+
+
+# HELPERS
+
+def test_track_order_does_not_depend_on_label_order():
+    labels = [("VSS", 0.26, 6.4), ("A", 0.61, 3.6), ("VSS", 9.74, 6.4), ("GN", 0.26, 4.4), ("Y", 0.61, 4.0)]
+    assert track_order(labels) == (["A", "Y", "GN", "VSS"], [])
+    assert track_order(labels[::-1]) == (["A", "Y", "GN", "VSS"], [])
+
+
+def test_track_order_reads_columns_from_the_left():
+    labels = [("A1", 10.61, 3.6), ("VSS", 0.26, 6.4), ("A0", 0.61, 3.6), ("Y1", 10.61, 4.0), ("Y0", 0.61, 4.0),
+              ("VSS", 19.74, 6.4)]
+    assert track_order(labels, 10.0) == (["A0", "Y0", "VSS", "A1", "Y1"], [])
+    assert track_order(labels[::-1], 10.0) == (["A0", "Y0", "VSS", "A1", "Y1"], [])
+    assert track_order(labels)[0] == ["A0", "A1", "Y0", "Y1", "VSS"]
+
+
+def test_track_order_reports_a_net_on_two_tracks():
+    order, problems = track_order([("A", 0.3, 2.0), ("B", 0.3, 3.0), ("A", 9.7, 4.0)])
+    assert order == ["A", "B"]
+    assert problems == ["net A is labelled at 2.0 and 4.0 um"]
+
+
+def test_netlist_lengths_read_in_um(kit, tmp_path):
+    model = kit.models["n"]
+    netlist = tmp_path / "lengths.spice"
+    netlist.write_text(f".subckt lengths A B\nXM1 A B A B {model} w=0.84 l=0.15\n"
+                       f"XM2 A B A B {model} w=0.84u l=150n\nXM3 A B A B {model}\n+ w=8.4e-07 l=1.5e-07\n.ends\n")
+    ports, devices = read_spice(netlist, kit)
+    assert ports == ["A", "B"]
+    assert devices == {("n", 0.84, 0.15): 3}
