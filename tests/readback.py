@@ -139,10 +139,11 @@ def track_order(labels, pitch=None):
 
 # COMPARISON
 
-def compare(gds_path, spice_path, kit, pitch=None):
+def compare(gds_path, spice_path, kit, pitch=None, ports_expected=None):
     """Disagreements between a cell's layout and its netlist, empty when they agree.
 
-    pitch: column width of an abutted array, whose ports run column by column."""
+    pitch: column width of an abutted array. ports_expected: the declared port order,
+    which the subcircuit line must keep; the labelled nets must be exactly its ports."""
     gds_devices, labels, problems = read_gds(gds_path, kit)
     ports, spice_devices = read_spice(spice_path, kit)
     order, label_problems = track_order(labels, pitch)
@@ -155,6 +156,8 @@ def compare(gds_path, spice_path, kit, pitch=None):
         if gds_devices[device] != spice_devices[device]:
             polarity, w, l = device
             problems.append(f"{polarity} W={w:g} L={l:g}: layout {gds_devices[device]}, netlist {spice_devices[device]}")
-    if order != ports:
-        problems.append(f"port order: tracks {' '.join(order)}, subckt {' '.join(ports)}")
+    if sorted(order) != sorted(ports) or len(set(ports)) != len(ports):
+        problems.append(f"port set: labels {' '.join(sorted(order))}, subckt {' '.join(ports)}")
+    if ports_expected is not None and list(ports_expected) != ports:
+        problems.append(f"port order: declared {' '.join(ports_expected)}, subckt {' '.join(ports)}")
     return problems

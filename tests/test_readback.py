@@ -20,15 +20,21 @@ EXTRA_POINTS = {
 }
 
 
-def column_pitch(kit_name, name):
-    """Pitch of the cell an array repeats, or None for a single cell."""
+def declared(kit_name, name):
+    """Column pitch (None for a single cell) and declared port order of a sweep cell."""
     description = read_toml(sweep_path(kit_name))
     arrays = {array["name"]: array for array in description.get("array", [])}
-    if name not in arrays:
-        return None
-    source = next(cell for cell in description["cell"] if cell["name"] == arrays[name]["of"])
-    params_class = FAMILIES[source["family"]][1]
-    return params_class(**{key: value for key, value in source.items() if key not in ("name", "family")}).pitch_um
+    array = arrays.get(name)
+    source_name = array["of"] if array else name
+    source = next(cell for cell in description["cell"] if cell["name"] == source_name)
+    module, params_class = FAMILIES[source["family"]]
+    params = params_class(**{key: value for key, value in source.items() if key not in ("name", "family")})
+    if not array:
+        return None, module.ports(params.kind)
+    order = []
+    for index in range(array["count"]):
+        order += [net if net in module.GLOBAL_NETS else f"{net}{index}" for net in module.ports(params.kind)]
+    return params.pitch_um, list(dict.fromkeys(order))
 
 
 @pytest.fixture(scope="module")
@@ -50,14 +56,15 @@ def built_sweeps(tmp_path_factory):
 def test_sweep_cell_layout_matches_netlist(built_sweeps, kit_name, name):
     folder = built_sweeps(kit_name)
     kit = kits.load(kit_name)
-    assert compare(folder / f"{name}.gds", folder / f"{name}.spice", kit, column_pitch(kit_name, name)) == []
+    pitch, order = declared(kit_name, name)
+    assert compare(folder / f"{name}.gds", folder / f"{name}.spice", kit, pitch, order) == []
 
 
 @pytest.mark.parametrize("name", EXTRA_POINTS)
 def test_extra_point_layout_matches_netlist(kit, out_dir, name):
     module, params = EXTRA_POINTS[name]
     module.generate(kit, params, str(out_dir / f"{name}.gds"), str(out_dir / f"{name}.spice"), name)
-    assert compare(out_dir / f"{name}.gds", out_dir / f"{name}.spice", kit) == []
+    assert compare(out_dir / f"{name}.gds", out_dir / f"{name}.spice", kit, None, module.ports(params.kind)) == []
 
 
 # PERTURBED NETLISTS
@@ -91,11 +98,18 @@ def swapped_ports(lines):
     return lines
 
 
+def renamed_port(lines):
+    index = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    lines[index] = lines[index].replace(" A ", " AX ", 1) if " A " in lines[index] else lines[index] + "X"
+    return lines
+
+
 PERTURBATIONS = {
     "wider": (wider_first_device, "W="),
     "longer": (longer_last_device, "L="),
     "dropped": (dropped_device, "device count"),
     "swapped": (swapped_ports, "port order"),
+    "renamed": (renamed_port, "port set"),
 }
 
 
@@ -107,13 +121,14 @@ PERTURBATIONS = {
 def test_perturbed_netlist_is_reported(kit, out_dir, tmp_path, module, params, perturbation):
     gds, spice = out_dir / "cell.gds", out_dir / "cell.spice"
     module.generate(kit, params, str(gds), str(spice), "cell")
-    assert compare(gds, spice, kit) == []
+    order = module.ports(params.kind)
+    assert compare(gds, spice, kit, None, order) == []
 
     edit, expected = PERTURBATIONS[perturbation]
     copy = tmp_path / "perturbed.spice"
     shutil.copy(spice, copy)
     copy.write_text("\n".join(edit(spice_lines(copy.read_text()))) + "\n")
-    problems = compare(gds, copy, kit)
+    problems = compare(gds, copy, kit, None, order)
     assert any(expected in problem for problem in problems), problems
 
 

@@ -17,6 +17,7 @@ class Block:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.ports = []
+        self.port_order = None  # declared order of the subcircuit, else the order drawn
         self.pins = []
         self.devices = []
         self.width_um = None
@@ -56,7 +57,7 @@ class Block:
     # NETLIST
 
     def subcircuit(self, port_order=None):
-        order = port_order or self.ports
+        order = port_order or self.port_order or self.ports
         missing = set(self.ports) - set(order)
         if missing:
             raise ValueError(f"ports {sorted(missing)} not in the port order of {self.name}")

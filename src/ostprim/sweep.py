@@ -67,7 +67,7 @@ def build(kit_name, sweep_path, out_dir):
         except ParameterError as error:
             raise ParameterError(f"cell {name}: {error}") from error
         modules[name] = (module, block)
-        drawn.append((block, module.ports(params.kind), time.perf_counter() - start))
+        drawn.append((block, time.perf_counter() - start))
 
     # ABUTTED COLUMNS
     for array in arrays:
@@ -80,12 +80,12 @@ def build(kit_name, sweep_path, out_dir):
         start = time.perf_counter()
         module, block = modules[source]
         tile = abut(block, count, module.GLOBAL_NETS, name)
-        drawn.append((tile, None, time.perf_counter() - start))
+        drawn.append((tile, time.perf_counter() - start))
 
     # FILES
     times = []
-    for block, order, seconds in drawn:
+    for block, seconds in drawn:
         start = time.perf_counter()
-        block.write(os.path.join(out_dir, block.name + ".gds"), os.path.join(out_dir, block.name + ".spice"), order)
+        block.write(os.path.join(out_dir, block.name + ".gds"), os.path.join(out_dir, block.name + ".spice"))
         times.append((block.name, seconds + time.perf_counter() - start))
     return times

@@ -86,10 +86,11 @@ def build(kit, params, name="diff_pair"):
     for k, gate in enumerate(gates):
         block.device(spec["kind"], columns[k + 1], gate, columns[k], tie, params.w, params.l)
     block.width_um = params.pitch_um
+    block.port_order = ports(params.kind)
     return block
 
 
 def generate(kit, params, gds_path, spice_path, name="diff_pair"):
     block = build(kit, params, name)
-    block.write(gds_path, spice_path, ports(params.kind))
+    block.write(gds_path, spice_path)
     return block

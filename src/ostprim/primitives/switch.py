@@ -69,10 +69,11 @@ def build(kit, params, name="switch"):
         source, drain = spec["columns"]
         block.device(polarity, drain, gate, source, spec["body_net"], spec["w"], l)
     block.width_um = params.pitch_um
+    block.port_order = ports(params.kind)
     return block
 
 
 def generate(kit, params, gds_path, spice_path, name="switch"):
     block = build(kit, params, name)
-    block.write(gds_path, spice_path, ports(params.kind))
+    block.write(gds_path, spice_path)
     return block
