@@ -90,9 +90,9 @@ class Sky130(Kit):
     switch_w_step = 0.01  # keeps W/2 on the 5 nm grid
 
     # Routing pitch on met1 risers and met2 tracks, with a via pad at each end
-    riser_width = 0.26
-    track_height = 0.26
-    track_pitch = 0.40
+    riser_width = RULES["via_size"] + 2 * RULES["m1_via_enclosure"]
+    track_height = RULES["via_size"] + 2 * RULES["m2_via_enclosure"]
+    track_pitch = track_height + RULES["m2_space"]
     row_gap = 0.40  # clears n diffusion from a neighbouring well (difftap.9)
     edge_margin = 0.64  # half the well spacing (nwell.2a), for abutment
     column_track_inset = 0.35  # column nets of neighbours stay 0.7 um apart
@@ -165,8 +165,9 @@ class Sky130(Kit):
 
         # SOURCE AND DRAIN COLUMNS
         cuts = self.contact_stack(y0, y0 + w, lc, r["licon_space"], r["diff_licon_enclosure_one"])
-        li_low = cuts[0] - r["li_licon_enclosure_one"] - 0.005
-        li_high = cuts[-1] + lc + r["li_licon_enclosure_one"] + 0.005
+        # Ends 5 nm past li.5 keep the least strip clear of the li.6 area.
+        li_low = cuts[0] - r["li_licon_enclosure_one"] - self.grid
+        li_high = cuts[-1] + lc + r["li_licon_enclosure_one"] + self.grid
         mcons = self.contact_stack(li_low, li_high, r["mcon_size"], r["mcon_space"], 0.0)
         m1_low = mcons[0] - r["m1_mcon_enclosure_one"]
         m1_high = mcons[-1] + r["mcon_size"] + r["m1_mcon_enclosure_one"]
@@ -212,7 +213,9 @@ class Sky130(Kit):
         right = riser_x[-1] + self.riser_width / 2 if straps else last_column
 
         # BODY-TIED GATES
-        pad_top = y0 - 0.28
+        # Pads below the row keep li.3 from the lowest column strip any W can have.
+        lowest_strip = y0 + r["diff_licon_enclosure_one"] - r["li_licon_enclosure_one"] - self.grid
+        pad_top = self.snap(lowest_strip - r["li_space"] - r["li_licon_enclosure_one"] - 2 * self.grid)
         tied = [k for k, g in enumerate(gates) if g == body_net]
         for k in tied:
             cx = gate_x[k] + l / 2
