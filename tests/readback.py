@@ -115,8 +115,9 @@ def read_gds(path, kit):
     return Counter(devices), labels, problems
 
 
-def track_order(labels, pitch=None):
-    """Nets in order of their track height, lowest first; one track per net.
+def track_order(labels, pitch=None, several=()):
+    """Nets in order of their track height, lowest first; one track per net but those in
+    several, which may have more (supply shields).
 
     With a pitch, the labels are read column by column from the left, and a net met in
     an earlier column keeps its place."""
@@ -128,7 +129,7 @@ def track_order(labels, pitch=None):
     order, heights, problems = [], {}, []
     for net, x, y in sorted(labels, key=key):
         y = round(y, 4)
-        if net in heights and heights[net] != y:
+        if net in heights and heights[net] != y and net not in several:
             problems.append(f"net {net} is labelled at {heights[net]} and {y} um")
             continue
         if net not in heights:
@@ -139,14 +140,14 @@ def track_order(labels, pitch=None):
 
 # COMPARISON
 
-def compare(gds_path, spice_path, kit, pitch=None, ports_expected=None):
+def compare(gds_path, spice_path, kit, pitch=None, ports_expected=None, several=()):
     """Disagreements between a cell's layout and its netlist, empty when they agree.
 
     pitch: column width of an abutted array. ports_expected: the declared port order,
     which the subcircuit line must keep; the labelled nets must be exactly its ports."""
     gds_devices, labels, problems = read_gds(gds_path, kit)
     ports, spice_devices = read_spice(spice_path, kit)
-    order, label_problems = track_order(labels, pitch)
+    order, label_problems = track_order(labels, pitch, several)
     problems += label_problems
 
     gds_count, spice_count = sum(gds_devices.values()), sum(spice_devices.values())

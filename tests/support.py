@@ -25,7 +25,8 @@ def numeric_ranges(kit, module, kind):
 def params_for(module, **values):
     if module is switch:
         return switch.SwitchParams(**values)
-    return diff_pair.DiffPairParams(**values)
+    base = dict(w=1.0, l=0.15, fingers=2, pattern="interdigitated")
+    return diff_pair.DiffPairParams(**{**base, **values})
 
 
 # Model decks per kit, relative to PDK_ROOT, with the supply used to bias a test deck

@@ -85,3 +85,76 @@ def test_abutted_columns_keep_column_nets_apart():
     assert netlist.splitlines()[0].split()[2:] == ["A0", "Y0", "GN", "DN", "VSS", "A1", "Y1", "A2", "Y2"]
     assert tile.width_um == pytest.approx(30.0)
     assert edge_nets(tile) == {"GN", "DN", "VSS"}
+
+
+# WHOLE SWEEP
+
+def edge_faults(layout, cell, kit, width_um, global_nets):
+    """Shapes closer to a cell edge than half their layer's spacing.
+
+    The side edges are the pitch; top and bottom are the boundary, where bands abut
+    along the column. Only a global net's met2 track may reach the side edges."""
+    dbu = layout.dbu
+    bound = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layers["boundary"]))).bbox()
+    if bound.empty():
+        return ["no boundary"]
+    labels = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.layers["met2_label"])))
+    faults = []
+    for key, spacing in kit.edge_spacing.items():
+        half = round(spacing / 2 / dbu)
+        shapes = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[key]))).merged()
+        inner = db.Box(half, bound.bottom + half, round(width_um / dbu) - half, bound.top - half)
+        for polygon in (shapes - db.Region(inner)).each():
+            touching = shapes.interacting(db.Region(polygon))
+            names = {text.string for text in labels.interacting(touching).each()}
+            side_only = polygon.bbox().bottom >= inner.bottom and polygon.bbox().top <= inner.top
+            if key == "met2" and side_only and names and names <= set(global_nets):
+                continue
+            faults.append(f"{key} at {polygon.bbox().to_dtype(dbu)} within {spacing / 2:g} um of an edge")
+    return faults
+
+
+def sweep_cells():
+    from ostprim.sweep import read
+    cases = []
+    for kit_name in kits.KITS:
+        points, arrays = read(f"designs/primitives_{kit_name}.toml")
+        cases += [(kit_name, point["name"]) for point in points + arrays]
+    return cases
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    from ostprim import sweep
+    folders = {}
+
+    def get(kit_name):
+        if kit_name not in folders:
+            folders[kit_name] = tmp_path_factory.mktemp(kit_name)
+            sweep.build(kit_name, f"designs/primitives_{kit_name}.toml", str(folders[kit_name]))
+        return folders[kit_name]
+    return get
+
+
+@pytest.mark.parametrize("kit_name,name", sweep_cells())
+def test_sweep_cell_keeps_half_spacing_from_its_edges(built, kit_name, name):
+    from ostprim.sweep import read
+    kit = kits.load(kit_name)
+    points, arrays = read(f"designs/primitives_{kit_name}.toml")
+    source = next(a["of"] for a in arrays if a["name"] == name) if name in {a["name"] for a in arrays} else name
+    point = next(p for p in points if p["name"] == source)
+    module = FAMILIES[point["family"]][0]
+    layout = db.Layout()
+    layout.read(str(built(kit_name) / f"{name}.gds"))
+    cell = layout.top_cell()
+    width = cell.bbox().width() * layout.dbu
+    assert edge_faults(layout, cell, kit, width, module.GLOBAL_NETS) == []
+
+
+def test_shape_near_an_edge_is_caught(tmp_path):
+    kit = kits.load("sky130")
+    block = switch.build(kit, switch.SwitchParams(kind="pmos"))
+    block.box("li", 9.95, 2.0, 9.99, 2.5)
+    block.box("poly", 3.0, 0.01, 3.2, 0.5)
+    faults = edge_faults(block.layout, block.cell, kit, block.width_um, switch.GLOBAL_NETS)
+    assert [fault.split()[0] for fault in faults] == ["poly", "li"]

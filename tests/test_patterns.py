@@ -4,6 +4,7 @@ from collections import Counter
 import pytest
 
 from ostprim.geometry import PatternError, centroid, common_centroid, interdigitate
+from ostprim.kits.base import ParameterError
 from ostprim.primitives import diff_pair
 
 INTERDIGITATED = [{"A": 2, "B": 4}, {"A": 1, "B": 3}, {"A": 1, "B": 2, "C": 3}, {"A": 2, "B": 3, "C": 6}, {"A": 5, "B": 3, "C": 2}]
@@ -121,19 +122,32 @@ def column_faults(gates, columns):
     return faults
 
 
-SEQUENCES = [(fingers, pattern) for fingers in range(diff_pair.FINGERS[0], diff_pair.FINGERS[1] + 1, diff_pair.FINGERS[2])
-             for pattern in diff_pair.PATTERNS]
+FINGER_COUNTS = range(diff_pair.FINGERS[0], diff_pair.FINGERS[1] + 1, diff_pair.FINGERS[2])
+SEQUENCES = [(fingers, pattern) for fingers in FINGER_COUNTS for pattern in diff_pair.PATTERNS
+             if pattern == "interdigitated" or fingers % 4 == 0]
 
 
 @pytest.mark.parametrize("fingers, pattern", SEQUENCES)
 def test_diff_pair_sequence_gives_valid_columns(fingers, pattern):
     gates = diff_pair.sequence(diff_pair.DiffPairParams(fingers=fingers, pattern=pattern))
     assert Counter(gates) == {"A": fingers, "B": fingers}
-    assert column_faults(gates, diff_pair.columns_of(gates)) == []
+    columns = diff_pair.columns_of(gates)
+    assert column_faults(gates, columns) == []
+    assert columns[0] == columns[-1] == "S"
+    assert columns.count("DA") == columns.count("DB")
+    if pattern == "common_centroid":
+        assert centroid(gates, "A") == centroid(gates, "B") == (len(gates) - 1) / 2
+
+
+@pytest.mark.parametrize("fingers", [f for f in FINGER_COUNTS if f % 4])
+def test_common_centroid_pair_needs_units_in_pairs(kit, fingers):
+    params = diff_pair.DiffPairParams(fingers=fingers, pattern="common_centroid", w=1.0, l=0.15)
+    with pytest.raises(ParameterError, match="fingers"):
+        diff_pair.check(kit, params)
 
 
 def test_column_check_reports_faults():
-    assert column_faults("AB", ["DA", "S", "DB"]) == []
+    assert column_faults("AABB", ["S", "DA", "S", "DB", "S"]) == []
     assert column_faults("AB", ["S", "DA", "S"]) == ["drain column 1 (DA) sits beside gates of ['A', 'B']"]
     assert column_faults("AB", ["DA", "DA", "S"]) == ["columns 0 and 1 are both drains",
                                                       "drain column 1 (DA) sits beside gates of ['A', 'B']"]

@@ -30,11 +30,11 @@ def declared(kit_name, name):
     module, params_class = FAMILIES[source["family"]]
     params = params_class(**{key: value for key, value in source.items() if key not in ("name", "family")})
     if not array:
-        return None, module.ports(params.kind)
+        return None, module.ports(params.kind), module.GLOBAL_NETS
     order = []
     for index in range(array["count"]):
         order += [net if net in module.GLOBAL_NETS else f"{net}{index}" for net in module.ports(params.kind)]
-    return params.pitch_um, list(dict.fromkeys(order))
+    return params.pitch_um, list(dict.fromkeys(order)), module.GLOBAL_NETS
 
 
 @pytest.fixture(scope="module")
@@ -56,15 +56,16 @@ def built_sweeps(tmp_path_factory):
 def test_sweep_cell_layout_matches_netlist(built_sweeps, kit_name, name):
     folder = built_sweeps(kit_name)
     kit = kits.load(kit_name)
-    pitch, order = declared(kit_name, name)
-    assert compare(folder / f"{name}.gds", folder / f"{name}.spice", kit, pitch, order) == []
+    pitch, order, several = declared(kit_name, name)
+    assert compare(folder / f"{name}.gds", folder / f"{name}.spice", kit, pitch, order, several) == []
 
 
 @pytest.mark.parametrize("name", EXTRA_POINTS)
 def test_extra_point_layout_matches_netlist(kit, out_dir, name):
     module, params = EXTRA_POINTS[name]
     module.generate(kit, params, str(out_dir / f"{name}.gds"), str(out_dir / f"{name}.spice"), name)
-    assert compare(out_dir / f"{name}.gds", out_dir / f"{name}.spice", kit, None, module.ports(params.kind)) == []
+    assert compare(out_dir / f"{name}.gds", out_dir / f"{name}.spice", kit, None, module.ports(params.kind),
+                   module.GLOBAL_NETS) == []
 
 
 # PERTURBED NETLISTS
@@ -122,13 +123,13 @@ def test_perturbed_netlist_is_reported(kit, out_dir, tmp_path, module, params, p
     gds, spice = out_dir / "cell.gds", out_dir / "cell.spice"
     module.generate(kit, params, str(gds), str(spice), "cell")
     order = module.ports(params.kind)
-    assert compare(gds, spice, kit, None, order) == []
+    assert compare(gds, spice, kit, None, order, module.GLOBAL_NETS) == []
 
     edit, expected = PERTURBATIONS[perturbation]
     copy = tmp_path / "perturbed.spice"
     shutil.copy(spice, copy)
     copy.write_text("\n".join(edit(spice_lines(copy.read_text()))) + "\n")
-    problems = compare(gds, copy, kit, None, order)
+    problems = compare(gds, copy, kit, None, order, module.GLOBAL_NETS)
     assert any(expected in problem for problem in problems), problems
 
 

@@ -64,15 +64,20 @@ def check_sequence(sequence, counts):
 def route_to_tracks(block, rows, nets, pitch_um, margin, global_nets):
     """Run every row terminal up a met1 riser to its net's met2 track.
 
-    One track per net, in port order, above the rows. A global net's track crosses the
-    whole pitch with a pin on both side edges, so that cells abut into a tile. A column
-    net's track stops short of both edges, so that neighbouring columns stay apart."""
+    One track per entry of nets, bottom to top, above the rows. A global net's track
+    crosses the whole pitch with a pin on both side edges, so that cells abut into a
+    tile. A column net's track stops short of both edges, so that neighbouring columns
+    stay apart. A net may have several tracks (a supply shielding a held node); its
+    risers then rise to the highest and take a via on each."""
     kit = block.kit
     r = kit.rules
     terminals = [t for row in rows for t in row.columns + row.straps + [row.body]]
     for terminal in terminals:
         if terminal.net not in nets:
             raise ValueError(f"net {terminal.net} has no track")
+    for net in set(nets):
+        if nets.count(net) > 1 and net not in global_nets:
+            raise ValueError(f"column net {net} has more than one track")
     base = max(row.bbox[3] for row in rows) + r["m2_space"] + 0.1
     via = r["via_size"]
     pad_y = via / 2 + r["m1_via_enclosure_one"]
@@ -80,7 +85,7 @@ def route_to_tracks(block, rows, nets, pitch_um, margin, global_nets):
     tracks = {}
     for index, net in enumerate(nets):
         centre = kit.snap(base + kit.track_height / 2 + index * kit.track_pitch)
-        tracks[net] = centre
+        tracks.setdefault(net, []).append(centre)
         low, high = centre - kit.track_height / 2, centre + kit.track_height / 2
         if net in global_nets:
             block.box("met2", 0, low, pitch_um, high)
@@ -93,9 +98,9 @@ def route_to_tracks(block, rows, nets, pitch_um, margin, global_nets):
     for terminal in terminals:
         x1, y1, x2, _ = terminal.box
         centre_x = (x1 + x2) / 2
-        centre_y = tracks[terminal.net]
-        block.box("met1", x1, y1, x2, centre_y + pad_y)
-        block.box("via1", centre_x - via / 2, centre_y - via / 2, centre_x + via / 2, centre_y + via / 2)
+        block.box("met1", x1, y1, x2, max(tracks[terminal.net]) + pad_y)
+        for centre_y in tracks[terminal.net]:
+            block.box("via1", centre_x - via / 2, centre_y - via / 2, centre_x + via / 2, centre_y + via / 2)
     top = base + len(nets) * kit.track_pitch
     block.box("boundary", 0, min(row.bbox[1] for row in rows) - margin, pitch_um, top + margin)
     return tracks
@@ -111,13 +116,13 @@ def place_rows(block, specs, pitch_um, margin):
     kit = block.kit
     rows = []
     x = margin
-    for spec in specs:
-        probe = kit.mos_row(Block(kit, "probe"), 0, 0, **spec)
+    probes = [kit.mos_row(Block(kit, "probe"), 0, 0, **spec) for spec in specs]
+    y0 = margin - min(probe.bbox[1] for probe in probes)
+    for spec, probe in zip(specs, probes):
         if rows and rows[-1].kind == spec["kind"]:
             x -= rows[-1].skirt[1] + probe.skirt[0]
         elif rows:
             x += kit.row_gap
-        y0 = margin - probe.bbox[1]
         row = kit.mos_row(block, x - probe.bbox[0], y0, **spec)
         rows.append(row)
         x = row.bbox[2]

@@ -97,6 +97,15 @@ class Sky130(Kit):
     edge_margin = 0.64  # half the well spacing (nwell.2a), for abutment
     column_track_inset = 0.35  # column nets of neighbours stay 0.7 um apart
 
+    # Least spacing of each drawn layer, of which a cell keeps half from its edges
+    edge_spacing = {
+        "nwell": RULES["nwell_space"], "diff": RULES["diff_space"], "tap": RULES["diff_space"],
+        "poly": RULES["poly_space"], "licon": RULES["licon_space"], "npc": 0.27,  # npc.2
+        "nsdm": 0.38, "psdm": 0.38,  # nsd.2, psd.2
+        "li": RULES["li_space"], "mcon": RULES["mcon_space"], "met1": RULES["m1_space"],
+        "via1": RULES["via_space"], "met2": RULES["m2_space"],
+    }
+
     def check_finger(self, kind, w, l):
         if w < self.least_w[kind] - 1e-9:
             raise ParameterError(f"finger W {w} um is under the least drawn W {self.least_w[kind]} um")
@@ -264,6 +273,9 @@ class Sky130(Kit):
                     max(x0 + length, tap_right) + enclosure, y0 + w + enclosure)
             block.box("nwell", *well)
             left, right = min(left, well[0]), max(right, well[2])
-        row.bbox = (left, tap_low - grow, right, top)
+        bottom = tap_low - grow
+        if kind == "p":
+            bottom = min(bottom, well[1])
+        row.bbox = (left, bottom, right, top)
         row.skirt = (tap_left - left, right - tap_right)
         return row

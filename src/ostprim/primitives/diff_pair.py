@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from ..block import Block
+from ..kits.base import ParameterError
 from ..geometry import PatternError, common_centroid, interdigitate, place_rows, route_to_tracks
 from .params import L_RANGE, choice, in_range, whole
 
@@ -8,16 +9,16 @@ KINDS = ("nmos", "pmos")
 PATTERNS = ("interdigitated", "common_centroid")
 W_LARGEST = 5.0
 PITCH_RANGE = (6.5, 20.0)  # the least pair row is about 6.1 um wide
-FINGERS = (2, 6, 2)
+FINGERS = (2, 8, 2)
 GLOBAL_NETS = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
 class DiffPairParams:
     kind: str = "nmos"
-    w: float = 1.0
-    l: float = 0.5
-    fingers: int = 2  # per side, two gates sharing each drain
+    w: float = 2.3
+    l: float = 0.35
+    fingers: int = 4  # per side, two gates sharing each drain
     pattern: str = "common_centroid"
     pitch_um: float = 10.0
 
@@ -25,6 +26,9 @@ class DiffPairParams:
 def check(kit, params):
     choice("kind", params.kind, KINDS)
     choice("pattern", params.pattern, PATTERNS)
+    if params.pattern == "common_centroid" and isinstance(params.fingers, int) and params.fingers % 4:
+        raise ParameterError(f"fingers = {params.fingers} must be a multiple of 4 for common_centroid "
+                             f"(two units of two fingers a side), in its range {FINGERS[0]} to {FINGERS[1]}")
     in_range("w", params.w, kit.least_w[params.kind[0]], W_LARGEST, kit.grid)
     in_range("l", params.l, *L_RANGE, kit.grid)
     whole("fingers", params.fingers, *FINGERS)
@@ -40,32 +44,23 @@ def ports(kind):
 
 
 def sequence(params):
-    """Gate sequence of the pair, one letter per finger."""
-    half = params.fingers // 2
-    if params.pattern == "interdigitated":
-        return "".join(unit * 2 for unit in interdigitate({"A": half, "B": half}))
-    return common_centroid({"A": 2, "B": 2}) * half
+    """Gate sequence of the pair, one letter per finger, in units of two fingers."""
+    units = {"A": params.fingers // 2, "B": params.fingers // 2}
+    order = interdigitate(units) if params.pattern == "interdigitated" else common_centroid(units)
+    return "".join(unit * 2 for unit in order)
 
 
 def columns_of(gates):
-    """Source/drain column nets under a gate sequence.
-
-    Columns alternate source and drain. A drain column between two gates needs both
-    of one device, so the sequence either starts with a source column (gates paired
-    from the first) or with a drain column (gates paired from the second)."""
-    for first in ("S", "D"):
-        columns = []
-        for k in range(len(gates) + 1):
-            if (k % 2 == 0) == (first == "S"):
-                columns.append("S")
-                continue
-            owners = {gates[j] for j in (k - 1, k) if 0 <= j < len(gates)}
-            if len(owners) != 1:
-                break
-            columns.append("D" + owners.pop())
-        else:
-            return columns
-    raise PatternError(f"gate sequence {gates} shares a drain between devices")
+    """Source/drain column nets under a gate sequence: sources at both ends, and each
+    drain column between the two fingers of one unit."""
+    if len(gates) % 2:
+        raise PatternError(f"gate sequence {gates} has an odd number of fingers")
+    columns = ["S"]
+    for k in range(0, len(gates), 2):
+        if gates[k] != gates[k + 1]:
+            raise PatternError(f"gate sequence {gates} shares a drain between devices")
+        columns += ["D" + gates[k], "S"]
+    return columns
 
 
 def build(kit, params, name="diff_pair"):
@@ -74,9 +69,9 @@ def build(kit, params, name="diff_pair"):
     fingers = sequence(params)
     inner = columns_of(fingers)
 
-    # END DUMMIES, SHORTED TO THEIR NEIGHBOUR COLUMN, GATES AT THE BODY
+    # END DUMMIES ON THE TAIL, GATES AT THE BODY
     gates = [tie] + ["G" + unit for unit in fingers] + [tie]
-    columns = [inner[0]] + inner + [inner[-1]]
+    columns = ["S"] + inner + ["S"]
 
     spec = dict(kind=params.kind[0], w=params.w, l=params.l, gates=gates, columns=columns,
                 body_net=tie, straps=["GA", "GB"])

@@ -40,11 +40,11 @@ def ports(kind):
 def tracks(kind):
     """Track order, bottom to top.
 
-    The held node's track lies between the switch gate and its dummy gate, whose edges
-    are opposite, so that their couplings to it cancel."""
-    return {"nmos": ["A", "GN", "Y", "DN", "VSS"],
-            "pmos": ["A", "GP", "Y", "DP", "VDD"],
-            "tg": ["A", "GP", "GN", "Y", "DN", "DP", "VDD", "VSS"]}[kind]
+    Supply tracks shield the held node's track on both sides, so that neither the
+    phases nor the driven side couple to it and the dummy alone cancels the switch."""
+    return {"nmos": ["A", "VSS", "Y", "VSS", "GN", "DN"],
+            "pmos": ["A", "VDD", "Y", "VDD", "GP", "DP"],
+            "tg": ["A", "VSS", "Y", "VDD", "GN", "GP", "DN", "DP"]}[kind]
 
 
 def build(kit, params, name="switch"):
