@@ -1,5 +1,7 @@
 KIT ?= sky130
 PYTHON ?= .venv/bin/python
+# The tree's own sources go first, so that a patched copy of the project runs its own code.
+export PYTHONPATH := $(CURDIR)/src
 VENV := .venv/.installed
 
 .PHONY: demo test primitives signoff clean

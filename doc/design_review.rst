@@ -128,3 +128,86 @@ Second review
      - Fixed for the primitives: switch_ref_x3 and diff_pair_ref_x3 in
        ``signoff run signoff/primitives_sky130.toml``. The slice's array is in its description
        and not built yet.
+
+Review of the primitives
+------------------------
+
+A third reviewer read the requirements and the primitives as planned, with a simplified ngspice
+model of the switch where a case needed numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - state
+   * - P1
+     - With the held node's track between GN and DN, track coupling made 36 mV of the 44 mV held
+       step, and a switch without its dummy still read 0.13 against the 0.5 limit.
+     - high
+     - Supply tracks shield the held node on both sides. A fault patch deletes the dummy.
+     - Fixed. The fault switch_dummy_deleted reads 1.0 at every corner and is caught by
+       ``signoff run signoff/primitives_sky130.toml``. The bench also prints the driven side's
+       feedthrough.
+   * - P2
+     - The cancellation depends on the order of the phase edges. With DN 0.75 ns ahead of GN the
+       reviewer's model read 0.53.
+     - medium
+     - The slice derives DN from GN after GN's buffer, so DN lags. The bench prints the ratio with
+       DN 0.25 ns early and late.
+     - Fixed in the bench (ratio_lead, ratio_lag). The rule is in the slice description, which
+       is not built yet.
+   * - P3
+     - Hold droop is measured nowhere. Off-state leakage into 55 fF gives about 1.3 mV over a
+       10.24 us ramp at fast transistors and 85 C.
+     - medium
+     - The switch bench prints the droop over one ramp at every corner, and ramp windows are
+       validated at the hot corners.
+     - The bench prints droop_mv. The crossing study is open (crossing runs).
+   * - P4
+     - The common-centroid row ABBA put DA at both ends with both dummies, so DA carried more
+       junction and overlap capacitance than DB.
+     - medium
+     - The row is AABBBBAA, with sources at both ends and the dummies on the tail.
+     - Fixed. A pattern test holds equal drain columns for every pattern.
+   * - P5
+     - The SG13G2 PCell draws one device whose gates share a net, so a shared-diffusion row of
+       two devices cannot be placed from it, and a 0.01 um switch step gives a 0.155 um dummy.
+     - medium
+     - The SG13G2 core takes its switch step (20 nm) and ranges from the kit module.
+     - Open, the SG13G2 device core.
+   * - P6
+     - The gap from an n row to a p row was stated as 0.4 um, which clears diff/tap.9 only
+       because the n diffusion lies inside its row's edge.
+     - medium
+     - The note gives the whole distance (0.6 um inside the row plus 0.4 um), and tg cells stay
+       in the DRC sweep.
+     - Fixed in the note, and switch_tg_least and switch_tg_largest pass DRC.
+   * - P7
+     - The abutment arrays sat at 10 um, where the margins are widest, and nothing held the top
+       and bottom edges where bands abut.
+     - medium
+     - Arrays at each family's least pitch, and a test over the whole sweep that keeps every
+       shape half its layer's spacing from all four edges, with only global met2 reaching the
+       sides.
+     - Fixed. switch_n_pitch5_x3 and diff_pair_n_wide_x3 pass DRC and LVS. The test found a
+       p row's well 0.585 um from the bottom edge, under half the well spacing, which was mended.
+   * - P8
+     - Wells held 0.64 um inside the edges cost pitch in p rows, and vertical positions for column
+       nets between bands are not reserved.
+     - low
+     - Wells on VDD could run to the edges and merge. Vertical positions are reserved per band.
+     - Open, the slice floorplan.
+   * - P9
+     - No primitive folds its fingers into rows, so four common-centroid fingers a side fit 10 um
+       only below about L 0.37 um.
+     - low
+     - Fold into rows, and let the sizing study treat a refused point as infeasible.
+     - Open. A refused pair names pitch_um. The plan's statement that every primitive folds its
+       fingers does not hold yet.
+
+The reviewer found sound the least NMOS switch of 0.84 um, which departs from the plan's 0.72 um
+because Magic's rule diff/tap.2 refuses a 0.36 um dummy outside standard cells.

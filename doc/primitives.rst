@@ -23,7 +23,8 @@ design rules, section Periphery Rules) are in the kit module. Two of them set th
   a row to its gate straps and to its tap.
 
 Rows of one polarity share their tap edge, so that taps, implants and wells merge. An n row keeps
-0.4 um from a p row, which clears the n-well spacing to n diffusion.
+0.4 um from a p row's well. The n row's diffusion lies 0.6 um inside its own edge, so the
+n-well keeps well over 0.34 um from it (diff/tap.9).
 
 Tracks
 ------
@@ -34,10 +35,12 @@ Above the rows each net has one met2 track, and every riser ends on its net's tr
   edges, so that abutting cells join it without routing.
 - A column net stops 0.35 um short of both edges, so that the same net of the next column stays
   0.7 um away.
-- Every primitive keeps the well 0.64 um inside its side edges, half the well spacing.
+- Every other shape keeps half its layer's spacing from the side edges, and from the top and bottom
+  of the cell boundary, where bands abut along the column. The well keeps 0.64 um.
 
-Three reference columns abutted at the pitch (``switch_ref_x3``, ``diff_pair_ref_x3``) are drawn
-flat, with column nets renamed per column (A0, A1, ...), and go through DRC and LVS beside the
+Three columns abutted at the pitch are drawn for each reference cell and for the cell at each
+family's least pitch (``switch_ref_x3``, ``diff_pair_ref_x3``, ``switch_n_pitch5_x3``,
+``diff_pair_n_wide_x3``). They are drawn flat, with column nets renamed per column (A0, A1, ...), and go through DRC and LVS beside the
 single cells. A short between neighbouring columns fails their LVS.
 
 Switch
@@ -51,20 +54,22 @@ Switch
      - tracks, bottom to top
    * - nmos
      - A Y GN DN VSS
-     - A GN Y DN VSS
+     - A VSS Y VSS GN DN
    * - pmos
      - A Y GP DP VDD
-     - A GP Y DP VDD
+     - A VDD Y VDD GP DP
    * - tg
      - A Y GN GP DN DP VDD VSS
-     - A GP GN Y DN DP VDD VSS
+     - A VSS Y VDD GN GP DN DP
 
 A is the driven side and Y the held side. The switch row has A and Y as its two columns. The
 dummy of half the W is its own row, placed beside the switch on the Y side, with Y on both of
-its columns and its gate on DN (or DP). The held node's track runs between the switch gate and the
-dummy gate, whose edges are opposite when the switch opens, so that their couplings to Y cancel.
-With Y beside GN alone, the least switch kept about 15 mV of track coupling on 50 fF that no dummy
-cancels.
+its columns and its gate on DN (or DP). Supply tracks run on both sides of the held node's track,
+so that neither the phases nor the driven side couple to Y along the cell and the dummy alone
+cancels the switch. With Y beside GN, the least switch kept about 15 mV of track coupling on 50 fF
+that no dummy cancels. With Y between GN and DN the track couplings cancelled each other, so a
+switch without its dummy still met the pedestal row, and the row no longer measured the dummy.
+The fault patch that deletes the dummy must fail that row.
 
 W runs from twice the least drawn W to 4 um on a 0.01 um step, so the dummy's W/2 is on the
 5 nm grid. L runs from 0.15 um to 0.8 um and ``pitch_um`` from 5 um to 20 um.
@@ -74,7 +79,7 @@ Diff pair
 
 The pair is one row with a tied-off dummy at each end. Its ports are DA DB GA GB S and the body
 (VSS for nmos, VDD for pmos). Each finger is one gate, and ``fingers`` counts the fingers of one
-side (2, 4 or 6).
+side (2 to 8, even).
 
 .. list-table::
    :header-rows: 1
@@ -84,15 +89,13 @@ side (2, 4 or 6).
      - columns start with
    * - interdigitated
      - AABBAABB
-     - a source
    * - common_centroid
-     - ABBAABBA
-     - a drain
+     - AABBBBAA
 
-Columns alternate source and drain, so two fingers share every drain column. In the
-common-centroid row each side has a single finger at an end of a group and the drains of A lie at
-both ends of the row. The end dummies are shorted to their neighbouring column, with their gates
-on the body.
+Columns alternate source and drain, with sources at both ends of the row, so two fingers of one
+device share every drain column. DA and DB have the same number of drain columns, so the pair's
+drains carry equal junction capacitance. A common-centroid row needs a multiple of four fingers a
+side. The end dummies sit on the tail S, with their gates on the body.
 
 W per finger runs from the least drawn W to 5 um, L from 0.15 um to 0.8 um, and ``pitch_um`` from
 6.5 um to 20 um, because the least pair row is about 6.1 um wide. A set of parameters whose row
