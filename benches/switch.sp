@@ -36,6 +36,9 @@ Vfall af 0 pwl(0 {vsample} {tstep} {vsample} {tstep + tedge} 0)
 Xhold af yf gn dn vss switch_ref
 Chold yf 0 {chold}
 
+* The default gmin of 1 pS on each junction would draw more than the junctions leak.
+.option gmin=1e-15
+
 .tran 10p {tstep + thold + 10n} 0 1n
 
 * STEPS

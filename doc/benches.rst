@@ -1,122 +1,290 @@
 Primitive testbenches
 =====================
 
-The switch and diff pair primitives are characterised by two plain ngspice
-testbenches, ``benches/switch.sp`` and ``benches/diff_pair.sp``. Each deck
-instantiates its reference cell by name and takes every level from ``{vdd}``.
-Neither deck holds a device size or a kit name, so both will serve the SG13G2
-sweep unchanged. The models, corners, mismatch seeds and extracted cells come
-from signoff. The pair is extracted with wire resistance (``parasitics = "rc"``),
-the switch with capacitance only.
+The switch and diff pair primitives are characterised by two plain ngspice testbenches,
+``benches/switch.sp`` and ``benches/diff_pair.sp``. Each deck instantiates its reference cell by
+name and takes its supply level from ``{vdd}``. Neither deck holds a device size or a kit name,
+and both will serve the SG13G2 sweep unchanged. The models, corners, mismatch seeds and extracted
+cells come from signoff. The pair is extracted with wire resistance (``parasitics = "rc"``), the
+switch with capacitance only.
 
-Switch pedestal
----------------
+Switch
+------
 
-The deck holds two copies of ``switch_ref``, each sampling 0.5 V from an ideal
-source onto its own 50 fF hold capacitor. Both switch gates fall from ``{vdd}``
-to ground in 1 ns. In the first copy the dummy gate rises over the same
-nanosecond (the inverted phase). In the second copy the dummy gate stays at
-ground, the level it has while the switch is closed. Each step is the held
-voltage 15 ns after the edge less the held voltage 1 ns before it. The figure
-``pedestal_ratio`` is the magnitude of the first step over the second, and both
-steps are printed in mV.
+``switch_ref`` is the least NMOS switch, W 0.84 um and L 0.15 um, with its half-size dummy
+(W 0.42 um) on the held node Y. The deck holds five copies of it. Each samples 0.5 V from an
+ideal source onto its own 50 fF hold capacitor, and all switch gates (GN) fall from ``{vdd}`` to
+ground in 1 ns at 20 ns. The copies differ only in the dummy gate (DN) and the driven side (A).
+
+- Driven. DN rises over the same nanosecond (the inverted phase).
+- Held. DN stays at ground, the level it has while the switch is closed.
+- Lead and lag. DN rises 0.25 ns early or 0.25 ns late.
+- Hold. DN is driven, and A falls from 0.5 V to 0 V in 1 ns at 40 ns, after the switch has
+  opened. A then stays at 0 V for one ramp (10.24 us).
+
+Each step is the held voltage 15 ns after the edge less the held voltage 1 ns before it. The deck
+prints these figures:
+
+- ``step_driven_mv`` and ``step_held_mv``, the steps of the first two copies.
+- ``pedestal_ratio``, the magnitude of the driven step over the held step.
+- ``ratio_lead`` and ``ratio_lag``, the magnitude of the step of the lead or lag copy over the
+  held step.
+- ``feedthrough_mv``, the step on Y of the hold copy when A falls.
+- ``droop_mv``, the change of Y in the hold copy from 15 ns after A falls to 10.24 us after it.
 
 Track order
 ~~~~~~~~~~~
 
-The held node Y leaves the switch on a met2 track, and the gate tracks GN and DN
-run beside it. With the tracks in port order (A, Y, GN, DN), GN lay next to Y and
-DN one track further away. In extraction GN coupled 1.32 fF to Y and DN 0.52 fF,
-and the difference left about 15 mV on the held node that no dummy can cancel.
-The least switch (W 0.84 um) then read a worst ratio of 0.64.
+The met2 tracks of the NMOS switch run A, VSS, Y, VSS, GN, DN from the bottom, and the PMOS and
+transmission-gate switches are shielded the same way (Primitives, section Switch). Supply tracks
+lie on both sides of Y. The phases and the driven side then do not couple to Y along the tracks,
+and the dummy alone cancels the switch.
 
-We now route Y between GN and DN (track order A, GN, Y, DN, VSS). The two gates
-swing in opposite directions when the switch opens, so their couplings to Y
-cancel. The extracted couplings are 1.32 fF from GN and 1.40 fF from DN. The
-port order of the cell is unchanged. The reference switch is the least one,
-W 0.84 um and L 0.15 um.
+The first layout ran the tracks in port order, with GN beside Y, and the least switch read a ratio
+of 0.64. The next put Y between GN and DN, whose opposite edges cancelled on the tracks. It read
+0.047, but a switch with its dummy deleted still read 0.13, because the tracks did the cancelling.
 
-Hand estimate
-~~~~~~~~~~~~~
-
-At the 0.5 V sampled level the switch has a threshold of about 0.80 V with its
-body effect, so it stops conducting when its gate falls through 1.30 V. Its time
-constant into the hold capacitor is well under the 1 ns edge, so charge coupled
-while it still conducts returns to the source. The held node carries about
-55 fF, the hold capacitor plus junctions and wiring (3.9 fF of extracted
-coupling).
-
-With the dummy gate still, the overlap of the switch (about 0.21 fF) and the GN
-track (1.32 fF) couple over the last 1.30 V of the swing, and we take half the
-channel charge (0.1 fC) as an upper bound for its share on Y::
-
-   step_held = -((0.21 + 1.32) fF x 1.30 V + 0.1 fC) / 55 fF = -38 mV
-
-The simulated step is -42.7 mV at tt. With the dummy driven, the DN track
-(1.40 fF) and the two overlaps of the half-size dummy (0.21 fF) couple the
-opposite way over the full 1.5 V, and the dummy draws its channel charge from Y.
-That sum (+44 mV) nearly equals the held step, so the hand estimate gives only
-the size of the residual (a few mV, simulated +1.7 to +2.2 mV), not its ratio
-to better than a factor of a few.
-
-Diff pair offset
-----------------
-
-The deck draws 2 uA from the tail through an ideal current source, so each
-side carries 1 uA at balance. Both drains are held at ``{vdd}`` through
-zero-volt sources that sense the two currents. The inputs sit about the mid
-supply, and the differential input is swept from -100 mV to 100 mV in 20 uV
-steps. The offset is the differential input at which the two drain currents are equal.
-``vos_abs_uv`` is its magnitude in uV and ``offset_mv`` its signed value in mV,
-which the mismatch row reads over its samples. The ratio of the current
-difference at zero input to the differential transconductance agrees with the
-sweep to four digits.
+The fault patch ``switch_dummy_deleted`` deletes the dummy from layout and netlist. The driven and
+held copies are then the same circuit, the ratio reads 1.0 at every corner, and the fault run of
+signoff catches it on the ``switch_dummy`` row.
 
 Hand estimate
 ~~~~~~~~~~~~~
 
-Each side has two fingers of 2.0 um by 0.8 um. At 1 uA a side the pair works in
-weak inversion with a transconductance of 21 uS and an output conductance of
-0.11 uS a side. The offset from wire resistance is estimated as follows:
+The held node carries the hold capacitor and the couplings below. The wiring column comes from the
+extracted cell. The device column is the remainder from a small-signal analysis of the extracted
+cell at the held state (A and Y at 0.5 V, GN and DN at ground).
 
-- Sources. Each side has one finger on each of the two source columns, so both
-  sides see the same drop (46.0 and 47.0 uV at the 2 uA tail) and the source
-  wiring adds no offset to first order.
-- Drains. The DB fingers sit 44.5 uV below the DB port and the DA fingers 20 to
-  24 uV below DA. The 22 uV difference in drain voltage, scaled by gds/gm (1/194),
-  gives 0.11 uV.
-- End dummies. Both dummies lie on DA with their gates at VSS, and they leak
-  6 pA at 1.5 V. This adds 6 pA / 21 uS = 0.28 uV, which the schematic shows too.
+.. list-table::
+   :header-rows: 1
 
-The sum, 0.40 uV, matches the simulated offset at the typical corner.
+   * - Y to
+     - wiring
+     - device
+     - total
+   * - VSS
+     - 2.96 fF
+     - 1.44 fF (junctions)
+     - 4.40 fF
+   * - DN
+     - 0.33 fF
+     - 0.21 fF (dummy overlaps)
+     - 0.54 fF
+   * - GN
+     - 0.26 fF
+     - 0.21 fF (switch overlap)
+     - 0.47 fF
+   * - A
+     - 0.34 fF
+     - none with the switch open
+     - 0.34 fF
+   * - hold capacitor
+     -
+     -
+     - 50 fF
+   * - sum
+     -
+     -
+     - 55.7 fF
 
-The reference pair was 1.0 um by 0.5 um, with an offset sigma of 7.5 mV over the
-40 fixed seeds (7.4 mV over 300). Four fingers a side do not fit the 10 um
-pitch, so we raised W and L instead. At 2.0 um by 0.8 um (3.2 um2 a side) the
-sigma over 300 samples is 3.1 mV, and the figure for the 40 fixed seeds is
-given under results. The input capacitance rises from 4.6 fF to 13.8 fF a side.
+With the dummy on (DN high) the DN coupling rises to 0.86 fF and the sum to 56.2 fF. The GN and DN
+couplings no longer come from neighbouring tracks.
+
+Held step. At full gate the switch conducts 220 uS, which with 55.7 fF gives a time constant of
+0.25 ns. With its body effect the switch has a threshold of 0.85 V at the 0.5 V level, and GN stays
+above 1.35 V for only the first 0.1 ns of its edge. Little of the charge coupled in that time
+returns to A, and we take the whole 1.5 V swing. The channel holds about 1.0 fF of gate oxide
+(0.126 um2) times 0.15 V of overdrive, 0.15 fC, and at this edge rate about half of it goes to Y.
+
+::
+
+   step_held = -(0.47 fF x 1.5 V + 0.08 fC) / 55.7 fF = -14.0 mV
+
+This is 4 % under the simulated held step at tt.
+
+Driven step. The dummy pulls Y up through its 0.54 fF over the full 1.5 V and takes its whole
+channel charge (0.5 fF times 0.15 V) from Y. That gives +15.8 mV on 56 fF, against +16.4 mV
+between the simulated driven and held steps at tt. The two device overlaps are equal (0.21 fF),
+and the channel charges cancel when the switch splits its charge in half. The residual is
+therefore the extra wiring coupling of DN over GN.
+
+::
+
+   step_driven = (0.33 fF - 0.26 fF) x 1.5 V / 56 fF = +1.9 mV
+
+That gives a ratio of about 0.13, close to every corner of the results.
+
+Edge order. With DN 0.25 ns early, DN has risen 0.38 V before GN starts to fall. About half of the
+0.2 fC that it couples in that time returns to A through the closed switch, which removes about
+1.8 mV. That is nearly the whole residual, and ``ratio_lead`` is close to zero. With DN late the
+switch is already open, the whole dummy charge stays on Y and ``ratio_lag`` is a little above
+``pedestal_ratio``. The slice will derive DN from GN after the buffer of GN, and DN will lag (Design
+review, section Review of the primitives, P2).
+
+Feedthrough. The shields leave 0.34 fF from A to Y, and the open switch adds nothing measurable.
+
+::
+
+   feedthrough = -0.5 V x 0.34 fF / 56.2 fF = -3.0 mV
+
+This matches the simulation to within 2 % at all four corners.
+
+Droop. The droop is the leakage current times 10.24 us over 56.2 fF, 0.18 mV per pA. We took the
+currents from operating points of the extracted devices at the hold state (Y at 0.5 V, A and GN at
+0 V, DN at 1.5 V).
+
+- The channel of the open switch leaks 0.04 pA at tt, 0.3 pA at ff and 0.36 pA at ss_85c.
+- The junctions on Y leak 6 fA at 27 C and 2.0 pA at 85 C.
+- ngspice puts its minimum conductance (gmin, 1 pS by default) across each junction. Y has three
+  (the drain of the switch and both sides of the dummy), which would draw 1.5 pA at 0.5 V, more
+  than the junctions leak at 27 C. The deck therefore sets gmin to 1 fS.
+
+The channel and junction currents give 0.007 mV at tt and 0.43 mV at ss_85c, against 0.009 mV
+and 0.43 mV simulated. At ff and 85 C, which is not a corner of this configuration, the currents
+sum to 8.9 pA, about 1.6 mV over one ramp.
+
+Diff pair
+---------
+
+``diff_pair_ref`` is an NMOS pair of W 2.3 um and L 0.35 um per finger, with 4 fingers a side
+(3.2 um2 of gate a side) in the common-centroid pattern. Its gate sequence is AABBBBAA. Source
+columns lie at both ends, and each drain column sits between the two fingers of one device. The
+end dummies sit on the tail S with their gates on VSS, so they carry no current and load neither
+drain. A common-centroid row needs a multiple of 4 fingers a side. The earlier ABBA row had DA at
+both ends with both dummies on it, which loaded DA more than DB.
+
+The deck draws 2 uA from the tail through an ideal current source, so each side carries 1 uA at
+balance. Both drains are held at ``{vdd}`` through zero-volt sources that sense the two currents.
+The inputs sit about the mid supply, and the differential input (GA less GB) is swept from -100 mV
+to 100 mV in 20 uV steps. The offset is the differential input at which the two drain currents are
+equal. ``vos_abs_uv`` is its magnitude in uV, and ``offset_mv`` its signed value in mV, which the
+mismatch row reads over its samples.
+
+Hand estimate
+~~~~~~~~~~~~~
+
+At 0.25 uA a finger the pair works in weak inversion (VGS 0.58 V against a threshold of 0.69 V).
+A finger has a gm of 5.86 uS and a gmb of 1.30 uS. A side then has 23.4 uS, and a rise of the
+source counts 1.22 times as much as the same change of the gate.
+
+The source wiring sets the offset. The inner source columns each carry two fingers (0.5 uA), and
+each end column carries one A finger beside a dummy that draws nothing (0.25 uA). The paths from
+the columns to the S track are of similar resistance, and the two A fingers on the end columns sit
+at about half the rise of the other six. The rise is the source voltage of a finger above the S
+port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fingers
+     - column current
+     - path to the S track
+     - source rise
+   * - A, end columns
+     - 0.25 uA
+     - 28 to 40 ohm, then 7 ohm to the finger
+     - 12.5 and 13.0 uV
+   * - A and B, the two shared columns
+     - 0.5 uA
+     - 85 ohm to each finger
+     - 23.7 and 24.9 uV
+   * - B, centre column
+     - 0.5 uA
+     - two 79 ohm risers in parallel, then 7 ohm to each finger
+     - 24.5 uV
+
+The rises include 2.4 to 3.6 uV along the S track itself. The A sources average 18.5 uV and the
+B sources 24.4 uV. Side A sits 5.9 uV lower and conducts more.
+
+::
+
+   offset = -1.22 x 5.9 uV = -7.2 uV
+
+The sign means that GA must sit below GB for balance. An operating point of the tt deck at zero
+input puts the source of each finger within 0.3 uV of these rises. With the drain resistors set to
+1 milliohm the offset moves by 0.025 uV, and the gate and body wiring add nothing measurable. The
+schematic pair reads no offset, and the extracted pair with its source resistors set to 1 milliohm
+reads 4 nV. Nearly the whole figure is therefore source wiring. The offset hardly moves with the
+corner, because the tail current and so the drops are fixed.
 
 Results
 -------
 
-The ratios, offsets and sigma below come from
-``signoff run signoff/primitives_sky130.toml``, run on 2026-12-23 on the
-extracted cells with ``switch_ref`` at W 0.84 um, L 0.15 um and
-``diff_pair_ref`` at W 2.0 um, L 0.8 um. The two steps come from
-``signoff sim signoff/primitives_sky130.toml switch`` on the same build, which
-prints the same ratios.
+Three figures are gated by the specification. The others are printed for the slice's design.
 
-=========  ===============  =============  ==============  ==============
-Corner     Step driven      Step held      pedestal_ratio  vos_abs_uv
-=========  ===============  =============  ==============  ==============
-tt         +2.03 mV         -42.72 mV      0.047           0.398 uV
-ss         +1.74 mV         -42.46 mV      0.041           0.401 uV
-ff         +2.22 mV         -42.86 mV      0.052           0.396 uV
-ss_85c     +1.75 mV         -42.54 mV      0.041           0.502 uV
-=========  ===============  =============  ==============  ==============
+.. list-table::
+   :header-rows: 1
 
-The offset sigma over the 40 mismatch samples at tt is 3.36 mV (stretch row,
-at most 5 mV).
+   * - row
+     - figure
+     - limit
+   * - switch_dummy
+     - ``switch.pedestal_ratio``
+     - at most 0.5 at each corner
+   * - diff_pair_symmetry
+     - ``diff_pair.vos_abs_uv``
+     - at most 100 uV at each corner
+   * - diff_pair_mismatch (stretch)
+     - ``diff_pair.offset_mv``, sigma of 40 fixed-seed samples at tt
+     - at most 5 mV
 
-Each ngspice run of the switch deck takes 0.4 s. A run of the diff pair deck
-takes 2.8 to 4.2 s, and 3.2 s on average for a mismatch sample.
+The switch columns below come from ``signoff sim signoff/primitives_sky130.toml switch`` and the
+``vos_abs_uv`` column from ``signoff sim signoff/primitives_sky130.toml diff_pair``, both run on
+2026-12-23 on the extracted cells of ``make primitives`` from the same day. The ``signoff run``
+of that day printed the same ratios and offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step_driven_mv
+     - step_held_mv
+     - pedestal_ratio
+     - ratio_lead
+     - ratio_lag
+     - feedthrough_mv
+     - droop_mv
+     - vos_abs_uv
+   * - tt
+     - +1.86
+     - -14.51
+     - 0.128
+     - 0.0008
+     - 0.144
+     - -3.00
+     - -0.009
+     - 7.19
+   * - ss
+     - +1.57
+     - -14.19
+     - 0.111
+     - 0.011
+     - 0.120
+     - -3.00
+     - -0.002
+     - 7.20
+   * - ff
+     - +2.06
+     - -14.80
+     - 0.139
+     - 0.020
+     - 0.163
+     - -3.01
+     - -0.055
+     - 7.18
+   * - ss_85c
+     - +1.59
+     - -14.40
+     - 0.110
+     - 0.004
+     - 0.123
+     - -2.99
+     - -0.43
+     - 7.19
+
+The offset sigma over the 40 mismatch samples at tt is 3.94 mV, from the last
+``signoff run signoff/primitives_sky130.toml`` on 2026-12-23. The ``signoff sim`` of the pair on
+the same day printed the same sigma.
+
+One ngspice run of the switch deck takes 0.6 to 0.9 s. A run of the diff pair deck takes 5.9 to
+7.1 s, and 6.0 s on average for a mismatch sample, with the runs sharing 8 cores.
