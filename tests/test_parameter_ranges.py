@@ -101,17 +101,12 @@ def test_every_diff_pair_choice_is_accepted(kit, out_dir, kind, pattern):
 
 # LEAST PITCH
 
-LEAST_PITCH_MISSES = {}
-
-
 def least_pitch_cases():
     cases = []
     for kit_name in kits.KITS:
         for module in (switch, diff_pair):
             family = module.__name__.rsplit(".", 1)[1]
-            reason = LEAST_PITCH_MISSES.get((kit_name, family))
-            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-            cases.append(pytest.param(kit_name, module, marks=marks, id=f"{kit_name}-{family}"))
+            cases.append(pytest.param(kit_name, module, id=f"{kit_name}-{family}"))
     return cases
 
 

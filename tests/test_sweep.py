@@ -15,9 +15,6 @@ SHAPES_PER_DEVICE = 150  # about twice the densest cell, the largest switch
 FAMILY_RANGES = {"switch": ("kind", "w", "l", "pitch_um"),
                  "diff_pair": ("kind", "w", "l", "fingers", "pattern", "pitch_um")}
 CHOICES = ("kind", "pattern")
-SWEEP_MISSES = {}
-
-
 def family_points(kit_name, family):
     points = []
     for entry in read_toml(sweep_path(kit_name)).get("cell", []):
@@ -54,9 +51,7 @@ def end_cases():
         for family, parameters in FAMILY_RANGES.items():
             for parameter in parameters:
                 for end in (("every",) if parameter in CHOICES else ("least", "largest")):
-                    reason = SWEEP_MISSES.get((kit_name, family, parameter, end))
-                    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-                    cases.append(pytest.param(kit_name, family, parameter, end, marks=marks,
+                    cases.append(pytest.param(kit_name, family, parameter, end,
                                               id=f"{kit_name}-{family}-{parameter}-{end}"))
     return cases
 

@@ -45,7 +45,7 @@ class Kit:
     def check_finger(self, kind, w, l):
         pass
 
-    def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net):
+    def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps):
         raise NotImplementedError
 
     def device_line(self, name, kind, d, g, s, b, w, l):
