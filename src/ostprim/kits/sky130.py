@@ -84,8 +84,7 @@ class Sky130(Kit):
     layers = LAYERS
     rules = RULES
     models = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
-    least_modelled_w = {"n": 0.36, "p": 0.42}  # model bins
-    least_w = {"n": 0.42, "p": 0.42}  # the drawn least, diff/tap.2 above the model bins
+    least_w = {"n": 0.42, "p": 0.42}  # diff/tap.2, above the nfet model bins from 0.36
     least_l = 0.15
     switch_w_step = 0.01  # keeps W/2 on the 5 nm grid
 
