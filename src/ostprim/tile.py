@@ -29,14 +29,13 @@ def abut(block, count, global_nets, name=None):
     def rename(net, index):
         return net if net in global_nets else f"{net}{index}"
 
+    order = []
     for index in range(count):
+        offset = index * pitch
         for net, metal, (x1, y1, x2, y2) in block.pins:
-            offset = index * pitch
             tile.port(rename(net, index), metal, (x1 + offset, y1, x2 + offset, y2))
         for kind, d, g, s, b, w, l in block.devices:
             tile.device(kind, *(rename(net, index) for net in (d, g, s, b)), w, l)
-    order = []
-    for index in range(count):
         order += [rename(net, index) for net in block.port_order or block.ports]
     tile.port_order = list(dict.fromkeys(order))
     tile.width_um = count * pitch

@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
 from ..block import Block
-from ..kits.base import ParameterError
 from ..geometry import PatternError, common_centroid, interdigitate, place_rows, route_to_tracks
+from ..kits.base import ParameterError
 from .params import L_RANGE, choice, in_range, whole
 
 KINDS = ("nmos", "pmos")
@@ -26,12 +26,12 @@ class DiffPairParams:
 def check(kit, params):
     choice("kind", params.kind, KINDS)
     choice("pattern", params.pattern, PATTERNS)
-    if params.pattern == "common_centroid" and isinstance(params.fingers, int) and params.fingers % 4:
-        raise ParameterError(f"fingers = {params.fingers} must be a multiple of 4 for common_centroid "
-                             f"(two units of two fingers a side), in its range {FINGERS[0]} to {FINGERS[1]}")
     in_range("w", params.w, kit.least_w[params.kind[0]], W_LARGEST, kit.grid)
     in_range("l", params.l, *L_RANGE, kit.grid)
-    whole("fingers", params.fingers, *FINGERS)
+    fingers = whole("fingers", params.fingers, *FINGERS)
+    if params.pattern == "common_centroid" and fingers % 4:
+        raise ParameterError(f"fingers = {fingers} must be a multiple of 4 for common_centroid "
+                             f"(two units of two fingers a side), in its range {FINGERS[0]} to {FINGERS[1]}")
     in_range("pitch_um", params.pitch_um, *PITCH_RANGE)
 
 
