@@ -230,8 +230,9 @@ Three figures are gated by the specification. The others are printed for the sli
 
 The switch columns below come from ``signoff sim signoff/primitives_sky130.toml switch`` and the
 ``vos_abs_uv`` column from ``signoff sim signoff/primitives_sky130.toml diff_pair``, both run on
-2026-12-23 on the extracted cells of ``make primitives`` from the same day. The ``signoff run``
-of that day printed the same ratios and offsets.
+2026-12-23 on the extracted cells of ``make primitives`` from the same day, after the rows were
+centred in the pitch and the tap rails ran to the tap ends. The ``signoff run`` of that day printed
+the same ratios and offsets.
 
 .. list-table::
    :header-rows: 1
@@ -246,45 +247,79 @@ of that day printed the same ratios and offsets.
      - droop_mv
      - vos_abs_uv
    * - tt
-     - +1.86
+     - +1.85
      - -14.51
      - 0.128
-     - 0.0008
-     - 0.144
+     - 0.0015
+     - 0.143
      - -3.00
      - -0.009
      - 7.19
    * - ss
-     - +1.57
+     - +1.56
      - -14.19
-     - 0.111
-     - 0.011
-     - 0.120
+     - 0.110
+     - 0.010
+     - 0.119
      - -3.00
      - -0.002
      - 7.20
    * - ff
-     - +2.06
-     - -14.80
-     - 0.139
-     - 0.020
-     - 0.163
+     - +2.05
+     - -14.79
+     - 0.138
+     - 0.021
+     - 0.162
      - -3.01
      - -0.055
      - 7.18
    * - ss_85c
-     - +1.59
+     - +1.58
      - -14.40
-     - 0.110
+     - 0.109
      - 0.004
-     - 0.123
+     - 0.122
      - -2.99
      - -0.43
      - 7.19
 
-The offset sigma over the 40 mismatch samples at tt is 3.94 mV, from the last
+The offset sigma over the 40 mismatch samples at tt is 3.86 mV, from the last
 ``signoff run signoff/primitives_sky130.toml`` on 2026-12-23. The ``signoff sim`` of the pair on
 the same day printed the same sigma.
+
+Folded pair
+-----------
+
+We ran the diff pair deck outside CI on a folded pair, the sweep's ``diff_pair_n_cc8`` (NMOS, W
+2.3 um, L 0.35 um, 8 fingers a side, common centroid), built under the name ``diff_pair_ref`` in a
+configuration of its own with wire resistance, and ran
+``signoff sim CONFIG diff_pair`` on 2026-12-23. At 10 um the pair folds into two rows, ``ABAB``
+over ``BABA`` in units of two fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - fingers a side
+     - rows
+     - vos_abs_uv, tt to ss_85c
+     - offset sigma at tt, 40 samples
+   * - diff_pair_ref
+     - 4
+     - 1
+     - 7.18 to 7.20
+     - 3.86 mV
+   * - diff_pair_n_cc8, folded
+     - 8
+     - 2
+     - 0.374 to 0.375
+     - 2.73 mV
+
+The gate area doubles, so mismatch should fall by the square root of two, to 3.86 / 1.414 =
+2.73 mV, which is the simulated sigma. The systematic offset of the reference pair comes from the
+two A fingers on the end source columns (section Diff pair, Hand estimate). In the folded pair each row has
+one A finger and one B finger on its end columns (``AABBAABB`` over ``BBAABBAA``), so the end
+columns no longer favour a side, and the rest is 0.37 uV.
 
 One ngspice run of the switch deck takes 0.6 to 0.9 s. A run of the diff pair deck takes 5.9 to
 7.1 s, and 6.0 s on average for a mismatch sample, with the runs sharing 8 cores.

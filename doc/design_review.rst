@@ -206,8 +206,149 @@ model of the switch where a case needed numbers.
        only below about L 0.37 um.
      - low
      - Fold into rows, and let the sizing study treat a refused point as infeasible.
-     - Open. A refused pair names pitch_um. The plan's statement that every primitive folds its
-       fingers does not hold yet.
+     - Fixed for the pair and the transmission gate (Primitives, section Folding). Only a single
+       unit with its dummies that is wider than the pitch is refused, naming pitch_um. The sizing
+       study is not built yet.
 
 The reviewer found sound the least NMOS switch of 0.84 um, which departs from the plan's 0.72 um
 because Magic's rule diff/tap.2 refuses a 0.36 um dummy outside standard cells.
+
+Random draw of the primitives
+-----------------------------
+
+Twenty-four points drawn at random inside the documented ranges of switch and diff_pair on
+SKY130 were built and signed off for DRC, LVS and extraction. Three switches failed DRC. The
+causes were found in the device core, and the three points stay in the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - point
+     - cause
+     - fix and run
+   * - switch_n_random_b (nmos 2.19/0.685 at 11.85 um), licon.1 and licon.3
+     - The gate contact was centred at the gate's middle, half a grid step off for an L of an
+       odd number of 5 nm steps, and each edge was snapped on its own. Which way a half step
+       rounded depended on the absolute position, so some cuts came out 0.165 um wide and others
+       did not (switch_tg_random_a, with L 0.635 um, had none).
+     - The contact sits on the snapped centre and its pad differs from L by an even number of
+       steps. With this fix alone the point passed DRC in ``signoff run --only drc``. A test
+       holds every vertex on the grid and every cut at its drawn size over even and odd L and
+       W/2, for every kind of both families.
+   * - all three, li.3 and met1.2 at the tap
+     - Rows of one polarity share a tap edge, but each tap's li and met1 rails ended short of
+       the tap by a distance that depended on how many cuts fit the tap, and came within
+       0.145 um on li and 0.025 um on met1 of the next row's.
+     - The rails run to the tap ends and merge, and the cuts keep half their spacing from the
+       ends. Rows that would share a tap must share their body net. With this fix alone the li
+       and met1 faults of all three points were gone.
+
+After both fixes three further draws of 200 points each (seeds 11 to 13) built 589 cells, and
+every one passed DRC, LVS and extraction. The sweep now holds 28 cells, all of which pass in
+``signoff run signoff/primitives_sky130.toml``.
+
+Review of folding
+-----------------
+
+One reviewer read the requirements for folding and the folding plan, without the code, and
+checked cases by calculation, by a small KLayout DRC layout and by a Magic extraction of two
+spines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - state
+   * - F1
+     - The plan's tests left out the pair bench on a folded pair, so diff_pair_symmetry was never
+       measured on one.
+     - high
+     - Run the bench on the folded 8-finger common-centroid pair at every corner.
+     - Done outside CI (Primitive testbenches, section Folded pair). The pair reads 0.37 uV.
+   * - F2
+     - The sweep list did not name the three points of the random draw.
+     - medium
+     - Add them to the SKY130 sweep.
+     - Fixed. All three pass DRC, LVS and extraction in CI.
+   * - F3
+     - The plan put the licon fault on the parity of L alone, but switch_tg_random_a has an odd L
+       and no such fault, and an odd W/2 was not ruled out.
+     - medium
+     - Check every vertex and cut over L parity, W/2 parity and kind.
+     - Fixed. The half step rounded by position (table above). The grid test covers L and W/2
+       of both parities, and the old contact code fails it on 14 of 40 points.
+   * - F4
+     - Adjacent A and Y spines of a folded transmission gate couple about 0.69 fF, as much as a
+       supply shield.
+     - medium
+     - Put a supply spine between A and Y.
+     - Fixed. The p tier takes a VSS track and a VSS spine runs between A and Y. Extracted A to
+       Y is 0.89 fF against 1.72 fF without it and 0.66 fF unfolded (W 1 um, L 0.3 um).
+   * - F5
+     - With one track order in every tier DB and GB risers were longer than DA and GA.
+     - medium
+     - Swap the A and B slots in the mirrored tiers.
+     - Fixed. The upper half of the stack takes the A and B tracks and straps swapped, and every
+       spine spans the whole stack. A test holds the li, met1, met2 and met3 of DA and DB, and of
+       GA and GB, within 1 %. Extracted couplings of the 8-finger pair agree within 1.1 %.
+   * - F6
+     - Spines centred in the cell but rows placed from the left margin put GA and GB over
+       different units.
+     - low
+     - Centre the rows or the spines.
+     - Fixed. Every tier is centred in the pitch.
+   * - F7
+     - The spines take met3 across the middle of a folded cell, where the slice may want its
+       vertical column tracks.
+     - medium
+     - Name the spine lanes and keep reserved tracks clear of them.
+     - Open, the slice floorplan (with P8). A stack of n spines takes n times 0.63 um of met3
+       about the cell centre.
+   * - F8
+     - No abutted array had a folded cell with a well, so n-well spacing between columns was not
+       tested on one.
+     - medium
+     - Build arrays of a folded pmos pair and of the folded transmission gate.
+     - Fixed. diff_pair_p_id8_x3 and switch_tg_folded_x3 pass DRC and LVS. Wells keep 0.64 um
+       from the side edges, and the fit includes that margin.
+   * - F9
+     - Tiers that hold different numbers of tracks have different heights, so a mirror whose
+       tiers differ would lose its centroid in y by half a track.
+     - medium
+     - Use one tier height over the whole stack.
+     - Open, the current mirror. The pair's tiers hold the same number of tracks, and its GDS
+       centroids are tested.
+   * - F10
+     - A row-major fold of an interdigitated pair keeps A left of B in every row.
+     - low
+     - Fold interdigitated pairs serpentine.
+     - Fixed. With an even number of rows the interdigitated pair is on one centroid across the
+       row. With one unit a row its sides stay a tier apart, which is the pattern's nature.
+   * - F11
+     - An 8-finger common-centroid pair at 10 um might not fold at all at small L.
+     - low
+     - Fix L and test the row count.
+     - Fixed. diff_pair_n_cc8 (L 0.35 um) folds into two rows, and the test holds the count.
+   * - F12
+     - A unit count with no divisor but itself and one (5 or 7 units of a mirror) folds only one
+       unit a row.
+     - low
+     - Pad with dummy units at the centre.
+     - Open, the current mirror. The pair's counts (2 to 8 units) are even.
+   * - F13
+     - The pedestal of a folded transmission gate is not measured, and its Y spine passes over
+       the p tier.
+     - medium
+     - Run the switch bench on it.
+     - Open. The switch bench drives an nmos switch's ports. Extracted couplings from Y to the
+       four phases rise by 0.013 to 0.063 fF over the unfolded gate's.
+   * - F14
+     - Merged rails would short two rows on different body nets.
+     - low
+     - Merge only rails of one net.
+     - Fixed. Rows that would share a tap must share their body net, and a test holds it.

@@ -22,9 +22,29 @@ design rules, section Periphery Rules) are in the kit module. Two of them set th
 - A poly contact keeps 0.235 um from a p diffusion (licon.9 with psd.5a), which sets the gap from
   a row to its gate straps and to its tap.
 
-Rows of one polarity share their tap edge, so that taps, implants and wells merge. An n row keeps
-0.4 um from a p row's well. The n row's diffusion lies 0.6 um inside its own edge, so the
-n-well keeps well over 0.34 um from it (diff/tap.9).
+Rows of one polarity share their tap edge, so that taps, implants and wells merge. The li and met1
+rails of a tap run to its ends and merge with the next row's, and the tap's cuts keep half their
+spacing from its ends. An n row keeps 0.4 um from a p row's well. The n row's diffusion lies 0.6 um
+inside its own edge, so the n-well keeps well over 0.34 um from it (diff/tap.9). The rows of a tier
+are centred in the pitch.
+
+A gate contact sits on the gate's centre snapped to the 5 nm grid, and its poly pad differs from L
+by an even number of grid steps. For an L of an odd number of steps the cut then lies half a step
+off the gate's middle, and every edge stays on the grid.
+
+Two faults of the first row showed up in a random draw of 24 points, and both were fixed in the
+device core for every W, L and pitch:
+
+- A gate contact centred at the gate's middle for an L of an odd number of steps (0.685 um) had
+  both edges snapped on their own, and drew a 0.165 um cut (licon.1).
+- The tap rails ended short of the tap ends, by a distance that depended on how many cuts fit the
+  tap. Where two rows of one polarity share a tap edge the rails came within 0.145 um on li (li.3)
+  and 0.025 um on met1 (met1.2).
+
+The three points (``switch_tg_random_a``, ``switch_n_random_b`` and ``switch_tg_random_c``) are in the
+sweep. After the fixes, three further draws of 200 points each (seeds 11 to 13) built 589 cells,
+and every one passed DRC, LVS and extraction in ``signoff run --only drc,lvs,pex``. The 11 points
+that were refused (ten switches and one pair) each had a single unit wider than the pitch.
 
 Tracks
 ------
@@ -38,10 +58,107 @@ Above the rows each net has one met2 track, and every riser ends on its net's tr
 - Every other shape keeps half its layer's spacing from the side edges, and from the top and bottom
   of the cell boundary, where bands abut along the column. The well keeps 0.64 um.
 
-Three columns abutted at the pitch are drawn for each reference cell and for the cell at each
-family's least pitch (``switch_ref_x3``, ``diff_pair_ref_x3``, ``switch_n_pitch5_x3``,
-``diff_pair_n_wide_x3``). They are drawn flat, with column nets renamed per column (A0, A1, ...), and go through DRC and LVS beside the
-single cells. A short between neighbouring columns fails their LVS.
+Three columns abutted at the pitch are drawn for each reference cell, for the cells at the least
+pitches and for folded cells (``switch_ref_x3``, ``diff_pair_ref_x3``, ``switch_n_pitch5_x3``,
+``diff_pair_n_wide_x3``, ``diff_pair_n_pitch5_x3``, ``diff_pair_n_cc8_x3``,
+``diff_pair_p_id8_x3``, ``switch_tg_folded_x3``). They are drawn flat, with column nets renamed per column (A0, A1, ...),
+and go through DRC and LVS beside the single cells. A short between neighbouring columns fails
+their LVS.
+
+Folding
+-------
+
+A primitive whose row would be wider than the pitch is built as a stack of tiers along the column.
+Each tier holds rows side by side as above, with its own group of met2 tracks directly above it
+for the nets of that tier only. The next tier starts 0.2 um above the last track, and further up
+where a p row's well would come within the well spacing of the well below.
+
+- In a stack every track is 0.28 um tall at a pitch of 0.42 um, so that a via2 sits inside it
+  (via2.4). A single tier keeps the 0.26 um track at 0.40 um.
+- A net with tracks in two or more groups is joined by a vertical met3 spine, 0.33 um wide at a
+  pitch of 0.63 um, with a via2 on each of its tracks. The spines are centred in the pitch in an
+  order the primitive gives, and every spine spans the whole stack, so that spines of nets placed
+  alike in mirrored tiers have the same length.
+- A global net keeps its pins on both side edges at every track it has. A column net has one pin,
+  on its highest track.
+
+A diff pair folds its unit sequence. A unit is two fingers of one side around their drain. The
+pair takes the longest row of k units, with k dividing the number of units, that fits the pitch
+with a dummy at each end, and fills the rows with the sequence from the bottom. A common-centroid
+sequence is a palindrome, so the unit at row r and place c is the unit at row R-1-r and place
+k-1-c. A and B then share one centroid in both directions, and with two rows the second row is the
+first one mirrored (``ABAB`` over ``BABA`` for 8 fingers a side). Every row has its own end dummies
+and tap. Rows in the upper half of the stack take their A and B straps and tracks in swapped
+order (DB DA GB GA S and the body), so that both sides rise the same lengths and pass under the
+same tracks. The spines run body, GA, DA, S, DB, GB, body from the left, so the A and B spines
+mirror each other about the centre. An interdigitated pair folds serpentine, every second row
+reversed, which with an even number of rows puts A and B on one centroid across the row.
+
+A transmission gate that does not fit in one tier folds into its n unit with the tracks A VSS Y VSS
+GN DN and its p unit above with A VDD Y VDD GP DP VSS. A and Y cross on spines with a VSS spine
+between them, and Y keeps its supply shields in both groups. An nmos or pmos switch is one unit
+and does not fold.
+
+Extracted couplings of two folded cells, from ``signoff extract`` on 2026-12-23, against the same
+devices in one tier:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - coupling
+     - one tier
+     - folded
+   * - transmission gate, W 1 um, L 0.3 um (12 um, and 6 um folded)
+     - A to Y
+     - 0.66 fF
+     - 0.89 fF (1.72 fF with adjacent A and Y spines)
+   * - the same
+     - Y to GN, DN, GP, DP
+     - 0.31, 0.35, 0.29, 0.33 fF
+     - 0.32, 0.41, 0.34, 0.38 fF
+   * - pair, W 2.3 um, L 0.35 um, 8 fingers a side, at 10 um
+     - DA to GA and DB to GB
+     -
+     - 1.93 and 1.92 fF
+   * - the same
+     - DA to S and DB to S
+     -
+     - 4.68 and 4.71 fF
+
+Only a single unit with its dummies that is wider than the pitch is refused, naming ``pitch_um``.
+The least L that is refused on SKY130, for the largest W (the width does not depend on W):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pitch
+     - pair nmos
+     - pair pmos
+     - switch nmos
+     - switch pmos and tg
+   * - 5 um
+     - 0.275 um
+     - 0.25 um
+     - 0.2 um
+     - every L
+   * - 5.5 um
+     -
+     -
+     - 0.45 um
+     - 0.395 um
+   * - 6 um
+     -
+     -
+     - 0.7 um
+     - 0.645 um
+   * - 6.5 um
+     - 0.65 um
+     - 0.625 um
+     - none
+     - none
+
+From a pitch of 7.22 um no point of either family is refused.
 
 Switch
 ------
@@ -77,7 +194,7 @@ W runs from twice the least drawn W to 4 um on a 0.01 um step, so the dummy's W/
 Diff pair
 ---------
 
-The pair is one row with a tied-off dummy at each end. Its ports are DA DB GA GB S and the body
+The pair is one row, or several when it folds, with a tied-off dummy at each end of every row. Its ports are DA DB GA GB S and the body
 (VSS for nmos, VDD for pmos). Each finger is one gate, and ``fingers`` counts the fingers of one
 side (2 to 8, even).
 
@@ -98,6 +215,5 @@ drains carry equal junction capacitance. A common-centroid row needs a multiple 
 side. The end dummies sit on the tail S, with their gates on the body.
 
 W per finger runs from the least drawn W to 5 um, L from 0.15 um to 0.8 um, and ``pitch_um`` from
-6.5 um to 20 um, because the least pair row is about 6.1 um wide. A set of parameters whose row
-is wider than the pitch is refused with an error that names ``pitch_um``. Folding a wide pair into
-several rows is not built yet.
+5 um to 20 um, because one unit with its dummies is 4.66 um wide at the least L. A pair wider than
+the pitch folds into rows (section Folding).

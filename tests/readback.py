@@ -1,5 +1,6 @@
+import os
 import re
-from collections import Counter
+from collections import Counter, namedtuple
 
 import klayout.db as db
 
@@ -162,3 +163,211 @@ def compare(gds_path, spice_path, kit, pitch=None, ports_expected=None, several=
     if ports_expected is not None and list(ports_expected) != ports:
         problems.append(f"port order: declared {' '.join(ports_expected)}, subckt {' '.join(ports)}")
     return problems
+
+
+# PER-DEVICE READBACK
+
+GdsDevice = namedtuple("GdsDevice", "polarity w l gate x y")
+SpiceDevice = namedtuple("SpiceDevice", "polarity w l gate")
+
+CONDUCTORS = ("poly", "li", "met1", "met2", "met3")
+CUTS = (("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"))
+LABELS = (("met2_label", "met2"), ("met3_label", "met3"))
+
+
+def _load_layout(path):
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"layout {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"layout {path} cannot be read: {error}") from error
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise ValueError(f"layout {path} has {len(tops)} top cells, not one")
+    return layout, layout.cell(tops[0])
+
+
+def _layer_index(layout, kit, key):
+    """Layer index of a kit layer in a layout, None where the kit or the layout lacks it."""
+    if key not in kit.layers:
+        return None
+    return layout.find_layer(*kit.layers[key])
+
+
+def _texts(layout, cell, index):
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            yield shape.text_string, shapes.trans() * shape.text_pos
+        shapes.next()
+
+
+def _gate_size(gate, diff):
+    """W and L in database units of a rectangular gate, or None if its run is unclear."""
+    box = gate.bbox()
+    run = diff.interacting(db.Region(gate)).bbox()
+    along_x = run.left < box.left or run.right > box.right
+    along_y = run.bottom < box.bottom or run.top > box.top
+    if along_x == along_y:
+        return None
+    return (box.height(), box.width()) if along_x else (box.width(), box.height())
+
+
+def _extract(path, kit):
+    """Connectivity of a cell from poly and diffusion to met3, with the nets named by label."""
+    layout, cell = _load_layout(path)
+    dbu = layout.dbu
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(key):
+        index = _layer_index(layout, kit, key)
+        return netlist.make_layer(index, key) if index is not None else netlist.make_layer(key)
+
+    regions = {key: layer(key) for key in CONDUCTORS + ("diff", "tap", "licon", "mcon", "via1", "via2")}
+    poly, diff, licon = regions["poly"], regions["diff"], regions["licon"]
+
+    # CONTACT CLASSES
+    # A licon sharing area with poly contacts the poly alone and one on diffusion
+    # contacts that alone, so a gate contact that touches diffusion cannot short to it.
+    poly_contact = licon.overlapping(poly)
+    diffusion = (diff - poly) + regions["tap"]
+    diffusion_contact = licon.not_overlapping(poly).overlapping(diffusion)
+    for name, region in (("poly_contact", poly_contact), ("diffusion", diffusion),
+                         ("diffusion_contact", diffusion_contact)):
+        netlist.register(region, name)
+
+    # CONNECTIVITY
+    for key in CONDUCTORS:
+        netlist.connect(regions[key])
+    netlist.connect(diffusion)
+    netlist.connect(poly, poly_contact)
+    netlist.connect(poly_contact, regions["li"])
+    netlist.connect(diffusion, diffusion_contact)
+    netlist.connect(diffusion_contact, regions["li"])
+    for low, cut, high in CUTS:
+        netlist.connect(regions[cut])
+        netlist.connect(regions[low], regions[cut])
+        netlist.connect(regions[cut], regions[high])
+    netlist.extract_netlist()
+
+    # NET NAMES FROM LABELS
+    names = {}
+    for label_key, metal in LABELS:
+        index = _layer_index(layout, kit, label_key)
+        if index is None:
+            continue
+        for text, position in _texts(layout, cell, index):
+            net = netlist.probe_net(regions[metal], position)
+            if net is None:
+                raise ValueError(f"label {text} at ({position.x * dbu:g}, {position.y * dbu:g}) um "
+                                 f"lies on no {metal} in {path}")
+            names.setdefault(net.cluster_id, set()).add(text)
+    return layout, cell, netlist, regions, names
+
+
+def net_area_um2(path, kit, key):
+    """Area of one conducting layer on each labelled net, in um2."""
+    layout, cell, netlist, regions, names = _extract(path, kit)
+    areas = {}
+    for net in netlist.netlist().top_circuit().each_net():
+        labels = names.get(net.cluster_id, ())
+        if len(labels) > 1:
+            raise ValueError(f"a net of {path} is labelled {', '.join(sorted(labels))}")
+        if labels:
+            shapes = netlist.shapes_of_net(net, regions[key], True)
+            areas[next(iter(labels))] = shapes.merged().area() * layout.dbu ** 2
+    return areas
+
+
+def read_gds_devices(path, kit):
+    """Every gate of a cell as a GdsDevice, with W, L and centre in um and its labelled net."""
+    layout, cell, netlist, regions, names = _extract(path, kit)
+    dbu = layout.dbu
+    poly = regions["poly"]
+
+    # GATES
+    # Flat copies of the layers give the geometry, because regions derived from the
+    # netlist's own layers after extraction gave empty bounding boxes.
+    drawn = {key: _region(layout, cell, kit, key) for key in ("poly", "diff", "nwell")}
+    nwell = drawn["nwell"].merged()
+    merged_diff = drawn["diff"].merged()
+    devices = []
+    for gate in (drawn["poly"] & merged_diff).merged().each():
+        box = gate.bbox()
+        x, y = round((box.left + box.right) / 2 * dbu, 4), round((box.bottom + box.top) / 2 * dbu, 4)
+        place = f"gate at ({x:g}, {y:g}) um in {path}"
+        if not gate.is_box():
+            raise ValueError(f"{place} is not a rectangle")
+        size = _gate_size(gate, merged_diff)
+        if size is None:
+            raise ValueError(f"{place} has no single diffusion run")
+        net = netlist.probe_net(poly, box.center())
+        labels = sorted(names.get(net.cluster_id, ())) if net is not None else []
+        if not labels:
+            raise ValueError(f"{place} is on a net with no label")
+        if len(labels) > 1:
+            raise ValueError(f"{place} is on a net labelled {', '.join(labels)}")
+        polarity = "p" if (db.Region(gate) - nwell).is_empty() else "n"
+        width, length = size
+        devices.append(GdsDevice(polarity, round(width * dbu, 4), round(length * dbu, 4), labels[0], x, y))
+    if not devices:
+        raise ValueError(f"layout {path} holds no gate")
+    return sorted(devices, key=lambda device: (device.y, device.x))
+
+
+def read_spice_devices(path, kit):
+    """Devices of the one subcircuit in a netlist as SpiceDevice records, in netlist order."""
+    polarity_of = {model.lower(): polarity for polarity, model in kit.models.items()}
+    with open(path) as handle:
+        lines = spice_lines(handle.read())
+    subcircuits, devices, inside = 0, [], False
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            subcircuits += 1
+            inside = True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if keyword[0] not in "xm":
+            continue
+        if not inside:
+            raise ValueError(f"device outside a subcircuit in {path}: {line!r}")
+        models = [index for index, token in enumerate(tokens) if token.lower() in polarity_of]
+        if len(models) != 1:
+            raise ValueError(f"no single kit model in {path}: {line!r}")
+        model = models[0]
+        if model != 5:
+            raise ValueError(f"device in {path} has {model - 1} terminals, not d g s b: {line!r}")
+        values = dict(token.lower().split("=", 1) for token in tokens[model + 1:] if "=" in token)
+        if "w" not in values or "l" not in values:
+            raise ValueError(f"device in {path} lacks w or l: {line!r}")
+        polarity = polarity_of[tokens[model].lower()]
+        devices.append(SpiceDevice(polarity, length_um(values["w"]), length_um(values["l"]), tokens[2]))
+    if subcircuits != 1:
+        raise ValueError(f"{path} holds {subcircuits} subcircuits, not one")
+    if not devices:
+        raise ValueError(f"{path} holds no device")
+    return devices
+
+
+def side_summary(devices):
+    """Per gate net, the device count and the sorted (W, L) sizes it has."""
+    sizes = {}
+    for device in devices:
+        sizes.setdefault(device.gate, []).append((device.w, device.l))
+    return {gate: (len(found), tuple(sorted(set(found)))) for gate, found in sorted(sizes.items())}
+
+
+def side_centroids(devices):
+    """Per gate net, the mean gate centre (x, y) in um."""
+    places = {}
+    for device in devices:
+        places.setdefault(device.gate, []).append((device.x, device.y))
+    return {gate: (round(sum(x for x, _ in found) / len(found), 4), round(sum(y for _, y in found) / len(found), 4))
+            for gate, found in sorted(places.items())}

@@ -25,6 +25,7 @@ class Row:
     body: Terminal = None
     bbox: tuple = None
     skirt: tuple = (0.0, 0.0)  # bbox edge to tap edge, left and right
+    well: tuple = None  # n-well box of a p row
 
 
 class Kit:

@@ -54,6 +54,13 @@ RULES = {
     "m2_space": 0.14,  # m2.2
     "m2_via_enclosure": 0.055,  # m2.4
     "m2_via_enclosure_one": 0.085,  # m2.5
+    "via2_size": 0.20,  # via2.1a
+    "via2_space": 0.20,  # via2.2
+    "m2_via2_enclosure": 0.04,  # via2.4
+    "m2_via2_enclosure_one": 0.085,  # via2.4a
+    "m3_via2_enclosure": 0.065,  # met3.4
+    "m3_width": 0.30,  # met3.1
+    "m3_space": 0.30,  # met3.2
 }
 
 LAYERS = {
@@ -74,6 +81,10 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "boundary": (235, 4),
 }
 
@@ -96,6 +107,13 @@ class Sky130(Kit):
     edge_margin = 0.64  # half the well spacing (nwell.2a), for abutment
     column_track_inset = 0.35  # column nets of neighbours stay 0.7 um apart
 
+    # Stacked tiers: tracks tall enough to hold a via2, and met3 spines across the groups
+    stacked_track_height = RULES["via2_size"] + 2 * RULES["m2_via2_enclosure"]
+    stacked_track_pitch = stacked_track_height + RULES["m2_space"]
+    spine_width = RULES["via2_size"] + 2 * RULES["m3_via2_enclosure"]
+    spine_pitch = spine_width + RULES["m3_space"]
+    tier_gap = 0.20  # last track of a group to the next tier's rows
+
     # Least spacing of each drawn layer, of which a cell keeps half from its edges
     edge_spacing = {
         "nwell": RULES["nwell_space"], "diff": RULES["diff_space"], "tap": RULES["diff_space"],
@@ -103,6 +121,7 @@ class Sky130(Kit):
         "nsdm": 0.38, "psdm": 0.38,  # nsd.2, psd.2
         "li": RULES["li_space"], "mcon": RULES["mcon_space"], "met1": RULES["m1_space"],
         "via1": RULES["via_space"], "met2": RULES["m2_space"],
+        "via2": RULES["via2_space"], "met3": RULES["m3_space"],
     }
 
     def check_finger(self, kind, w, l):
@@ -119,11 +138,28 @@ class Sky130(Kit):
 
     # FINGER ROW
 
+    def gate_pad_width(self, l):
+        """Poly pad under a gate contact, centred on the gate.
+
+        A pad narrower than L takes L. Otherwise pad and L differ by an even number of
+        grid steps, so both pad edges stay on the grid for an L of odd steps."""
+        r = self.rules
+        pad = r["licon_size"] + 2 * r["poly_licon_enclosure"]
+        if l >= pad - 1e-9:
+            return l
+        if round((pad - l) / self.grid) % 2:
+            pad += self.grid
+        return self.snap(pad)
+
+    def gate_centre(self, gate_x, l):
+        """Contact centre of a gate; half a grid step left of the middle for an L of odd steps."""
+        return self.snap(math.floor(round((gate_x + l / 2) / self.grid, 3)) * self.grid)
+
     def column_width(self, l):
         """Inner source/drain column, wide enough for gate pads side by side."""
         r = self.rules
         contact = 2 * r["licon_gate_space"] + r["licon_size"]
-        pad = r["licon_size"] + 2 * r["poly_licon_enclosure"]
+        pad = self.gate_pad_width(l)
         return self.snap(max(contact, pad + r["poly_space"] - l if l < pad else contact))
 
     def end_width(self):
@@ -189,7 +225,8 @@ class Sky130(Kit):
             row.columns.append(Terminal(net, "met1", (centre - half, m1_low, centre + half, m1_high)))
 
         # GATES AND TOP STRAPS
-        pad_width = max(l, lc + 2 * r["poly_licon_enclosure"])
+        pad_width = self.gate_pad_width(l)
+        pad_grow = (pad_width - l) / 2
         strap_pitch = lc + r["li_licon_enclosure_one"] + r["li_space"]
         strap_base = y0 + w + r["poly_licon_pdiff_space"] + 0.01
         last_column = centres[-1] + self.riser_width / 2
@@ -202,12 +239,12 @@ class Sky130(Kit):
             if not members:
                 raise ValueError(f"strap {net} has no gate")
             for k in members:
-                cx = gate_x[k] + l / 2
+                cx = self.gate_centre(gate_x[k], l)
                 block.box("poly", gate_x[k], y0 - r["poly_endcap"], gate_x[k] + l, y + lc + r["poly_licon_enclosure_one"])
-                block.box("poly", cx - pad_width / 2, y - r["poly_licon_enclosure_one"], cx + pad_width / 2,
+                block.box("poly", gate_x[k] - pad_grow, y - r["poly_licon_enclosure_one"], gate_x[k] + l + pad_grow,
                           y + lc + r["poly_licon_enclosure_one"])
                 block.box("licon", cx - lc / 2, y, cx + lc / 2, y + lc)
-            first = gate_x[members[0]] + l / 2 - lc / 2 - r["li_licon_enclosure_one"]
+            first = self.gate_centre(gate_x[members[0]], l) - lc / 2 - r["li_licon_enclosure_one"]
             rx = riser_x[s]
             strap_top = y + lc + r["li_licon_enclosure_one"]
             block.box("li", first, y, rx + lc / 2 + r["li_licon_enclosure_one"], strap_top)
@@ -226,10 +263,10 @@ class Sky130(Kit):
         pad_top = self.snap(lowest_strip - r["li_space"] - r["li_licon_enclosure_one"] - 2 * self.grid)
         tied = [k for k, g in enumerate(gates) if g == body_net]
         for k in tied:
-            cx = gate_x[k] + l / 2
+            cx = self.gate_centre(gate_x[k], l)
             block.box("poly", gate_x[k], pad_top - lc - r["poly_licon_enclosure_one"], gate_x[k] + l, y0 + w + r["poly_endcap"])
-            block.box("poly", cx - pad_width / 2, pad_top - lc - r["poly_licon_enclosure_one"], cx + pad_width / 2,
-                      pad_top + r["poly_licon_enclosure_one"])
+            block.box("poly", gate_x[k] - pad_grow, pad_top - lc - r["poly_licon_enclosure_one"],
+                      gate_x[k] + l + pad_grow, pad_top + r["poly_licon_enclosure_one"])
             block.box("licon", cx - lc / 2, pad_top - lc, cx + lc / 2, pad_top)
         if tied:
             block.box("npc", x0, pad_top - lc - r["npc_licon_enclosure"], x0 + length, pad_top + r["npc_licon_enclosure"])
@@ -250,16 +287,16 @@ class Sky130(Kit):
         tap_cuts = self.contact_stack(tap_left, tap_right, lc, r["licon_space"], r["tap_licon_enclosure_one"])
         for x in tap_cuts:
             block.box("licon", x, cut_y, x + lc, cut_y + lc)
-        li_left = tap_cuts[0] - r["li_licon_enclosure_one"]
-        li_right = tap_cuts[-1] + lc + r["li_licon_enclosure_one"]
-        block.box("li", li_left, cut_y, li_right, cut_y + lc)
-        for x in self.contact_stack(li_left, li_right, r["mcon_size"], r["mcon_space"], 0.0):
+        # Rails run to the tap ends, so that rows sharing a tap edge merge their rails,
+        # and cuts keep half their spacing from those ends.
+        block.box("li", tap_left, cut_y, tap_right, cut_y + lc)
+        mcon_clear = r["mcon_space"] / 2
+        for x in self.contact_stack(tap_left, tap_right, r["mcon_size"], r["mcon_space"], mcon_clear):
             block.box("mcon", x, cut_y, x + lc, cut_y + lc)
-        rail = (li_left - r["m1_mcon_enclosure_one"], cut_y - r["m1_mcon_enclosure"],
-                li_right + r["m1_mcon_enclosure_one"], cut_y + lc + r["m1_mcon_enclosure"])
+        rail = (tap_left, cut_y - r["m1_mcon_enclosure"], tap_right, cut_y + lc + r["m1_mcon_enclosure"])
         block.box("met1", *rail)
         for k in tied:
-            cx = gate_x[k] + l / 2
+            cx = self.gate_centre(gate_x[k], l)
             block.box("li", cx - lc / 2, cut_y, cx + lc / 2, pad_top + r["li_licon_enclosure_one"])
         row.body = Terminal(body_net, "met1", (body_x - self.riser_width / 2, rail[1], body_x + self.riser_width / 2, rail[3]))
 
@@ -275,6 +312,7 @@ class Sky130(Kit):
         bottom = tap_low - grow
         if kind == "p":
             bottom = min(bottom, well[1])
+        row.well = well if kind == "p" else None
         row.bbox = (left, bottom, right, top)
         row.skirt = (tap_left - left, right - tap_right)
         return row

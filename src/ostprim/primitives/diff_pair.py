@@ -1,14 +1,14 @@
 from dataclasses import dataclass
 
 from ..block import Block
-from ..geometry import PatternError, common_centroid, interdigitate, place_rows, route_to_tracks
+from ..geometry import PatternError, Probes, common_centroid, divisors, fold, interdigitate, place_stack, tier_width
 from ..kits.base import ParameterError
 from .params import L_RANGE, choice, in_range, whole
 
 KINDS = ("nmos", "pmos")
 PATTERNS = ("interdigitated", "common_centroid")
 W_LARGEST = 5.0
-PITCH_RANGE = (6.5, 20.0)  # the least pair row is about 6.1 um wide
+PITCH_RANGE = (5.0, 20.0)  # one unit with its dummies is 4.66 um wide at the least L
 FINGERS = (2, 8, 2)
 GLOBAL_NETS = ("VDD", "VSS")
 
@@ -43,11 +43,15 @@ def ports(kind):
     return ["DA", "DB", "GA", "GB", "S", body(kind)]
 
 
+def units(params):
+    """Unit sequence of the pair, one letter per unit of two fingers sharing a drain."""
+    counts = {"A": params.fingers // 2, "B": params.fingers // 2}
+    return interdigitate(counts) if params.pattern == "interdigitated" else common_centroid(counts)
+
+
 def sequence(params):
-    """Gate sequence of the pair, one letter per finger, in units of two fingers."""
-    units = {"A": params.fingers // 2, "B": params.fingers // 2}
-    order = interdigitate(units) if params.pattern == "interdigitated" else common_centroid(units)
-    return "".join(unit * 2 for unit in order)
+    """Gate sequence of the unfolded pair, one letter per finger."""
+    return "".join(unit * 2 for unit in units(params))
 
 
 def columns_of(gates):
@@ -63,23 +67,59 @@ def columns_of(gates):
     return columns
 
 
+def row_spec(params, row_units, swapped=False):
+    """One row of units with a tied-off dummy at each end, on the tail S. A swapped row
+    takes the GB strap below the GA strap."""
+    tie = body(params.kind)
+    fingers = "".join(unit * 2 for unit in row_units)
+    gates = [tie] + ["G" + unit for unit in fingers] + [tie]
+    columns = ["S"] + columns_of(fingers) + ["S"]
+    straps = [net for net in (("GB", "GA") if swapped else ("GA", "GB")) if net in gates]
+    return dict(kind=params.kind[0], w=params.w, l=params.l, gates=gates, columns=columns,
+                body_net=tie, straps=straps)
+
+
+def rows(kit, params, probes=None):
+    """Units folded into the fewest rows that fit the pitch, bottom row first.
+
+    A common-centroid sequence is a palindrome, so its rows fold point-symmetric and A
+    and B keep one centroid in both directions. An interdigitated pair folds serpentine."""
+    probes = probes or Probes(kit)
+    sequence_units = units(params)
+    for per_row in divisors(len(sequence_units)):
+        folded = fold(sequence_units, per_row, serpentine=params.pattern == "interdigitated")
+        widths = [tier_width(kit, [row_spec(params, row_units)], probes, kit.edge_margin) for row_units in folded]
+        if max(widths) <= params.pitch_um + 1e-9:
+            return folded
+    width = tier_width(kit, [row_spec(params, sequence_units[0])], probes, kit.edge_margin)
+    raise ParameterError(f"one unit of two fingers with its dummies needs {width:.3f} um, "
+                         f"over the pitch_um of {params.pitch_um}")
+
+
 def build(kit, params, name="diff_pair"):
     check(kit, params)
     tie = body(params.kind)
-    fingers = sequence(params)
-    inner = columns_of(fingers)
+    probes = Probes(kit)
+    folded = rows(kit, params, probes)
 
-    # END DUMMIES ON THE TAIL, GATES AT THE BODY
-    gates = [tie] + ["G" + unit for unit in fingers] + [tie]
-    columns = ["S"] + inner + ["S"]
-
-    spec = dict(kind=params.kind[0], w=params.w, l=params.l, gates=gates, columns=columns,
-                body_net=tie, straps=["GA", "GB"])
+    # ONE TIER A ROW, TRACKS OF ITS OWN NETS
+    # Rows in the upper half take the A and B straps and tracks in swapped order, so that
+    # over the stack both sides rise the same lengths and pass under the same tracks.
+    exchange = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA"}
+    specs, tiers = [], []
+    for index, row_units in enumerate(folded):
+        swapped = index >= (len(folded) + 1) // 2
+        spec = row_spec(params, row_units, swapped)
+        nets = set(spec["gates"]) | set(spec["columns"])
+        order = [exchange.get(net, net) for net in ports(params.kind)] if swapped else ports(params.kind)
+        specs.append(spec)
+        tiers.append(([spec], [net for net in order if net in nets]))
     block = Block(kit, name)
-    rows = place_rows(block, [spec], params.pitch_um, kit.edge_margin)
-    route_to_tracks(block, rows, ports(params.kind), params.pitch_um, kit.edge_margin, GLOBAL_NETS)
-    for k, gate in enumerate(gates):
-        block.device(spec["kind"], columns[k + 1], gate, columns[k], tie, params.w, params.l)
+    place_stack(block, tiers, params.pitch_um, kit.edge_margin, GLOBAL_NETS,
+                spine_order=[tie, "GA", "DA", "S", "DB", "GB", tie], probes=probes)
+    for spec in specs:
+        for k, gate in enumerate(spec["gates"]):
+            block.device(spec["kind"], spec["columns"][k + 1], gate, spec["columns"][k], tie, params.w, params.l)
     block.width_um = params.pitch_um
     block.port_order = ports(params.kind)
     return block

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from ..block import Block
-from ..geometry import place_rows, route_to_tracks
+from ..geometry import Probes, place_stack, tier_width
 from .params import L_RANGE, choice, in_range
 
 KINDS = ("nmos", "pmos", "tg")
@@ -47,27 +47,43 @@ def tracks(kind):
             "tg": ["A", "VSS", "Y", "VDD", "GN", "GP", "DN", "DP"]}[kind]
 
 
-def build(kit, params, name="switch"):
-    check(kit, params)
+def units(kit, params):
+    """Each polarity's switch with its dummy on the held side, as (row specs, tracks)."""
     w, l = params.w, params.l
     half = kit.snap(w / 2)
-    specs = []
-
-    # MAIN DEVICE, THEN DUMMY ON THE HELD SIDE
+    found = []
     if params.kind in ("nmos", "tg"):
-        specs.append(dict(kind="n", w=w, l=l, gates=["GN"], columns=["A", "Y"], body_net="VSS", straps=["GN"]))
-        specs.append(dict(kind="n", w=half, l=l, gates=["DN"], columns=["Y", "Y"], body_net="VSS", straps=["DN"]))
+        main = dict(kind="n", w=w, l=l, gates=["GN"], columns=["A", "Y"], body_net="VSS", straps=["GN"])
+        dummy = dict(kind="n", w=half, l=l, gates=["DN"], columns=["Y", "Y"], body_net="VSS", straps=["DN"])
+        found.append(([main, dummy], tracks("nmos")))
     if params.kind in ("pmos", "tg"):
-        specs.append(dict(kind="p", w=half, l=l, gates=["DP"], columns=["Y", "Y"], body_net="VDD", straps=["DP"]))
-        specs.append(dict(kind="p", w=w, l=l, gates=["GP"], columns=["A", "Y"], body_net="VDD", straps=["GP"]))
+        dummy = dict(kind="p", w=half, l=l, gates=["DP"], columns=["Y", "Y"], body_net="VDD", straps=["DP"])
+        main = dict(kind="p", w=w, l=l, gates=["GP"], columns=["A", "Y"], body_net="VDD", straps=["GP"])
+        found.append(([dummy, main], tracks("pmos")))
+    return found
+
+
+def build(kit, params, name="switch"):
+    check(kit, params)
+    found = units(kit, params)
+    specs = [spec for unit_specs, _ in found for spec in unit_specs]
+
+    # ONE TIER, OR A TIER A POLARITY
+    # A folded gate takes a VSS track in its p tier too, so that a VSS spine runs between
+    # the A and Y spines and screens the held node from the driven side.
+    probes = Probes(kit)
+    tiers = [(specs, tracks(params.kind))]
+    if len(found) > 1 and tier_width(kit, specs, probes, kit.edge_margin) > params.pitch_um + 1e-9:
+        (n_specs, n_tracks), (p_specs, p_tracks) = found
+        tiers = [(n_specs, n_tracks), (p_specs, p_tracks + ["VSS"])]
 
     block = Block(kit, name)
-    rows = place_rows(block, specs, params.pitch_um, kit.edge_margin)
-    route_to_tracks(block, rows, tracks(params.kind), params.pitch_um, kit.edge_margin, GLOBAL_NETS)
+    place_stack(block, tiers, params.pitch_um, kit.edge_margin, GLOBAL_NETS, spine_order=["A", "VSS", "Y"],
+                probes=probes)
     for spec in specs:
         polarity, gate = spec["kind"], spec["gates"][0]
         source, drain = spec["columns"]
-        block.device(polarity, drain, gate, source, spec["body_net"], spec["w"], l)
+        block.device(polarity, drain, gate, source, spec["body_net"], spec["w"], spec["l"])
     block.width_um = params.pitch_um
     block.port_order = ports(params.kind)
     return block

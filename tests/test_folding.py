@@ -1,0 +1,258 @@
+import dataclasses
+import itertools
+from collections import Counter
+
+import pytest
+
+from ostprim import kits
+from ostprim.block import Block
+from ostprim.geometry import (PatternError, Probes, centroid_2d, common_centroid, divisors, draw_spines, fold,
+                              interdigitate, place_tier, tier_width)
+from ostprim.kits.base import ParameterError
+from ostprim.primitives import diff_pair, switch
+
+from readback import net_area_um2, read_gds_devices, read_spice_devices, side_centroids, side_summary
+
+KIT = kits.load("sky130")
+GRID = KIT.grid
+
+UNEQUAL = [{"A": 2, "B": 4}, {"A": 1, "B": 4, "C": 2}, {"A": 6, "B": 2}]
+
+
+def label(counts):
+    return ",".join(f"{name}{count}" for name, count in counts.items())
+
+
+def orders(counts):
+    return [dict(items) for items in itertools.permutations(counts.items())]
+
+
+def point_symmetric(rows):
+    return all(rows[r][c] == rows[-1 - r][-1 - c] for r in range(len(rows)) for c in range(len(rows[0])))
+
+
+# FOLD OF A UNIT SEQUENCE
+
+@pytest.mark.parametrize("counts", UNEQUAL, ids=label)
+def test_common_centroid_folds_onto_one_centre_in_both_orders(counts):
+    for ordered in orders(counts):
+        sequence = common_centroid(ordered)
+        for per_row in divisors(len(sequence)):
+            rows = fold(sequence, per_row)
+            assert Counter("".join(rows)) == Counter(counts)
+            assert point_symmetric(rows), rows
+            centre = ((per_row - 1) / 2, (len(rows) - 1) / 2)
+            assert {name: centroid_2d(rows, name) for name in counts} == {name: centre for name in counts}
+
+
+@pytest.mark.parametrize("counts", UNEQUAL, ids=label)
+def test_interdigitated_fold_holds_counts_in_both_orders(counts):
+    results = {tuple(fold(interdigitate(ordered), 2 if sum(counts.values()) % 2 == 0 else 1))
+               for ordered in orders(counts)}
+    assert len(results) == 1
+    assert Counter("".join(results.pop())) == Counter(counts)
+
+
+def test_serpentine_fold_centres_an_interdigitated_sequence():
+    sequence = interdigitate({"A": 4, "B": 4})
+    assert fold(sequence, 2, serpentine=True) == ["AB", "BA", "AB", "BA"]
+    rows = fold(sequence, 2, serpentine=True)
+    assert centroid_2d(rows, "A") == centroid_2d(rows, "B")
+    plain = fold(sequence, 2)
+    assert centroid_2d(plain, "A")[0] < centroid_2d(plain, "B")[0]
+
+
+def test_second_of_two_rows_is_the_first_mirrored():
+    rows = fold(common_centroid({"A": 4, "B": 4}), 4)
+    assert rows == ["ABAB", "BABA"]
+    assert fold(common_centroid({"A": 2, "B": 2}), 2) == ["AB", "BA"]
+
+
+def test_centroid_sees_rows_that_are_not_mirrored():
+    assert centroid_2d(["AB", "AB"], "A") == (0.0, 0.5)
+    assert centroid_2d(["AB", "AB"], "B") == (1.0, 0.5)
+    assert centroid_2d(["BA", "BA"], "A") == (1.0, 0.5)
+    assert centroid_2d(["AA", "BB"], "A") == (0.5, 0.0)
+    assert centroid_2d(["BB", "AA"], "A") == (0.5, 1.0)
+
+
+@pytest.mark.parametrize("per_row", [3, 0, -2, 2.0, True, None])
+def test_row_length_that_does_not_fill_is_refused(per_row):
+    with pytest.raises(PatternError):
+        fold("ABBA", per_row)
+
+
+def test_empty_sequence_is_refused():
+    with pytest.raises(PatternError):
+        fold("", 1)
+    with pytest.raises(PatternError):
+        centroid_2d(["AB"], "C")
+
+
+def test_divisors_longest_first():
+    assert divisors(8) == [8, 4, 2, 1]
+    assert divisors(6) == [6, 3, 2, 1]
+    assert divisors(1) == [1]
+
+
+# ROW COUNT AT THE PITCH
+
+def row_widths(params):
+    probes = Probes(KIT)
+    units = diff_pair.units(params)
+    return {k: tier_width(KIT, [diff_pair.row_spec(params, fold(units, k)[0])], probes, KIT.edge_margin)
+            for k in divisors(len(units))}
+
+
+THRESHOLD_CASES = [
+    diff_pair.DiffPairParams(kind="nmos", w=1.0, l=0.35, fingers=8, pattern="common_centroid"),
+    diff_pair.DiffPairParams(kind="pmos", w=2.0, l=0.5, fingers=6, pattern="interdigitated"),
+]
+
+
+@pytest.mark.parametrize("params", THRESHOLD_CASES, ids=["nmos-cc8", "pmos-id6"])
+def test_each_row_length_holds_from_its_own_width(params):
+    widths = row_widths(params)
+    lengths = sorted(widths, reverse=True)
+    for longer, shorter in zip(lengths, lengths[1:]):
+        assert widths[longer] > widths[shorter]
+    for index, per_row in enumerate(lengths):
+        pitch = round(widths[per_row], 3)
+        if not diff_pair.PITCH_RANGE[0] <= pitch <= diff_pair.PITCH_RANGE[1]:
+            continue
+        at = dataclasses.replace(params, pitch_um=pitch)
+        assert len(diff_pair.rows(KIT, at)[0]) == per_row
+        under = dataclasses.replace(params, pitch_um=round(pitch - GRID, 3))
+        if per_row == lengths[-1]:
+            with pytest.raises(ParameterError, match="pitch_um"):
+                diff_pair.rows(KIT, under)
+        elif under.pitch_um >= diff_pair.PITCH_RANGE[0]:
+            assert len(diff_pair.rows(KIT, under)[0]) == lengths[index + 1]
+
+
+def test_one_unit_that_does_not_fit_is_refused(tmp_path):
+    params = diff_pair.DiffPairParams(kind="nmos", w=1.0, l=0.8, fingers=4, pattern="common_centroid", pitch_um=5.0)
+    assert row_widths(params)[1] > params.pitch_um
+    with pytest.raises(ParameterError, match="one unit .* over the pitch_um of 5.0"):
+        diff_pair.generate(KIT, params, str(tmp_path / "cell.gds"), str(tmp_path / "cell.spice"), "cell")
+    assert list(tmp_path.iterdir()) == []
+
+
+def diffusion_lines(block):
+    """Bottom edges of the block's diffusions, one per tier."""
+    return sorted({shape.bbox().bottom for shape in block.cell.shapes(block.layer("diff")).each()})
+
+
+def test_switch_folds_only_a_transmission_gate():
+    narrow = switch.SwitchParams(kind="tg", w=1.0, l=0.3, pitch_um=6.0)
+    assert len(diffusion_lines(switch.build(KIT, narrow))) == 2
+    assert len(diffusion_lines(switch.build(KIT, dataclasses.replace(narrow, pitch_um=12.0)))) == 1
+    with pytest.raises(ParameterError, match="pitch_um of 5.0"):
+        switch.build(KIT, switch.SwitchParams(kind="nmos", w=1.0, l=0.8, pitch_um=5.0))
+
+
+# FOLDED PAIRS READ BACK
+
+FOLDED_PAIRS = {
+    "cc8_two_rows": diff_pair.DiffPairParams(kind="nmos", w=2.3, l=0.35, fingers=8, pattern="common_centroid"),
+    "cc8_four_rows": diff_pair.DiffPairParams(kind="pmos", w=1.0, l=0.2, fingers=8, pattern="common_centroid",
+                                              pitch_um=6.5),
+    "cc4_column": diff_pair.DiffPairParams(kind="nmos", w=1.0, l=0.15, fingers=4, pattern="common_centroid",
+                                           pitch_um=5.0),
+    "cc8_column": diff_pair.DiffPairParams(kind="nmos", w=0.5, l=0.55, fingers=8, pattern="common_centroid",
+                                           pitch_um=6.5),
+}
+EXPECTED_ROWS = {"cc8_two_rows": 2, "cc8_four_rows": 4, "cc4_column": 4, "cc8_column": 8}
+
+
+def folded(tmp_path, name, params):
+    gds, spice = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"
+    diff_pair.generate(KIT, params, str(gds), str(spice), name)
+    return read_gds_devices(gds, KIT), read_spice_devices(spice, KIT)
+
+
+@pytest.mark.parametrize("name", FOLDED_PAIRS)
+def test_folded_pair_keeps_one_centroid(tmp_path, name):
+    params = FOLDED_PAIRS[name]
+    assert len(diff_pair.rows(KIT, params)) == EXPECTED_ROWS[name]
+    layout, netlist = folded(tmp_path, name, params)
+    centroids = side_centroids(layout)
+    (ax, ay), (bx, by) = centroids["GA"], centroids["GB"]
+    assert abs(ax - bx) <= GRID + 1e-9 and abs(ay - by) <= GRID + 1e-9, centroids
+
+    # SIDES AGREE WITH THE NETLIST
+    summary = side_summary(layout)
+    assert summary == side_summary(netlist)
+    assert summary["GA"] == summary["GB"] == (params.fingers, ((params.w, params.l),))
+    body = diff_pair.body(params.kind)
+    assert summary[body][0] == 2 * EXPECTED_ROWS[name]
+
+
+def test_planted_rows_that_are_not_mirrored_are_caught(tmp_path, monkeypatch):
+    # The same units in every row, so that A sits left of B in both rows.
+    def unmirrored(sequence, per_row, serpentine=False):
+        return [sequence[:per_row]] * (len(sequence) // per_row)
+
+    monkeypatch.setattr(diff_pair, "fold", unmirrored)
+    params = FOLDED_PAIRS["cc8_two_rows"]
+    assert diff_pair.rows(KIT, params) == ["ABAB", "ABAB"]
+    layout, netlist = folded(tmp_path, "unmirrored", params)
+    assert side_summary(layout) == side_summary(netlist)
+    (ax, _), (bx, _) = side_centroids(layout)["GA"], side_centroids(layout)["GB"]
+    assert abs(ax - bx) > GRID
+
+
+@pytest.mark.parametrize("name", ["cc8_two_rows", "cc8_four_rows"])
+def test_folded_pair_routes_both_sides_alike(tmp_path, name):
+    gds, spice = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"
+    diff_pair.generate(KIT, FOLDED_PAIRS[name], str(gds), str(spice), name)
+    for key in ("li", "met1", "met2", "met3"):
+        areas = net_area_um2(gds, KIT, key)
+        for a, b in (("DA", "DB"), ("GA", "GB")):
+            assert areas[a] == pytest.approx(areas[b], rel=0.01), (key, a, areas[a], b, areas[b])
+
+
+def test_routing_check_sees_sides_apart(tmp_path):
+    gds, spice = tmp_path / "single.gds", tmp_path / "single.spice"
+    diff_pair.generate(KIT, diff_pair.DiffPairParams(), str(gds), str(spice), "single")
+    areas = net_area_um2(gds, KIT, "li")
+    assert areas["GA"] > 1.02 * areas["GB"]
+
+
+def test_rows_on_two_bodies_do_not_share_a_tap():
+    spec = dict(kind="n", w=1.0, l=0.15, gates=["G"], columns=["A", "B"], body_net="VSS", straps=["G"])
+    other = dict(spec, body_net="VSUB")
+    with pytest.raises(ValueError, match="share a tap"):
+        place_tier(Block(KIT, "probe"), [spec, other], Probes(KIT), 0.64, 0.64, 20.0)
+
+
+# SPINES
+
+def spine_groups(count):
+    """Two track groups that share count nets."""
+    nets = [f"N{index}" for index in range(count)]
+    return [{net: [1.0 + 0.42 * index] for index, net in enumerate(nets)},
+            {net: [6.0 + 0.42 * index] for index, net in enumerate(nets)}], nets
+
+
+def test_spines_fit_exactly_and_not_a_grid_step_less():
+    groups, nets = spine_groups(7)
+    need = 6 * KIT.spine_pitch + KIT.spine_width
+    pitch = round(need + 2 * KIT.column_track_inset, 3)
+    draw_spines(Block(KIT, "fits"), groups, pitch, nets)
+    with pytest.raises(ParameterError, match="7 spines need 4.110 um"):
+        draw_spines(Block(KIT, "short"), groups, round(pitch - GRID, 3), nets)
+
+
+def test_net_across_tiers_without_a_spine_place_is_refused():
+    groups, nets = spine_groups(3)
+    with pytest.raises(ValueError, match="N2"):
+        draw_spines(Block(KIT, "cell"), groups, 10.0, nets[:2])
+
+
+def test_spines_span_the_whole_stack():
+    groups, nets = spine_groups(3)
+    block = Block(KIT, "cell")
+    draw_spines(block, groups, 10.0, nets)
+    spans = {(shape.bbox().bottom, shape.bbox().top) for shape in block.cell.shapes(block.layer("met3")).each()}
+    assert len(spans) == 1

@@ -38,18 +38,27 @@ every unmet figure and every part of the specification not built yet.
 
 ## Primitives
 
-| primitive | parameters | ports |
-|---|---|---|
-| switch | kind (nmos, pmos, tg), W, L, pitch_um | nmos: A Y GN DN VSS, pmos: A Y GP DP VDD, tg: A Y GN GP DN DP VDD VSS |
-| diff_pair | kind (nmos, pmos), W per finger, L, fingers per side, pattern (interdigitated, common_centroid), pitch_um | DA DB GA GB S and VSS (nmos) or VDD (pmos) |
+| primitive | parameters | ranges on SKY130 | ports |
+|---|---|---|---|
+| switch | kind (nmos, pmos, tg), W, L, pitch_um | W 0.84 to 4 um on a 0.01 um step, L 0.15 to 0.8 um, pitch 5 to 20 um | nmos: A Y GN DN VSS, pmos: A Y GP DP VDD, tg: A Y GN GP DN DP VDD VSS |
+| diff_pair | kind (nmos, pmos), W per finger, L, fingers per side, pattern (interdigitated, common_centroid), pitch_um | W 0.42 to 5 um, L 0.15 to 0.8 um, fingers 2 to 8 (a multiple of 4 for common_centroid), pitch 5 to 20 um | DA DB GA GB S and VSS (nmos) or VDD (pmos) |
 
 A is the driven side of a switch and Y the held side. The dummy of half the W sits on Y with its
 gate on its own port (DN or DP). The least switch W is twice the least drawn transistor W, so the
 dummy is drawn and modelled. On SKY130 that is 0.84 um for both polarities. A diff pair has a
-tied-off dummy at each end of its row, with its gate on the body.
+tied-off dummy at each end of every row, with its gate on the body.
+
+A primitive whose row would be wider than the pitch folds into rows stacked along the column, each
+row with its own met2 tracks, and joins a net's tracks across rows with a met3 spine. A diff pair
+takes the fewest rows that fit, down to one unit of two fingers a side a row, and a common-centroid
+pair folds so that A and B keep one centroid in both directions. A transmission gate folds into an
+n row and a p row. An nmos or pmos switch is one unit (the switch with its dummy) and does not fold.
 
 A parameter out of its range raises an error that names the parameter and the range, and no file
-is written. A set of parameters whose row is wider than the pitch is refused in the same way.
+is written. A point whose single unit with its dummies is wider than the pitch is refused in the
+same way, naming pitch_um. On SKY130 a pair is refused at 5 um from L 0.25 um and at 6.5 um from
+L 0.625 um, and a pmos switch or a transmission gate at 5 um at every L. The design note Primitives,
+section Folding, gives the least refused L at each pitch.
 
 ## Repository
 
@@ -57,8 +66,8 @@ is written. A set of parameters whose row is wider than the pitch is refused in 
 |---|---|
 | src/ostprim/kits | layer and rule tables, device drawing per kit |
 | src/ostprim/primitives | the primitive generators and their parameter checks |
-| src/ostprim/geometry.py | pattern sequences, row placement and track routing |
-| designs/primitives_KIT.toml | the sweep of each kit, with three-column abutted arrays of the reference cells |
+| src/ostprim/geometry.py | pattern sequences, folding into rows, row placement, track and spine routing |
+| designs/primitives_KIT.toml | the sweep of each kit, with three-column abutted arrays of the reference, least-pitch and folded cells |
 | benches | ngspice testbenches shared by both kits |
 | signoff | configurations, the locked limits and the open list |
 | doc | design notes and the review table |
