@@ -57,9 +57,7 @@ RULES = {
     "via2_size": 0.20,  # via2.1a
     "via2_space": 0.20,  # via2.2
     "m2_via2_enclosure": 0.04,  # via2.4
-    "m2_via2_enclosure_one": 0.085,  # via2.4a
     "m3_via2_enclosure": 0.065,  # met3.4
-    "m3_width": 0.30,  # met3.1
     "m3_space": 0.30,  # met3.2
 }
 
