@@ -93,26 +93,18 @@ def read_gds(path, kit):
         if not gate.is_box():
             problems.append(f"gate at {box} is not a rectangle")
             continue
-        run = diff.interacting(db.Region(gate)).bbox()
-        along_x = run.left < box.left or run.right > box.right
-        along_y = run.bottom < box.bottom or run.top > box.top
-        if along_x == along_y:
+        size = _gate_size(gate, diff)
+        if size is None:
             problems.append(f"gate at {box} has no single diffusion run")
             continue
-        length, width = (box.width(), box.height()) if along_x else (box.height(), box.width())
+        width, length = size
         polarity = "p" if (db.Region(gate) - nwell).is_empty() else "n"
         devices.append((polarity, round(width * dbu, 4), round(length * dbu, 4)))
 
     labels = []
     index = layout.find_layer(*kit.layers["met2_label"])
     if index is not None:
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_text():
-                position = shapes.trans() * shape.text_pos
-                labels.append((shape.text_string, position.x * dbu, position.y * dbu))
-            shapes.next()
+        labels = [(text, position.x * dbu, position.y * dbu) for text, position in _texts(layout, cell, index)]
     return Counter(devices), labels, problems
 
 
