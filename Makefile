@@ -18,7 +18,9 @@ primitives: $(VENV)
 signoff: primitives
 	signoff run signoff/primitives_$(KIT).toml
 
-demo: signoff
+demo: $(VENV)
+	$(MAKE) signoff KIT=sky130
+	$(MAKE) signoff KIT=sg13g2
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q

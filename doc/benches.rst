@@ -4,7 +4,7 @@ Primitive testbenches
 The switch and diff pair primitives are characterised by two plain ngspice testbenches,
 ``benches/switch.sp`` and ``benches/diff_pair.sp``. Each deck instantiates its reference cell by
 name and takes its supply level from ``{vdd}``. Neither deck holds a device size or a kit name,
-and both will serve the SG13G2 sweep unchanged. The models, corners, mismatch seeds and extracted
+and both serve the SG13G2 sweep unchanged. The models, corners, mismatch seeds and extracted
 cells come from signoff. The pair is extracted with wire resistance (``parasitics = "rc"``), the
 switch with capacitance only.
 
@@ -286,6 +286,75 @@ the same ratios and offsets.
 The offset sigma over the 40 mismatch samples at tt is 3.86 mV, from the last
 ``signoff run signoff/primitives_sky130.toml`` on 2026-12-23. The ``signoff sim`` of the pair on
 the same day printed the same sigma.
+
+Results on SG13G2
+-----------------
+
+The same decks run on the SG13G2 sweep at 1.1 V. ``switch_ref`` there is an NMOS switch of W
+0.6 um and L 0.13 um with its dummy of 0.3 um, and ``diff_pair_ref`` has the SKY130 sizes (W 2.3 um,
+L 0.35 um, 4 fingers a side, common centroid), which fit one row at 10 um. The columns come from
+``signoff sim signoff/primitives_sg13g2.toml switch`` and ``... diff_pair``, run on 2026-12-23 on
+the extracted cells of ``make primitives KIT=sg13g2`` from the same day. The ``signoff run`` of
+that day printed the same ratios and offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step_driven_mv
+     - step_held_mv
+     - pedestal_ratio
+     - ratio_lead
+     - ratio_lag
+     - feedthrough_mv
+     - droop_mv
+     - vos_abs_uv
+   * - tt
+     - +0.97
+     - -14.34
+     - 0.067
+     - 0.027
+     - 0.070
+     - -2.80
+     - -1.28
+     - 3.13
+   * - ss
+     - +0.95
+     - -14.17
+     - 0.067
+     - 0.050
+     - 0.068
+     - -2.80
+     - -0.06
+     - 3.13
+   * - ff
+     - +0.99
+     - -14.49
+     - 0.068
+     - 0.007
+     - 0.076
+     - -2.81
+     - -9.24
+     - 3.13
+   * - ss_85c
+     - +0.95
+     - -14.15
+     - 0.067
+     - 0.040
+     - 0.069
+     - -2.80
+     - -1.53
+     - 3.16
+
+The offset sigma over the 40 mismatch samples at tt is 2.42 mV. The fault run of the same
+``signoff run`` deleted the dummy and read a ratio of 1 at every corner, so ``switch_dummy`` catches
+it on this kit too.
+
+Note the droop. At ff the held node falls 9.2 mV over one ramp (10.24 us) on 50 fF, against
+0.06 mV on SKY130. It follows the process corner (0.06 mV at ss, 1.3 mV at tt) more than the
+temperature, which points at the channel of the open switch at its least L rather than at the
+junctions. No row of the primitives gates it, but the slice's hold capacitor and switch length
+must be chosen with it in view.
 
 Folded pair
 -----------

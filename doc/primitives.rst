@@ -1,8 +1,9 @@
 Primitives
 ==========
 
-Every primitive is drawn from finger rows of the kit's device core and routed on two metals. A
-cell is exactly ``pitch_um`` wide, so that columns abut. Its layout and its subcircuit are written
+Every primitive is drawn from finger rows of the kit's device core and routed on the kit's riser
+and track metals, with a third metal for spines where it folds. A cell is exactly ``pitch_um``
+wide, so that columns abut. Its layout and its subcircuit are written
 from the same parameter object, the GDS and the SPICE file under temporary names first.
 
 Finger row
@@ -45,6 +46,60 @@ The three points (``switch_tg_random_a``, ``switch_n_random_b`` and ``switch_tg_
 sweep. After the fixes, three further draws of 200 points each (seeds 11 to 13) built 589 cells,
 and every one passed DRC, LVS and extraction in ``signoff run --only drc,lvs,pex``. The 11 points
 that were refused (ten switches and one pair) each had a single unit wider than the pitch.
+
+Finger row on SG13G2
+--------------------
+
+On SG13G2 the row is one SG13_dev PCell (nmos or pmos, model sg13_lv_nmos or sg13_lv_pmos) with
+``ng`` equal to the row's gate count and ``w`` the finger W times ``ng``. klayout.db loads the
+kit's PCell library from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python with ``pya`` aliased to
+klayout.db. The PCell draws the diffusion, the gates and every source and drain column with its
+contacts and Metal1. We keep those shapes, drop its pins, text and thermal marker, and draw the
+rest from layers. The rule values and their names (SG13G2 Layout Rules, section 5) are in the kit
+module.
+
+The PCell's gates are not joined, and the kit has no local interconnect, so the routing moves up
+one metal against SKY130:
+
+.. list-table::
+   :header-rows: 1
+
+   * - use
+     - SKY130
+     - SG13G2
+   * - gate straps above the row
+     - li
+     - Metal1
+   * - risers from columns, straps and body
+     - met1
+     - Metal2
+   * - tracks and pins
+     - met2
+     - Metal3
+   * - spines of a folded cell
+     - met3
+     - Metal4
+
+- Each column's Metal1 takes a stack of Via1 and a Metal2 foot. The Metal1 is widened to 0.21 um
+  under the vias and grown upward where a short column would fall under the least Metal1 area
+  (M1.d).
+- Each gate net has a Metal1 strap 0.21 um tall at a pitch of 0.39 um, starting 0.18 um above the
+  column Metal1 (M1.b), which also keeps the poly contact 0.2 um from Activ (Cnt.e). Its riser
+  sits right of the last column on a 0.45 um pitch.
+- A gate tied to the body is contacted 0.23 um below the row at every W and joined to the tap rail
+  on Metal1, so that rows of one polarity share a tap at one height.
+- The tap is drawn from layers (Activ with pSD for the substrate, Activ in NWell for the well).
+  Its cuts keep 0.09 um from the tap ends, half their spacing, for rows that share an end.
+- A p row has pSD over its gates and poly pads, and its tap keeps 0.18 um from that pSD.
+
+A finger under 0.3 um must be a multiple of 10 nm, because the PCell draws any other without
+contacts. The kit refuses it, and also fails if a PCell column comes back without a contact. A
+finger under 0.3 um is drawn by the PCell with its contacts on a wider pad (a dogbone).
+
+Every well on SG13G2 is on VDD, so the cell keeps half the same-net well spacing (NW.b, 0.62 um)
+from its side edges, 0.31 um, where SKY130 keeps 0.64 um. Tracks are 0.2 um tall at a pitch of
+0.41 um in one tier and in a stack alike, because one Metal3 track holds both Via2 and Via3.
+Spines are 0.2 um wide at 0.41 um, and end 0.145 um past their end track centres (M4.c1).
 
 Tracks
 ------
@@ -189,7 +244,9 @@ switch without its dummy still met the pedestal row, and the row no longer measu
 The fault patch that deletes the dummy must fail that row.
 
 W runs from twice the least drawn W to 4 um on a 0.01 um step, so the dummy's W/2 is on the
-5 nm grid. L runs from 0.15 um to 0.8 um and ``pitch_um`` from 5 um to 20 um.
+5 nm grid. On SG13G2 W starts at 0.3 um and moves on a 0.02 um step while W/2 is under 0.3 um, so
+the dummy's finger is a multiple of 10 nm (R8). L runs from the kit's least L (0.15 um on SKY130,
+0.13 um on SG13G2) to 0.8 um and ``pitch_um`` from 5 um to 20 um.
 
 Diff pair
 ---------
@@ -214,6 +271,7 @@ device share every drain column. DA and DB have the same number of drain columns
 drains carry equal junction capacitance. A common-centroid row needs a multiple of four fingers a
 side. The end dummies sit on the tail S, with their gates on the body.
 
-W per finger runs from the least drawn W to 5 um, L from 0.15 um to 0.8 um, and ``pitch_um`` from
-5 um to 20 um, because one unit with its dummies is 4.66 um wide at the least L. A pair wider than
+W per finger runs from the least drawn W (0.42 um on SKY130, 0.15 um on SG13G2) to 5 um, L from
+the kit's least L to 0.8 um, and ``pitch_um`` from 5 um to 20 um, because one unit with its dummies
+is 4.66 um wide at the least L on SKY130. A pair wider than
 the pitch folds into rows (section Folding).

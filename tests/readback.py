@@ -78,7 +78,8 @@ def _region(layout, cell, kit, key):
 
 
 def read_gds(path, kit):
-    """Devices (polarity, W, L) found from poly over diffusion, and met2 port labels."""
+    """Devices (polarity, W, L) found from poly over diffusion, and the port labels on the
+    kit's track metal."""
     layout = db.Layout()
     layout.read(str(path))
     cell = layout.top_cell()
@@ -86,6 +87,7 @@ def read_gds(path, kit):
     poly = _region(layout, cell, kit, "poly")
     diff = _region(layout, cell, kit, "diff").merged()
     nwell = _region(layout, cell, kit, "nwell").merged()
+    implant = _region(layout, cell, kit, layer_stack(kit)["p_implant"]).merged()
 
     devices, problems = [], []
     for gate in (poly & diff).merged().each():
@@ -97,12 +99,15 @@ def read_gds(path, kit):
         if size is None:
             problems.append(f"gate at {box} has no single diffusion run")
             continue
+        polarity, fault = _polarity(gate, nwell, implant)
+        if fault:
+            problems.append(f"gate at {box} {fault}")
+            continue
         width, length = size
-        polarity = "p" if (db.Region(gate) - nwell).is_empty() else "n"
         devices.append((polarity, round(width * dbu, 4), round(length * dbu, 4)))
 
     labels = []
-    index = layout.find_layer(*kit.layers["met2_label"])
+    index = _layer_index(layout, kit, kit.track_layer + "_label")
     if index is not None:
         labels = [(text, position.x * dbu, position.y * dbu) for text, position in _texts(layout, cell, index)]
     return Counter(devices), labels, problems
@@ -162,9 +167,44 @@ def compare(gds_path, spice_path, kit, pitch=None, ports_expected=None, several=
 GdsDevice = namedtuple("GdsDevice", "polarity w l gate x y")
 SpiceDevice = namedtuple("SpiceDevice", "polarity w l gate")
 
-CONDUCTORS = ("poly", "li", "met1", "met2", "met3")
-CUTS = (("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"))
-LABELS = (("met2_label", "met2"), ("met3_label", "met3"))
+# LAYER STACKS
+# Per kit: the diffusion layers, the contact cut from diffusion and poly and the layer
+# it lands on, the cuts above that, and the p implant that marks a p device.
+STACKS = {
+    "sky130": dict(diffusion=("diff", "tap"), contact="licon", landing="li", p_implant="psdm",
+                   cuts=(("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"))),
+    "sg13g2": dict(diffusion=("diff",), contact="cont", landing="met1", p_implant="psd",
+                   cuts=(("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4"))),
+}
+
+
+def layer_stack(kit):
+    """The read-back layer stack of a kit, with its conductors and labelled metals."""
+    if kit.name not in STACKS:
+        raise ValueError(f"the read-back has no layer stack for the kit {kit.name}")
+    stack = dict(STACKS[kit.name])
+    stack["conductors"] = ("poly", stack["landing"]) + tuple(high for _, _, high in stack["cuts"])
+    stack["labels"] = tuple((metal + "_label", metal) for metal in (kit.track_layer, kit.spine_layer))
+    keys = stack["conductors"] + stack["diffusion"] + (stack["contact"], stack["p_implant"], "nwell")
+    keys += tuple(cut for _, cut, _ in stack["cuts"]) + tuple(label for label, _ in stack["labels"])
+    missing = [key for key in keys if key not in kit.layers]
+    if missing:
+        raise ValueError(f"the kit {kit.name} has no layer {', '.join(missing)}")
+    return stack
+
+
+def _polarity(gate, nwell, implant):
+    """Polarity of a gate from its well, and what is wrong with its implant, if anything."""
+    region = db.Region(gate)
+    if (region - nwell).is_empty():
+        if not (region - implant).is_empty():
+            return "p", "is in the n-well but not wholly under the p implant"
+        return "p", None
+    if not (region & nwell).is_empty():
+        return "n", "lies partly in the n-well"
+    if not (region & implant).is_empty():
+        return "n", "is outside the n-well but under the p implant"
+    return "n", None
 
 
 def _load_layout(path):
@@ -182,9 +222,7 @@ def _load_layout(path):
 
 
 def _layer_index(layout, kit, key):
-    """Layer index of a kit layer in a layout, None where the kit or the layout lacks it."""
-    if key not in kit.layers:
-        return None
+    """Layer index of a kit layer in a layout, None where the layout lacks it."""
     return layout.find_layer(*kit.layers[key])
 
 
@@ -198,18 +236,31 @@ def _texts(layout, cell, index):
 
 
 def _gate_size(gate, diff):
-    """W and L in database units of a rectangular gate, or None if its run is unclear."""
+    """W and L in database units of a rectangular gate, or None if its run is unclear.
+
+    The run is read from the diffusion just outside each gate edge, which must line both
+    edges across the channel and neither edge along it. A dog-bone diffusion, wider at
+    its contacts than under the gate, reads the same as a straight one."""
     box = gate.bbox()
-    run = diff.interacting(db.Region(gate)).bbox()
-    along_x = run.left < box.left or run.right > box.right
-    along_y = run.bottom < box.bottom or run.top > box.top
-    if along_x == along_y:
-        return None
-    return (box.height(), box.width()) if along_x else (box.width(), box.height())
+    outside = {
+        "left": db.Box(box.left - 1, box.bottom, box.left, box.top),
+        "right": db.Box(box.right, box.bottom, box.right + 1, box.top),
+        "bottom": db.Box(box.left, box.bottom - 1, box.right, box.bottom),
+        "top": db.Box(box.left, box.top, box.right, box.top + 1),
+    }
+    lined = {side: (db.Region(strip) - diff).is_empty() for side, strip in outside.items()}
+    touched = {side: not (db.Region(strip) & diff).is_empty() for side, strip in outside.items()}
+    if lined["left"] and lined["right"] and not (touched["bottom"] or touched["top"]):
+        return box.height(), box.width()
+    if lined["bottom"] and lined["top"] and not (touched["left"] or touched["right"]):
+        return box.width(), box.height()
+    return None
 
 
 def _extract(path, kit):
-    """Connectivity of a cell from poly and diffusion to met3, with the nets named by label."""
+    """Connectivity of a cell from poly and diffusion to the kit's spine metal, with the
+    nets named by label."""
+    stack = layer_stack(kit)
     layout, cell = _load_layout(path)
     dbu = layout.dbu
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -218,28 +269,31 @@ def _extract(path, kit):
         index = _layer_index(layout, kit, key)
         return netlist.make_layer(index, key) if index is not None else netlist.make_layer(key)
 
-    regions = {key: layer(key) for key in CONDUCTORS + ("diff", "tap", "licon", "mcon", "via1", "via2")}
-    poly, diff, licon = regions["poly"], regions["diff"], regions["licon"]
+    keys = stack["conductors"] + stack["diffusion"] + (stack["contact"],) + tuple(cut for _, cut, _ in stack["cuts"])
+    regions = {key: layer(key) for key in dict.fromkeys(keys)}
+    poly, contact, landing = regions["poly"], regions[stack["contact"]], regions[stack["landing"]]
 
     # CONTACT CLASSES
-    # A licon sharing area with poly contacts the poly alone and one on diffusion
+    # A contact sharing area with poly contacts the poly alone and one on diffusion
     # contacts that alone, so a gate contact that touches diffusion cannot short to it.
-    poly_contact = licon.overlapping(poly)
-    diffusion = (diff - poly) + regions["tap"]
-    diffusion_contact = licon.not_overlapping(poly).overlapping(diffusion)
+    poly_contact = contact.overlapping(poly)
+    diffusion = regions["diff"] - poly
+    for key in stack["diffusion"][1:]:
+        diffusion += regions[key]
+    diffusion_contact = contact.not_overlapping(poly).overlapping(diffusion)
     for name, region in (("poly_contact", poly_contact), ("diffusion", diffusion),
                          ("diffusion_contact", diffusion_contact)):
         netlist.register(region, name)
 
     # CONNECTIVITY
-    for key in CONDUCTORS:
+    for key in stack["conductors"]:
         netlist.connect(regions[key])
     netlist.connect(diffusion)
     netlist.connect(poly, poly_contact)
-    netlist.connect(poly_contact, regions["li"])
+    netlist.connect(poly_contact, landing)
     netlist.connect(diffusion, diffusion_contact)
-    netlist.connect(diffusion_contact, regions["li"])
-    for low, cut, high in CUTS:
+    netlist.connect(diffusion_contact, landing)
+    for low, cut, high in stack["cuts"]:
         netlist.connect(regions[cut])
         netlist.connect(regions[low], regions[cut])
         netlist.connect(regions[cut], regions[high])
@@ -247,7 +301,7 @@ def _extract(path, kit):
 
     # NET NAMES FROM LABELS
     names = {}
-    for label_key, metal in LABELS:
+    for label_key, metal in stack["labels"]:
         index = _layer_index(layout, kit, label_key)
         if index is None:
             continue
@@ -285,6 +339,7 @@ def read_gds_devices(path, kit):
     # netlist's own layers after extraction gave empty bounding boxes.
     drawn = {key: _region(layout, cell, kit, key) for key in ("poly", "diff", "nwell")}
     nwell = drawn["nwell"].merged()
+    implant = _region(layout, cell, kit, layer_stack(kit)["p_implant"]).merged()
     merged_diff = drawn["diff"].merged()
     devices = []
     for gate in (drawn["poly"] & merged_diff).merged().each():
@@ -302,7 +357,9 @@ def read_gds_devices(path, kit):
             raise ValueError(f"{place} is on a net with no label")
         if len(labels) > 1:
             raise ValueError(f"{place} is on a net labelled {', '.join(labels)}")
-        polarity = "p" if (db.Region(gate) - nwell).is_empty() else "n"
+        polarity, fault = _polarity(gate, nwell, implant)
+        if fault:
+            raise ValueError(f"{place} {fault}")
         width, length = size
         devices.append(GdsDevice(polarity, round(width * dbu, 4), round(length * dbu, 4), labels[0], x, y))
     if not devices:

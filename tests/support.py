@@ -2,7 +2,7 @@ import tomllib
 from pathlib import Path
 
 from ostprim.primitives import diff_pair, switch
-from ostprim.primitives.params import L_RANGE
+from ostprim.primitives.params import L_LARGEST
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -13,10 +13,11 @@ POLARITY = {"nmos": "n", "pmos": "p"}
 def numeric_ranges(kit, module, kind):
     """(least, largest, step) of every numeric parameter, from the product's own constants."""
     if module is switch:
-        w = (switch.least_w(kit, kind), switch.W_LARGEST, kit.switch_w_step)
+        least = switch.least_w(kit, kind)
+        w = (least, switch.W_LARGEST, kit.switch_step(least))
     else:
         w = (kit.least_w[POLARITY[kind]], diff_pair.W_LARGEST, kit.grid)
-    ranges = {"w": w, "l": (*L_RANGE, kit.grid), "pitch_um": (*module.PITCH_RANGE, None)}
+    ranges = {"w": w, "l": (kit.least_l, L_LARGEST, kit.grid), "pitch_um": (*module.PITCH_RANGE, None)}
     if module is diff_pair:
         ranges["fingers"] = diff_pair.FINGERS
     return ranges
@@ -25,13 +26,23 @@ def numeric_ranges(kit, module, kind):
 def params_for(module, **values):
     if module is switch:
         return switch.SwitchParams(**values)
-    base = dict(w=1.0, l=0.15, fingers=2, pattern="interdigitated")
+    base = dict(w=1.0, l=0.3, fingers=2, pattern="interdigitated")
     return diff_pair.DiffPairParams(**{**base, **values})
 
 
-# Model decks per kit, relative to PDK_ROOT, with the supply used to bias a test deck
+# Model decks per kit, relative to PDK_ROOT, with the supply used to bias a test deck.
+# A kit whose models are OSDI modules needs its own .spiceinit beside the deck and the
+# PDK name in the environment of ngspice, which that file reads to find them.
+# Binned models make ngspice refuse a size outside every bin. PSP models take any size,
+# so the valid range stated in the library is checked on every device instead.
 MODEL_DECKS = {
-    "sky130": {"library": "sky130A/libs.tech/combined/sky130.lib.spice", "section": "tt", "supply": 1.8},
+    "sky130": {"library": "sky130A/libs.tech/combined/sky130.lib.spice", "section": "tt", "supply": 1.8,
+               "spiceinit": None, "environment": {}, "binned": True,
+               "range_fault": "could not find a valid modelname"},
+    "sg13g2": {"library": "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", "section": "mos_tt",
+               "supply": 1.1, "spiceinit": "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+               "environment": {"PDK": "ihp-sg13g2"}, "binned": False,
+               "range_fault": "outside the valid model range"},
 }
 
 

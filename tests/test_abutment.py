@@ -5,23 +5,25 @@ from ostprim import kits
 from ostprim.primitives import FAMILIES, diff_pair, switch
 from ostprim.tile import abut
 
-HALF_WELL_SPACE = 0.635
+def half_well_space(kit):
+    return kit.edge_spacing["nwell"] / 2
 
 
 def edge_nets(block):
-    """Nets whose met2 reaches a side edge, from the drawn shapes and labels."""
+    """Nets whose track metal reaches a side edge, from the drawn shapes and labels."""
     layout = block.layout
-    met2 = db.Region(block.cell.begin_shapes_rec(block.layer("met2"))).merged()
-    labels = db.Texts(block.cell.begin_shapes_rec(block.layer("met2_label")))
+    track = block.kit.track_layer
+    metal = db.Region(block.cell.begin_shapes_rec(block.layer(track))).merged()
+    labels = db.Texts(block.cell.begin_shapes_rec(block.layer(track + "_label")))
     pitch = round(block.width_um / layout.dbu)
     top = block.cell.bbox().top
     nets = set()
     for x in (0, pitch):
         edge = db.Region(db.Box(x - 1, block.cell.bbox().bottom, x + 1, top))
-        for polygon in met2.interacting(edge).each():
+        for polygon in metal.interacting(edge).each():
             names = {text.string for text in labels.interacting(db.Region(polygon)).each()}
             if len(names) != 1:
-                raise AssertionError(f"met2 at the edge carries labels {sorted(names)}")
+                raise AssertionError(f"{track} at the edge carries labels {sorted(names)}")
             nets |= names
     return nets
 
@@ -55,30 +57,29 @@ def test_only_global_nets_reach_the_side_edges(kit_name, module, params):
 @pytest.mark.parametrize("kit_name", kits.KITS)
 @pytest.mark.parametrize("module,params", CASES)
 def test_well_keeps_half_the_spacing_from_the_edges(kit_name, module, params):
-    clearance = well_clearance(module.build(kits.load(kit_name), params))
-    assert clearance is None or clearance >= HALF_WELL_SPACE - 1e-9
+    kit = kits.load(kit_name)
+    clearance = well_clearance(module.build(kit, params))
+    assert clearance is None or clearance >= half_well_space(kit) - 1e-9
 
 
-def test_column_track_at_the_edge_is_caught():
-    kit = kits.load("sky130")
+def test_column_track_at_the_edge_is_caught(kit):
     block = switch.build(kit, switch.SwitchParams())
     low, high = None, None
     for net, metal, box in block.pins:
         if net == "A":
             low, high = box[1], box[3]
-    block.box("met2", 0, low, block.width_um, high)
+    block.box(kit.track_layer, 0, low, block.width_um, high)
     assert "A" in edge_nets(block)
 
 
-def test_well_at_the_edge_is_caught():
-    kit = kits.load("sky130")
+def test_well_at_the_edge_is_caught(kit):
     block = switch.build(kit, switch.SwitchParams(kind="pmos"))
-    block.box("nwell", 0.2, 1.0, 1.5, 2.0)
-    assert well_clearance(block) < HALF_WELL_SPACE
+    inset = kit.snap(half_well_space(kit) - kit.grid)
+    block.box("nwell", inset, 1.0, inset + 1.0, 2.0)
+    assert well_clearance(block) < half_well_space(kit)
 
 
-def test_abutted_columns_keep_column_nets_apart():
-    kit = kits.load("sky130")
+def test_abutted_columns_keep_column_nets_apart(kit):
     module, _ = FAMILIES["switch"]
     tile = abut(module.build(kit, switch.SwitchParams()), 3, module.GLOBAL_NETS)
     netlist = tile.subcircuit()
@@ -93,12 +94,12 @@ def edge_faults(layout, cell, kit, width_um, global_nets):
     """Shapes closer to a cell edge than half their layer's spacing.
 
     The side edges are the pitch; top and bottom are the boundary, where bands abut
-    along the column. Only a global net's met2 track may reach the side edges."""
+    along the column. Only a global net's track may reach the side edges."""
     dbu = layout.dbu
     bound = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layers["boundary"]))).bbox()
     if bound.empty():
         return ["no boundary"]
-    labels = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.layers["met2_label"])))
+    labels = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.track_layer + "_label"])))
     faults = []
     for key, spacing in kit.edge_spacing.items():
         half = round(spacing / 2 / dbu)
@@ -108,7 +109,7 @@ def edge_faults(layout, cell, kit, width_um, global_nets):
             touching = shapes.interacting(db.Region(polygon))
             names = {text.string for text in labels.interacting(touching).each()}
             side_only = polygon.bbox().bottom >= inner.bottom and polygon.bbox().top <= inner.top
-            if key == "met2" and side_only and names and names <= set(global_nets):
+            if key == kit.track_layer and side_only and names and names <= set(global_nets):
                 continue
             faults.append(f"{key} at {polygon.bbox().to_dtype(dbu)} within {spacing / 2:g} um of an edge")
     return faults
@@ -151,10 +152,9 @@ def test_sweep_cell_keeps_half_spacing_from_its_edges(built, kit_name, name):
     assert edge_faults(layout, cell, kit, width, module.GLOBAL_NETS) == []
 
 
-def test_shape_near_an_edge_is_caught(tmp_path):
-    kit = kits.load("sky130")
+def test_shape_near_an_edge_is_caught(kit):
     block = switch.build(kit, switch.SwitchParams(kind="pmos"))
-    block.box("li", 9.95, 2.0, 9.99, 2.5)
+    block.box("met1", 9.95, 2.0, 9.99, 2.5)
     block.box("poly", 3.0, 0.01, 3.2, 0.5)
     faults = edge_faults(block.layout, block.cell, kit, block.width_um, switch.GLOBAL_NETS)
-    assert [fault.split()[0] for fault in faults] == ["poly", "li"]
+    assert [fault.split()[0] for fault in faults] == ["poly", "met1"]

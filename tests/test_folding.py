@@ -2,19 +2,16 @@ import dataclasses
 import itertools
 from collections import Counter
 
+import klayout.db as db
 import pytest
 
-from ostprim import kits
 from ostprim.block import Block
 from ostprim.geometry import (PatternError, Probes, centroid_2d, common_centroid, divisors, draw_spines, fold,
                               interdigitate, place_tier, tier_width)
 from ostprim.kits.base import ParameterError
 from ostprim.primitives import diff_pair, switch
 
-from readback import net_area_um2, read_gds_devices, read_spice_devices, side_centroids, side_summary
-
-KIT = kits.load("sky130")
-GRID = KIT.grid
+from readback import layer_stack, net_area_um2, read_gds_devices, read_spice_devices, side_centroids, side_summary
 
 UNEQUAL = [{"A": 2, "B": 4}, {"A": 1, "B": 4, "C": 2}, {"A": 6, "B": 2}]
 
@@ -97,10 +94,10 @@ def test_divisors_longest_first():
 
 # ROW COUNT AT THE PITCH
 
-def row_widths(params):
-    probes = Probes(KIT)
+def row_widths(kit, params):
+    probes = Probes(kit)
     units = diff_pair.units(params)
-    return {k: tier_width(KIT, [diff_pair.row_spec(params, fold(units, k)[0])], probes, KIT.edge_margin)
+    return {k: tier_width(kit, [diff_pair.row_spec(params, fold(units, k)[0])], probes, kit.edge_margin)
             for k in divisors(len(units))}
 
 
@@ -111,8 +108,8 @@ THRESHOLD_CASES = [
 
 
 @pytest.mark.parametrize("params", THRESHOLD_CASES, ids=["nmos-cc8", "pmos-id6"])
-def test_each_row_length_holds_from_its_own_width(params):
-    widths = row_widths(params)
+def test_each_row_length_holds_from_its_own_width(kit, params):
+    widths = row_widths(kit, params)
     lengths = sorted(widths, reverse=True)
     for longer, shorter in zip(lengths, lengths[1:]):
         assert widths[longer] > widths[shorter]
@@ -121,34 +118,36 @@ def test_each_row_length_holds_from_its_own_width(params):
         if not diff_pair.PITCH_RANGE[0] <= pitch <= diff_pair.PITCH_RANGE[1]:
             continue
         at = dataclasses.replace(params, pitch_um=pitch)
-        assert len(diff_pair.rows(KIT, at)[0]) == per_row
-        under = dataclasses.replace(params, pitch_um=round(pitch - GRID, 3))
+        assert len(diff_pair.rows(kit, at)[0]) == per_row
+        under = dataclasses.replace(params, pitch_um=round(pitch - kit.grid, 3))
         if per_row == lengths[-1]:
             with pytest.raises(ParameterError, match="pitch_um"):
-                diff_pair.rows(KIT, under)
+                diff_pair.rows(kit, under)
         elif under.pitch_um >= diff_pair.PITCH_RANGE[0]:
-            assert len(diff_pair.rows(KIT, under)[0]) == lengths[index + 1]
+            assert len(diff_pair.rows(kit, under)[0]) == lengths[index + 1]
 
 
-def test_one_unit_that_does_not_fit_is_refused(tmp_path):
+def test_one_unit_that_does_not_fit_is_refused(kit, tmp_path):
     params = diff_pair.DiffPairParams(kind="nmos", w=1.0, l=0.8, fingers=4, pattern="common_centroid", pitch_um=5.0)
-    assert row_widths(params)[1] > params.pitch_um
+    assert row_widths(kit, params)[1] > params.pitch_um
     with pytest.raises(ParameterError, match="one unit .* over the pitch_um of 5.0"):
-        diff_pair.generate(KIT, params, str(tmp_path / "cell.gds"), str(tmp_path / "cell.spice"), "cell")
+        diff_pair.generate(kit, params, str(tmp_path / "cell.gds"), str(tmp_path / "cell.spice"), "cell")
     assert list(tmp_path.iterdir()) == []
 
 
 def diffusion_lines(block):
-    """Bottom edges of the block's diffusions, one per tier."""
-    return sorted({shape.bbox().bottom for shape in block.cell.shapes(block.layer("diff")).each()})
+    """Bottom edges of the block's gated diffusions, one per tier; taps have no gate."""
+    poly = db.Region(block.cell.shapes(block.layer("poly")))
+    diff = db.Region(block.cell.shapes(block.layer("diff"))).merged()
+    return sorted({polygon.bbox().bottom for polygon in diff.interacting(poly).each()})
 
 
-def test_switch_folds_only_a_transmission_gate():
+def test_switch_folds_only_a_transmission_gate(kit):
     narrow = switch.SwitchParams(kind="tg", w=1.0, l=0.3, pitch_um=6.0)
-    assert len(diffusion_lines(switch.build(KIT, narrow))) == 2
-    assert len(diffusion_lines(switch.build(KIT, dataclasses.replace(narrow, pitch_um=12.0)))) == 1
+    assert len(diffusion_lines(switch.build(kit, narrow))) == 2
+    assert len(diffusion_lines(switch.build(kit, dataclasses.replace(narrow, pitch_um=12.0)))) == 1
     with pytest.raises(ParameterError, match="pitch_um of 5.0"):
-        switch.build(KIT, switch.SwitchParams(kind="nmos", w=1.0, l=0.8, pitch_um=5.0))
+        switch.build(kit, switch.SwitchParams(kind="nmos", w=1.0, l=0.8, pitch_um=5.0))
 
 
 # FOLDED PAIRS READ BACK
@@ -165,20 +164,20 @@ FOLDED_PAIRS = {
 EXPECTED_ROWS = {"cc8_two_rows": 2, "cc8_four_rows": 4, "cc4_column": 4, "cc8_column": 8}
 
 
-def folded(tmp_path, name, params):
+def folded(kit, tmp_path, name, params):
     gds, spice = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"
-    diff_pair.generate(KIT, params, str(gds), str(spice), name)
-    return read_gds_devices(gds, KIT), read_spice_devices(spice, KIT)
+    diff_pair.generate(kit, params, str(gds), str(spice), name)
+    return read_gds_devices(gds, kit), read_spice_devices(spice, kit)
 
 
 @pytest.mark.parametrize("name", FOLDED_PAIRS)
-def test_folded_pair_keeps_one_centroid(tmp_path, name):
+def test_folded_pair_keeps_one_centroid(kit, tmp_path, name):
     params = FOLDED_PAIRS[name]
-    assert len(diff_pair.rows(KIT, params)) == EXPECTED_ROWS[name]
-    layout, netlist = folded(tmp_path, name, params)
+    assert len(diff_pair.rows(kit, params)) == EXPECTED_ROWS[name]
+    layout, netlist = folded(kit, tmp_path, name, params)
     centroids = side_centroids(layout)
     (ax, ay), (bx, by) = centroids["GA"], centroids["GB"]
-    assert abs(ax - bx) <= GRID + 1e-9 and abs(ay - by) <= GRID + 1e-9, centroids
+    assert abs(ax - bx) <= kit.grid + 1e-9 and abs(ay - by) <= kit.grid + 1e-9, centroids
 
     # SIDES AGREE WITH THE NETLIST
     summary = side_summary(layout)
@@ -188,42 +187,42 @@ def test_folded_pair_keeps_one_centroid(tmp_path, name):
     assert summary[body][0] == 2 * EXPECTED_ROWS[name]
 
 
-def test_planted_rows_that_are_not_mirrored_are_caught(tmp_path, monkeypatch):
+def test_planted_rows_that_are_not_mirrored_are_caught(kit, tmp_path, monkeypatch):
     # The same units in every row, so that A sits left of B in both rows.
     def unmirrored(sequence, per_row, serpentine=False):
         return [sequence[:per_row]] * (len(sequence) // per_row)
 
     monkeypatch.setattr(diff_pair, "fold", unmirrored)
     params = FOLDED_PAIRS["cc8_two_rows"]
-    assert diff_pair.rows(KIT, params) == ["ABAB", "ABAB"]
-    layout, netlist = folded(tmp_path, "unmirrored", params)
+    assert diff_pair.rows(kit, params) == ["ABAB", "ABAB"]
+    layout, netlist = folded(kit, tmp_path, "unmirrored", params)
     assert side_summary(layout) == side_summary(netlist)
     (ax, _), (bx, _) = side_centroids(layout)["GA"], side_centroids(layout)["GB"]
-    assert abs(ax - bx) > GRID
+    assert abs(ax - bx) > kit.grid
 
 
 @pytest.mark.parametrize("name", ["cc8_two_rows", "cc8_four_rows"])
-def test_folded_pair_routes_both_sides_alike(tmp_path, name):
+def test_folded_pair_routes_both_sides_alike(kit, tmp_path, name):
     gds, spice = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"
-    diff_pair.generate(KIT, FOLDED_PAIRS[name], str(gds), str(spice), name)
-    for key in ("li", "met1", "met2", "met3"):
-        areas = net_area_um2(gds, KIT, key)
+    diff_pair.generate(kit, FOLDED_PAIRS[name], str(gds), str(spice), name)
+    for key in layer_stack(kit)["conductors"][1:]:
+        areas = net_area_um2(gds, kit, key)
         for a, b in (("DA", "DB"), ("GA", "GB")):
             assert areas[a] == pytest.approx(areas[b], rel=0.01), (key, a, areas[a], b, areas[b])
 
 
-def test_routing_check_sees_sides_apart(tmp_path):
+def test_routing_check_sees_sides_apart(kit, tmp_path):
     gds, spice = tmp_path / "single.gds", tmp_path / "single.spice"
-    diff_pair.generate(KIT, diff_pair.DiffPairParams(), str(gds), str(spice), "single")
-    areas = net_area_um2(gds, KIT, "li")
+    diff_pair.generate(kit, diff_pair.DiffPairParams(), str(gds), str(spice), "single")
+    areas = net_area_um2(gds, kit, layer_stack(kit)["landing"])
     assert areas["GA"] > 1.02 * areas["GB"]
 
 
-def test_rows_on_two_bodies_do_not_share_a_tap():
+def test_rows_on_two_bodies_do_not_share_a_tap(kit):
     spec = dict(kind="n", w=1.0, l=0.15, gates=["G"], columns=["A", "B"], body_net="VSS", straps=["G"])
     other = dict(spec, body_net="VSUB")
     with pytest.raises(ValueError, match="share a tap"):
-        place_tier(Block(KIT, "probe"), [spec, other], Probes(KIT), 0.64, 0.64, 20.0)
+        place_tier(Block(kit, "probe"), [spec, other], Probes(kit), kit.edge_margin, kit.edge_margin, 20.0)
 
 
 # SPINES
@@ -235,24 +234,25 @@ def spine_groups(count):
             {net: [6.0 + 0.42 * index] for index, net in enumerate(nets)}], nets
 
 
-def test_spines_fit_exactly_and_not_a_grid_step_less():
+def test_spines_fit_exactly_and_not_a_grid_step_less(kit):
     groups, nets = spine_groups(7)
-    need = 6 * KIT.spine_pitch + KIT.spine_width
-    pitch = round(need + 2 * KIT.column_track_inset, 3)
-    draw_spines(Block(KIT, "fits"), groups, pitch, nets)
-    with pytest.raises(ParameterError, match="7 spines need 4.110 um"):
-        draw_spines(Block(KIT, "short"), groups, round(pitch - GRID, 3), nets)
+    need = 6 * kit.spine_pitch + kit.spine_width
+    pitch = round(need + 2 * kit.column_track_inset, 3)
+    draw_spines(Block(kit, "fits"), groups, pitch, nets)
+    with pytest.raises(ParameterError, match=f"7 spines need {need:.3f} um"):
+        draw_spines(Block(kit, "short"), groups, round(pitch - kit.grid, 3), nets)
 
 
-def test_net_across_tiers_without_a_spine_place_is_refused():
+def test_net_across_tiers_without_a_spine_place_is_refused(kit):
     groups, nets = spine_groups(3)
     with pytest.raises(ValueError, match="N2"):
-        draw_spines(Block(KIT, "cell"), groups, 10.0, nets[:2])
+        draw_spines(Block(kit, "cell"), groups, 10.0, nets[:2])
 
 
-def test_spines_span_the_whole_stack():
+def test_spines_span_the_whole_stack(kit):
     groups, nets = spine_groups(3)
-    block = Block(KIT, "cell")
+    block = Block(kit, "cell")
     draw_spines(block, groups, 10.0, nets)
-    spans = {(shape.bbox().bottom, shape.bbox().top) for shape in block.cell.shapes(block.layer("met3")).each()}
+    spans = {(shape.bbox().bottom, shape.bbox().top)
+             for shape in block.cell.shapes(block.layer(kit.spine_layer)).each()}
     assert len(spans) == 1

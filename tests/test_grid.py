@@ -6,8 +6,11 @@ import pytest
 from ostprim import kits
 from ostprim.primitives import diff_pair, switch
 
-KIT = kits.load("sky130")
-CUTS = {"licon": "licon_size", "mcon": "mcon_size", "via1": "via_size", "via2": "via2_size"}
+# Cut layers of each kit, with the rule that gives their square size
+CUTS = {
+    "sky130": {"licon": "licon_size", "mcon": "mcon_size", "via1": "via_size", "via2": "via2_size"},
+    "sg13g2": {"cont": "cont_size", "via1": "via_size", "via2": "via_size", "via3": "via_size"},
+}
 
 # L and W/2 of an even and an odd number of 5 nm steps, for every kind
 SWITCH_POINTS = [switch.SwitchParams(kind=kind, w=w, l=l, pitch_um=pitch)
@@ -21,20 +24,22 @@ PAIR_POINTS = [diff_pair.DiffPairParams(kind=kind, w=w, l=l, fingers=fingers, pa
 
 def grid_faults(block):
     """Vertices off the kit grid, and cuts that are not squares of their drawn size."""
+    kit = block.kit
+    cuts = CUTS[kit.name]
     dbu = block.layout.dbu
-    step = round(KIT.grid / dbu)
+    step = round(kit.grid / dbu)
     faults = []
     for index in block.layout.layer_indexes():
         info = block.layout.get_info(index)
-        key = next((key for key, number in KIT.layers.items() if number == (info.layer, info.datatype)), None)
+        key = next((key for key, number in kit.layers.items() if number == (info.layer, info.datatype)), None)
         for shape in block.cell.shapes(index).each():
             if shape.is_text():
                 continue
             for point in shape.polygon.each_point_hull():
                 if point.x % step or point.y % step:
                     faults.append(f"{key} vertex at ({point.x * dbu:g}, {point.y * dbu:g}) is off the grid")
-            if key in CUTS:
-                size = round(KIT.rules[CUTS[key]] / dbu)
+            if key in cuts:
+                size = round(kit.rules[cuts[key]] / dbu)
                 box = shape.bbox()
                 if not shape.polygon.is_box() or (box.width(), box.height()) != (size, size):
                     faults.append(f"{key} at {box.to_dtype(dbu)} is not {size * dbu:g} um square")
@@ -42,19 +47,27 @@ def grid_faults(block):
 
 
 @pytest.mark.parametrize("params", SWITCH_POINTS + PAIR_POINTS, ids=str)
-def test_every_shape_on_the_grid_and_every_cut_of_its_size(params):
+def test_every_shape_on_the_grid_and_every_cut_of_its_size(kit, params):
     module = switch if isinstance(params, switch.SwitchParams) else diff_pair
-    assert grid_faults(module.build(KIT, params)) == []
+    assert grid_faults(module.build(kit, params)) == []
 
 
-def test_narrow_cut_is_caught():
-    block = switch.build(KIT, switch.SwitchParams())
-    block.cell.shapes(block.layer("licon")).insert(db.Box(1000, 1000, 1165, 1170))
-    assert grid_faults(block) == ["licon at (1,1;1.165,1.17) is not 0.17 um square"]
+def test_every_kit_lists_its_cuts():
+    assert sorted(CUTS) == sorted(kits.KITS)
 
 
-def test_vertex_off_the_grid_is_caught():
-    block = switch.build(KIT, switch.SwitchParams())
+@pytest.mark.parametrize("kit_name, cut, size", [("sky130", "licon", 0.17), ("sg13g2", "cont", 0.16)])
+@pytest.mark.parametrize("change", ["narrow", "wide"])
+def test_cut_off_its_size_is_caught(kit_name, cut, size, change):
+    block = switch.build(kits.load(kit_name), switch.SwitchParams())
+    step = {"narrow": -5, "wide": 5}[change]
+    edge = 1000 + round(size * 1000)
+    block.cell.shapes(block.layer(cut)).insert(db.Box(1000, 1000, edge + step, edge))
+    assert grid_faults(block) == [f"{cut} at (1,1;{(edge + step) / 1000:g},{edge / 1000:g}) is not {size:g} um square"]
+
+
+def test_vertex_off_the_grid_is_caught(kit):
+    block = switch.build(kit, switch.SwitchParams())
     block.cell.shapes(block.layer("met1")).insert(db.Box(1000, 1000, 1502, 1500))
     assert sorted(grid_faults(block)) == ["met1 vertex at (1.502, 1) is off the grid",
                                           "met1 vertex at (1.502, 1.5) is off the grid"]

@@ -1,11 +1,14 @@
 import shutil
+import types
 
+import klayout.db as db
 import pytest
 
 from ostprim import kits, sweep
 from ostprim.primitives import FAMILIES, diff_pair, switch
 
-from readback import compare, read_spice, scaled, spice_lines, track_order
+from readback import (_gate_size, compare, layer_stack, read_gds, read_gds_devices, read_spice, scaled,
+                      spice_lines, track_order)
 from support import read_toml, sweep_names, sweep_path
 
 SWEEP_CELLS = [(kit_name, name) for kit_name in kits.KITS for name in sweep_names(kit_name)]
@@ -163,3 +166,124 @@ def test_netlist_lengths_read_in_um(kit, tmp_path):
     ports, devices = read_spice(netlist, kit)
     assert ports == ["A", "B"]
     assert devices == {("n", 0.84, 0.15): 3}
+
+
+# GATE SIZE
+
+def gate_of(poly, diff):
+    """The gate of poly boxes over diffusion boxes, with the merged diffusion."""
+    diffusion = db.Region()
+    for box in diff:
+        diffusion.insert(db.Box(*box))
+    gate = (db.Region(db.Box(*poly)) & diffusion).merged()
+    assert gate.count() == 1
+    return next(gate.each()), diffusion.merged()
+
+
+@pytest.mark.parametrize("rotate", [False, True], ids=["across", "along"])
+@pytest.mark.parametrize("diff", [
+    [(0, 0, 1000, 300)],
+    [(0, 0, 300, 300), (0, 75, 1000, 225), (700, 0, 1000, 300)],
+], ids=["straight", "dog_bone"])
+def test_gate_size_reads_the_channel(diff, rotate):
+    poly = (370, -200, 500, 500)
+    if rotate:
+        poly, diff = (poly[1], poly[0], poly[3], poly[2]), [(y1, x1, y2, x2) for x1, y1, x2, y2 in diff]
+    gate, diffusion = gate_of(poly, diff)
+    width = gate.bbox().height() if not rotate else gate.bbox().width()
+    assert _gate_size(gate, diffusion) == (width, 130)
+    assert width == (300 if len(diff) == 1 else 150)
+
+
+@pytest.mark.parametrize("diff", [
+    [(0, 0, 500, 300)],  # diffusion on one side only
+    [(0, 0, 1000, 300), (400, 300, 470, 600)],  # diffusion against the gate along the channel
+    [(0, 0, 500, 300), (500, 0, 1000, 150)],  # a side that is lined only in part
+], ids=["one_side", "touched_along", "part_lined"])
+def test_unclear_gate_run_is_refused(diff):
+    gate, diffusion = gate_of((370, -200, 500, 500), diff)
+    assert _gate_size(gate, diffusion) is None
+
+
+# IMPLANTS AND LAYER STACKS
+
+def rewritten(source, target, kit, change):
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout, layout.top_cell(), kit)
+    layout.write(str(target))
+    return target
+
+
+def without_p_implant(layout, cell, kit):
+    shapes = cell.shapes(layout.layer(*kit.layers[layer_stack(kit)["p_implant"]]))
+    assert shapes.size()
+    shapes.clear()
+
+
+def with_p_implant_everywhere(layout, cell, kit):
+    cell.shapes(layout.layer(*kit.layers[layer_stack(kit)["p_implant"]])).insert(cell.bbox())
+
+
+@pytest.mark.parametrize("kind, change, expected", [
+    ("pmos", without_p_implant, "is in the n-well but not wholly under the p implant"),
+    ("nmos", with_p_implant_everywhere, "is outside the n-well but under the p implant"),
+], ids=["p_without_implant", "n_under_implant"])
+def test_gate_with_the_wrong_implant_is_reported(kit, out_dir, tmp_path, kind, change, expected):
+    gds, spice = out_dir / "cell.gds", out_dir / "cell.spice"
+    switch.generate(kit, switch.SwitchParams(kind=kind), str(gds), str(spice), "cell")
+    assert compare(gds, spice, kit, None, switch.ports(kind), switch.GLOBAL_NETS) == []
+    assert read_gds_devices(gds, kit)
+
+    bad = rewritten(gds, tmp_path / "implant.gds", kit, change)
+    problems = compare(bad, spice, kit, None, switch.ports(kind), switch.GLOBAL_NETS)
+    assert any(expected in problem for problem in problems), problems
+    with pytest.raises(ValueError, match=expected):
+        read_gds_devices(bad, kit)
+
+
+def test_gate_half_in_the_well_is_reported(kit, out_dir, tmp_path):
+    gds, spice = out_dir / "cell.gds", out_dir / "cell.spice"
+    switch.generate(kit, switch.SwitchParams(kind="nmos"), str(gds), str(spice), "cell")
+
+    def half_well(layout, cell, kit):
+        poly = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layers["poly"])))
+        diff = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layers["diff"])))
+        gate = next((poly & diff).merged().each()).bbox()
+        cell.shapes(layout.layer(*kit.layers["nwell"])).insert(
+            db.Box(gate.left - 500, gate.bottom - 500, gate.right + 500, gate.center().y))
+
+    bad = rewritten(gds, tmp_path / "half_well.gds", kit, half_well)
+    problems = compare(bad, spice, kit, None, switch.ports("nmos"), switch.GLOBAL_NETS)
+    assert any("lies partly in the n-well" in problem for problem in problems), problems
+
+
+def test_kit_without_a_layer_stack_fails(kit):
+    stranger = types.SimpleNamespace(name="nokit", layers=kit.layers, track_layer=kit.track_layer,
+                                     spine_layer=kit.spine_layer)
+    with pytest.raises(ValueError, match="no layer stack for the kit nokit"):
+        layer_stack(stranger)
+
+
+def test_kit_lacking_a_stack_layer_fails(kit):
+    layers = {key: value for key, value in kit.layers.items() if key != "via2"}
+    partial = types.SimpleNamespace(name=kit.name, layers=layers, track_layer=kit.track_layer,
+                                    spine_layer=kit.spine_layer)
+    with pytest.raises(ValueError, match="no layer via2"):
+        layer_stack(partial)
+
+
+def test_labels_are_read_on_the_track_metal(kit, out_dir):
+    gds, spice = out_dir / "cell.gds", out_dir / "cell.spice"
+    switch.generate(kit, switch.SwitchParams(kind="tg"), str(gds), str(spice), "cell")
+    _, labels, problems = read_gds(gds, kit)
+    assert problems == []
+    assert sorted({net for net, _, _ in labels}) == sorted(switch.ports("tg"))
+    layout = db.Layout()
+    layout.read(str(gds))
+    found = set()
+    for index in layout.layer_indexes():
+        if any(shape.is_text() for shape in layout.top_cell().shapes(index).each()):
+            info = layout.get_info(index)
+            found.add((info.layer, info.datatype))
+    assert found == {kit.layers[kit.track_layer + "_label"]}

@@ -152,19 +152,18 @@ def place_tier(block, specs, probes, bottom, margin, pitch_um):
 # TRACKS
 
 def route_group(block, rows, nets, base, height, pitch):
-    """Met2 tracks of one tier, bottom to top from base, and a met1 riser from every row
-    terminal to its net's track.
+    """Tracks of one tier, bottom to top from base, and a riser from every row terminal
+    to its net's track, on the kit's riser and track metals.
 
     One track per entry of nets. A net may have several tracks (a supply shielding a
     held node); its risers then rise to the highest and take a via on each."""
     kit = block.kit
-    r = kit.rules
     terminals = [t for row in rows for t in row.columns + row.straps + [row.body]]
     for terminal in terminals:
         if terminal.net not in nets:
             raise ValueError(f"net {terminal.net} has no track")
-    via = r["via_size"]
-    pad_y = via / 2 + r["m1_via_enclosure_one"]
+    via = kit.track_via_size
+    pad_y = via / 2 + kit.riser_via_end
     tracks = {}
     for index, net in enumerate(nets):
         centre = kit.snap(base + height / 2 + index * pitch)
@@ -172,9 +171,9 @@ def route_group(block, rows, nets, base, height, pitch):
     for terminal in terminals:
         x1, y1, x2, _ = terminal.box
         centre_x = (x1 + x2) / 2
-        block.box("met1", x1, y1, x2, max(tracks[terminal.net]) + pad_y)
+        block.box(kit.riser_layer, x1, y1, x2, max(tracks[terminal.net]) + pad_y)
         for centre_y in tracks[terminal.net]:
-            block.box("via1", centre_x - via / 2, centre_y - via / 2, centre_x + via / 2, centre_y + via / 2)
+            block.box(kit.track_via, centre_x - via / 2, centre_y - via / 2, centre_x + via / 2, centre_y + via / 2)
     return tracks, base + len(nets) * pitch
 
 
@@ -197,23 +196,22 @@ def draw_tracks(block, groups, pitch_um, height, global_nets):
             for centre in centres:
                 low, high = centre - height / 2, centre + height / 2
                 if net in global_nets:
-                    block.box("met2", 0, low, pitch_um, high)
-                    block.port(net, "met2", (0, low, edge, high))
-                    block.port(net, "met2", (pitch_um - edge, low, pitch_um, high))
+                    block.box(kit.track_layer, 0, low, pitch_um, high)
+                    block.port(net, kit.track_layer, (0, low, edge, high))
+                    block.port(net, kit.track_layer, (pitch_um - edge, low, pitch_um, high))
                 else:
-                    block.box("met2", inset, low, pitch_um - inset, high)
+                    block.box(kit.track_layer, inset, low, pitch_um - inset, high)
                     if centre == highest[net]:
-                        block.port(net, "met2", (inset, low, inset + edge, high))
+                        block.port(net, kit.track_layer, (inset, low, inset + edge, high))
 
 
 def draw_spines(block, groups, pitch_um, order):
-    """Met3 spine for every net on tracks of two or more groups, with a via2 on each of
-    its tracks, centred across the cell in the given order (a net may appear twice).
+    """Spine for every net on tracks of two or more groups, with a via on each of its
+    tracks, centred across the cell in the given order (a net may appear twice).
 
     Every spine runs from the lowest track of the stack to the highest, so that nets
     placed alike in mirrored tiers get spines of the same length."""
     kit = block.kit
-    r = kit.rules
     present = {}
     for tracks in groups:
         for net, centres in tracks.items():
@@ -230,24 +228,23 @@ def draw_spines(block, groups, pitch_um, order):
     if need > room + 1e-9:
         raise ParameterError(f"{len(spines)} spines need {need:.3f} um, over the {room:.3f} um "
                              f"that the pitch_um of {pitch_um} leaves")
-    via, half = r["via2_size"] / 2, kit.spine_width / 2
+    via, half = kit.spine_via_size / 2, kit.spine_width / 2
     low = min(min(centres) for centres in present.values())
     high = max(max(centres) for centres in present.values())
     for index, net in enumerate(spines):
         x = kit.snap(pitch_um / 2 + (index - (len(spines) - 1) / 2) * kit.spine_pitch)
-        block.box("met3", x - half, low - half, x + half, high + half)
+        block.box(kit.spine_layer, x - half, low - kit.spine_end, x + half, high + kit.spine_end)
         for y in present[net]:
-            block.box("via2", x - via, y - via, x + via, y + via)
+            block.box(kit.spine_via, x - via, y - via, x + via, y + via)
 
 
 def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), probes=None):
     """Stack tiers of rows along the column, each with its own track group above it.
 
     tiers: (row specs, track nets) per tier, bottom first. A single tier keeps the
-    plain track pitch; a stack uses tracks that hold a via2 and joins each net's
-    tracks across groups with a met3 spine. Returns the rows of each tier."""
+    plain track pitch; a stack uses tracks that hold a spine via and joins each net's
+    tracks across groups with a spine. Returns the rows of each tier."""
     kit = block.kit
-    r = kit.rules
     probes = probes or Probes(kit)
     for specs, _ in tiers:
         width = tier_width(kit, specs, probes, margin)
@@ -269,7 +266,7 @@ def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), pro
             if wells:
                 bottom = max(bottom, well_top + kit.edge_spacing["nwell"] - min(wells))
         rows = place_tier(block, specs, probes, bottom, margin, pitch_um)
-        base = max(row.bbox[3] for row in rows) + r["m2_space"] + 0.1
+        base = max(row.bbox[3] for row in rows) + kit.track_clearance
         tracks, top = route_group(block, rows, nets, base, height, pitch)
         placed.append(rows)
         groups.append(tracks)

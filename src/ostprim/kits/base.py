@@ -43,6 +43,10 @@ class Kit:
     def on_grid(self, value):
         return abs(value - self.snap(value)) < 1e-9
 
+    def switch_step(self, w):
+        """W step of a switch, which keeps its half-size dummy drawable."""
+        return self.switch_w_step
+
     def check_finger(self, kind, w, l):
         pass
 

@@ -97,7 +97,16 @@ class Sky130(Kit):
     least_l = 0.15
     switch_w_step = 0.01  # keeps W/2 on the 5 nm grid
 
-    # Routing pitch on met1 risers and met2 tracks, with a via pad at each end
+    # ROUTING METALS
+    # Met1 risers from the rows, met2 tracks along the column, met3 spines across tiers
+    riser_layer, track_via, track_layer = "met1", "via1", "met2"
+    spine_via, spine_layer = "via2", "met3"
+    track_via_size = RULES["via_size"]
+    riser_via_end = RULES["m1_via_enclosure_one"]
+    spine_via_size = RULES["via2_size"]
+    track_clearance = RULES["m2_space"] + 0.1  # top of the rows to the first track
+
+    # Routing pitch on risers and tracks, with a via pad at each end
     riser_width = RULES["via_size"] + 2 * RULES["m1_via_enclosure"]
     track_height = RULES["via_size"] + 2 * RULES["m2_via_enclosure"]
     track_pitch = track_height + RULES["m2_space"]
@@ -110,6 +119,7 @@ class Sky130(Kit):
     stacked_track_pitch = stacked_track_height + RULES["m2_space"]
     spine_width = RULES["via2_size"] + 2 * RULES["m3_via2_enclosure"]
     spine_pitch = spine_width + RULES["m3_space"]
+    spine_end = spine_width / 2  # spine past its end track centres
     tier_gap = 0.20  # last track of a group to the next tier's rows
 
     # Least spacing of each drawn layer, of which a cell keeps half from its edges

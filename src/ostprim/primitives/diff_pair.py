@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from ..block import Block
 from ..geometry import PatternError, Probes, common_centroid, divisors, fold, interdigitate, place_stack, tier_width
 from ..kits.base import ParameterError
-from .params import L_RANGE, choice, in_range, whole
+from .params import L_LARGEST, choice, in_range, whole
 
 KINDS = ("nmos", "pmos")
 PATTERNS = ("interdigitated", "common_centroid")
@@ -27,12 +27,16 @@ def check(kit, params):
     choice("kind", params.kind, KINDS)
     choice("pattern", params.pattern, PATTERNS)
     in_range("w", params.w, kit.least_w[params.kind[0]], W_LARGEST, kit.grid)
-    in_range("l", params.l, *L_RANGE, kit.grid)
+    in_range("l", params.l, kit.least_l, L_LARGEST, kit.grid)
     fingers = whole("fingers", params.fingers, *FINGERS)
     if params.pattern == "common_centroid" and fingers % 4:
         raise ParameterError(f"fingers = {fingers} must be a multiple of 4 for common_centroid "
                              f"(two units of two fingers a side), in its range {FINGERS[0]} to {FINGERS[1]}")
     in_range("pitch_um", params.pitch_um, *PITCH_RANGE)
+    try:
+        kit.check_finger(params.kind[0], params.w, params.l)
+    except ParameterError as error:
+        raise ParameterError(f"w = {params.w:g} um: {error}") from error
 
 
 def body(kind):

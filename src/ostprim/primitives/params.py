@@ -34,4 +34,4 @@ def choice(name, value, options):
     return value
 
 
-L_RANGE = (0.15, 0.8)
+L_LARGEST = 0.8  # the least L is the kit's

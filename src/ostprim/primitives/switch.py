@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ..block import Block
 from ..geometry import Probes, place_stack, tier_width
-from .params import L_RANGE, choice, in_range
+from .params import L_LARGEST, choice, in_range, number
 
 KINDS = ("nmos", "pmos", "tg")
 W_LARGEST = 4.0
@@ -26,9 +26,12 @@ def least_w(kit, kind):
 
 def check(kit, params):
     choice("kind", params.kind, KINDS)
-    in_range("w", params.w, least_w(kit, params.kind), W_LARGEST, kit.switch_w_step)
-    in_range("l", params.l, *L_RANGE, kit.grid)
+    in_range("w", params.w, least_w(kit, params.kind), W_LARGEST, kit.switch_step(number("w", params.w)))
+    in_range("l", params.l, kit.least_l, L_LARGEST, kit.grid)
     in_range("pitch_um", params.pitch_um, *PITCH_RANGE)
+    for polarity in {"nmos": "n", "pmos": "p", "tg": "np"}[params.kind]:
+        kit.check_finger(polarity, params.w, params.l)
+        kit.check_finger(polarity, kit.snap(params.w / 2), params.l)
 
 
 def ports(kind):

@@ -1,0 +1,3 @@
+* Low voltage MOS models
+* Valid range for model:                L = (0.13 - 10)um
+*                                       W = (10 - 0.15)um

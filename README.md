@@ -3,9 +3,11 @@
 ostprim is a Python library of pitch-aware layout primitives for column readout circuits in image
 sensors. Each primitive is drawn with klayout.db at a given column pitch (10 um for our slice) and
 writes its GDS and its SPICE subcircuit from the same parameter object. Global nets (supplies and
-phases) cross a cell on met2 tracks at fixed heights with pins on both side edges, so that cells
-abut into a tile without routing. Column nets stop short of the side edges. The library is meant
-to build a column-parallel single-slope ADC slice for SKY130 and SG13G2 from one description.
+phases) cross a cell on tracks at fixed heights (met2 on SKY130, Metal3 on SG13G2) with pins on
+both side edges, so that cells abut into a tile without routing. Column nets stop short of the
+side edges. The library is meant to build a column-parallel single-slope ADC slice for SKY130 and
+SG13G2 from one description. Both kits are drawn by the same primitive code, and only the kit
+modules differ.
 
 ## Commands
 
@@ -14,10 +16,10 @@ package and its dependencies).
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the SKY130 primitive sweep under build/sky130 and runs `signoff run signoff/primitives_sky130.toml` on it |
+| `make demo` | builds the primitive sweep of each kit under build/sky130 and build/sg13g2 and runs `signoff run` on signoff/primitives_sky130.toml and signoff/primitives_sg13g2.toml |
 | `make test` | runs the pytest suites |
 
-`make primitives KIT=sky130` builds the sweep alone. `.ci/run` is what CI runs: install, `make
+`make primitives KIT=sky130` (or `KIT=sg13g2`) builds one sweep alone. `.ci/run` is what CI runs: install, `make
 test`, the build and `signoff run` of every configuration in signoff/, and the open list.
 
 ## Tools
@@ -29,6 +31,10 @@ test`, the build and `signoff run` of every configuration in signoff/, and the o
 | ngspice | testbenches and the model check in the tests |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | the SKY130 PDK under `$PDK_ROOT` | layers, rules and models (sky130A) |
+| the SG13G2 PDK under `$PDK_ROOT` | the SG13_dev PCells (ihp-sg13g2/libs.tech/klayout/python), which klayout.db loads, and the models |
+
+`PDK_ROOT` must name the folder that holds both kits. A missing or broken SG13G2 PCell folder
+stops the SG13G2 build with an error that names the path, and no file is written.
 
 Every package named by the specification is served by PyPI, so none is replaced.
 
@@ -38,18 +44,21 @@ every unmet figure and every part of the specification not built yet.
 
 ## Primitives
 
-| primitive | parameters | ranges on SKY130 | ports |
-|---|---|---|---|
-| switch | kind (nmos, pmos, tg), W, L, pitch_um | W 0.84 to 4 um on a 0.01 um step, L 0.15 to 0.8 um, pitch 5 to 20 um | nmos: A Y GN DN VSS, pmos: A Y GP DP VDD, tg: A Y GN GP DN DP VDD VSS |
-| diff_pair | kind (nmos, pmos), W per finger, L, fingers per side, pattern (interdigitated, common_centroid), pitch_um | W 0.42 to 5 um, L 0.15 to 0.8 um, fingers 2 to 8 (a multiple of 4 for common_centroid), pitch 5 to 20 um | DA DB GA GB S and VSS (nmos) or VDD (pmos) |
+| primitive | parameters | ranges on SKY130 | ranges on SG13G2 | ports |
+|---|---|---|---|---|
+| switch | kind (nmos, pmos, tg), W, L, pitch_um | W 0.84 to 4 um on a 0.01 um step, L 0.15 to 0.8 um, pitch 5 to 20 um | W 0.3 to 4 um, on a 0.02 um step up to 0.6 um and 0.01 um above, L 0.13 to 0.8 um, pitch 5 to 20 um | nmos: A Y GN DN VSS, pmos: A Y GP DP VDD, tg: A Y GN GP DN DP VDD VSS |
+| diff_pair | kind (nmos, pmos), W per finger, L, fingers per side, pattern (interdigitated, common_centroid), pitch_um | W 0.42 to 5 um, L 0.15 to 0.8 um, fingers 2 to 8 (a multiple of 4 for common_centroid), pitch 5 to 20 um | W 0.15 to 5 um (a multiple of 10 nm under 0.3 um), L 0.13 to 0.8 um, fingers and pitch as on SKY130 | DA DB GA GB S and VSS (nmos) or VDD (pmos) |
 
 A is the driven side of a switch and Y the held side. The dummy of half the W sits on Y with its
 gate on its own port (DN or DP). The least switch W is twice the least drawn transistor W, so the
-dummy is drawn and modelled. On SKY130 that is 0.84 um for both polarities. A diff pair has a
+dummy is drawn and modelled. On SKY130 that is 0.84 um for both polarities, and on SG13G2 0.3 um.
+An SG13G2 finger under 0.3 um must be a multiple of 10 nm, because the kit's PCell draws any other
+without contacts, so such a finger is refused. A diff pair has a
 tied-off dummy at each end of every row, with its gate on the body.
 
 A primitive whose row would be wider than the pitch folds into rows stacked along the column, each
-row with its own met2 tracks, and joins a net's tracks across rows with a met3 spine. A diff pair
+row with its own tracks, and joins a net's tracks across rows with a spine on the next metal up
+(met3 on SKY130, Metal4 on SG13G2). A diff pair
 takes the fewest rows that fit, down to one unit of two fingers a side a row, and a common-centroid
 pair folds so that A and B keep one centroid in both directions. A transmission gate folds into an
 n row and a p row. An nmos or pmos switch is one unit (the switch with its dummy) and does not fold.
@@ -64,7 +73,7 @@ section Folding, gives the least refused L at each pitch.
 
 | path | contents |
 |---|---|
-| src/ostprim/kits | layer and rule tables, device drawing per kit |
+| src/ostprim/kits | layer and rule tables, device drawing per kit (rows drawn from layers on SKY130, from the SG13_dev PCells on SG13G2) |
 | src/ostprim/primitives | the primitive generators and their parameter checks |
 | src/ostprim/geometry.py | pattern sequences, folding into rows, row placement, track and spine routing |
 | designs/primitives_KIT.toml | the sweep of each kit, with three-column abutted arrays of the reference, least-pitch and folded cells |
