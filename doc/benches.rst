@@ -231,7 +231,8 @@ Three figures are gated by the specification. The others are printed for the sli
 The switch columns below come from ``signoff sim signoff/primitives_sky130.toml switch`` and the
 ``vos_abs_uv`` column from ``signoff sim signoff/primitives_sky130.toml diff_pair``, both run on
 2026-12-23 on the extracted cells of ``make primitives`` from the same day, after the rows were
-centred in the pitch and the tap rails ran to the tap ends. The ``signoff run`` of that day printed
+centred in the pitch, the tap rails ran to the tap ends and the pair's tracks took their mirrored
+order (Primitives, section Diff pair). The ``signoff run`` of that day printed
 the same ratios and offsets.
 
 .. list-table::
@@ -254,7 +255,7 @@ the same ratios and offsets.
      - 0.143
      - -3.00
      - -0.009
-     - 7.19
+     - 7.16
    * - ss
      - +1.56
      - -14.19
@@ -263,7 +264,7 @@ the same ratios and offsets.
      - 0.119
      - -3.00
      - -0.002
-     - 7.20
+     - 7.17
    * - ff
      - +2.05
      - -14.79
@@ -272,7 +273,7 @@ the same ratios and offsets.
      - 0.162
      - -3.01
      - -0.055
-     - 7.18
+     - 7.15
    * - ss_85c
      - +1.58
      - -14.40
@@ -281,7 +282,7 @@ the same ratios and offsets.
      - 0.122
      - -2.99
      - -0.43
-     - 7.19
+     - 7.16
 
 The offset sigma over the 40 mismatch samples at tt is 3.86 mV, from the last
 ``signoff run signoff/primitives_sky130.toml`` on 2026-12-23. The ``signoff sim`` of the pair on
@@ -317,7 +318,7 @@ that day printed the same ratios and offsets.
      - 0.070
      - -2.80
      - -1.28
-     - 3.13
+     - 3.11
    * - ss
      - +0.95
      - -14.17
@@ -326,7 +327,7 @@ that day printed the same ratios and offsets.
      - 0.068
      - -2.80
      - -0.06
-     - 3.13
+     - 3.10
    * - ff
      - +0.99
      - -14.49
@@ -335,7 +336,7 @@ that day printed the same ratios and offsets.
      - 0.076
      - -2.81
      - -9.24
-     - 3.13
+     - 3.10
    * - ss_85c
      - +0.95
      - -14.15
@@ -344,7 +345,7 @@ that day printed the same ratios and offsets.
      - 0.069
      - -2.80
      - -1.53
-     - 3.16
+     - 3.13
 
 The offset sigma over the 40 mismatch samples at tt is 2.42 mV. The fault run of the same
 ``signoff run`` deleted the dummy and read a ratio of 1 at every corner, so ``switch_dummy`` catches
@@ -362,7 +363,7 @@ Folded pair
 We ran the diff pair deck outside CI on a folded pair, the sweep's ``diff_pair_n_cc8`` (NMOS, W
 2.3 um, L 0.35 um, 8 fingers a side, common centroid), built under the name ``diff_pair_ref`` in a
 configuration of its own with wire resistance, and ran
-``signoff sim CONFIG diff_pair`` on 2026-12-23. At 10 um the pair folds into two rows, ``ABAB``
+``signoff sim CONFIG diff_pair`` on 2026-12-23, after the pair's tracks took their mirrored order. At 10 um the pair folds into two rows, ``ABAB``
 over ``BABA`` in units of two fingers.
 
 .. list-table::
@@ -376,16 +377,16 @@ over ``BABA`` in units of two fingers.
    * - diff_pair_ref
      - 4
      - 1
-     - 7.18 to 7.20
+     - 7.15 to 7.17
      - 3.86 mV
    * - diff_pair_n_cc8, folded
      - 8
      - 2
-     - 0.374 to 0.375
-     - 2.73 mV
+     - 0.375
+     - 2.79 mV
 
 The gate area doubles, so mismatch should fall by the square root of two, to 3.86 / 1.414 =
-2.73 mV, which is the simulated sigma. The systematic offset of the reference pair comes from the
+2.73 mV, against the simulated 2.79 mV. Over 40 samples a sigma is known to about 11 %. The systematic offset of the reference pair comes from the
 two A fingers on the end source columns (section Diff pair, Hand estimate). In the folded pair each row has
 one A finger and one B finger on its end columns (``AABBAABB`` over ``BBAABBAA``), so the end
 columns no longer favour a side, and the rest is 0.37 uV.

@@ -79,7 +79,12 @@ First review
        refuses a narrower transistor, so the least switch is 0.84 um and its dummy 0.42 um.
      - The R8 test of the primitive suite, which simulates the least switch of each polarity with
        the kit's models, and the DRC and LVS of switch_ref and switch_p_least in
-       ``signoff run signoff/primitives_sky130.toml``. SG13G2 is open (SG13G2 device core).
+       ``signoff run signoff/primitives_sky130.toml``. On SG13G2 the switch starts at 0.3 um and
+       moves on a 0.02 um step while W/2 is under 0.3 um, and a finger under 0.3 um off 10 nm is
+       refused. The least switches of each kind (switch_n_least, switch_p_least, switch_tg_least)
+       and switch_n_step (W 0.58 um) pass DRC and LVS in
+       ``signoff run signoff/primitives_sg13g2.toml``, and the SG13G2 suite holds the steps and
+       the contacts of every drawn column.
    * - R9
      - A ring of dummies around a 77 um2 capacitor at the 10 um pitch makes the band about 99 um
        tall, half the slice.
@@ -126,7 +131,8 @@ Second review
        reach them. Three reference columns abutted at the pitch go through DRC and LVS, with
        column nets renamed per column so a short between neighbours fails LVS.
      - Fixed for the primitives: switch_ref_x3 and diff_pair_ref_x3 in
-       ``signoff run signoff/primitives_sky130.toml``. The slice's array is in its description
+       ``signoff run signoff/primitives_sky130.toml`` and in
+       ``signoff run signoff/primitives_sg13g2.toml``. The slice's array is in its description
        and not built yet.
 
 Review of the primitives
@@ -352,3 +358,87 @@ spines.
      - low
      - Merge only rails of one net.
      - Fixed. Rows that would share a tap must share their body net, and a test holds it.
+
+Review of the SG13G2 device core
+--------------------------------
+
+One reviewer read the requirements of the SG13G2 device core, the plan and the Primitives note
+with its section on the SG13G2 row, without the code. The reviewer drew the kit's nmos and pmos
+PCells at fingers from 0.15 um to 0.305 um and found the contact trap as the kit describes it
+(0.155, 0.215, 0.225 and 0.295 um drew no contact, 0.15, 0.22, 0.29, 0.30 and 0.305 um did).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - state
+   * - G1
+     - Rules the row relies on (NW.c, pSD.i, M1.d, M4.c1, V1.c1 and more) are checked only by the
+       kit's maximal deck, which a plain run of the main deck leaves out.
+     - high
+     - The sign-off must run the extra rules.
+     - No change. The sign-off's DRC runs the kit's main deck twice (flat and deep) and its
+       maximal deck, as its command lines in build/signoff show. M1.d and M4.c1, both from the
+       maximal deck, failed the first SG13G2 build and were fixed there. Density runs only on
+       cells marked as finished tiles.
+   * - G2
+     - The PCell library calls sys.exit when a module fails, writes preprocessed modules to the
+       shared temp folder under fixed names, and needs psutil.
+     - medium
+     - Turn every failure of the import into the kit error, give each load its own temp folder
+       and declare psutil.
+     - Fixed. A failed import is removed from the module cache, and a second kit path in one
+       process is refused. The kit tests cover a library that exits, a refused path followed by a
+       good one, empty folders after a good load and the temp folder. Two loads started at once
+       are not tested.
+   * - G3
+     - A body-tied dummy contact at W 0.15 um and L 0.13 um could come within 0.177 um of a
+       dogbone's column Metal1 (M1.b) if it were placed from the channel.
+     - medium
+     - Place it from the lowest PCell shape.
+     - No change. It is placed 0.23 um below the row origin, the bottom of the dogbone's pad, at
+       every W. diff_pair_n_least and diff_pair_p_least (W 0.15 um, L 0.13 um) pass DRC.
+   * - G4
+     - The GN and DN risers sit at different places beside the Y columns, so the dummy may leave
+       feedthrough uncancelled, or the row may stop measuring the dummy.
+     - medium
+     - Run the dummy fault on SG13G2 and compare Y to GN with Y to DN.
+     - Measured. Extracted Y to GN is 0.455 fF and Y to DN 0.505 fF on switch_ref (11 % apart).
+       The ratio reads 0.067 to 0.068 at the four corners, and the fault run that deletes the
+       dummy reads 1 at every corner and fails switch_dummy.
+   * - G5
+     - The 0.31 um edge margin holds only while every well is on VDD, and nothing refuses another.
+     - low
+     - Refuse an n-well that is not on VDD.
+     - Fixed. The SG13G2 kit refuses a p row whose body is not VDD, and a test holds it. A
+       primitive with a well on another net (an n-well ring) will need 0.9 um instead. Open, the
+       guard rings.
+   * - G6
+     - No SG13G2 refusal table, and the sweep might not draw every range end.
+     - low
+     - Tabulate the least refused L and choose the sweep points.
+     - Fixed. The table is in Primitives, section Folding, and a test holds each entry from both
+       sides. The sweep draws W 0.15 um and 5 um, L 0.13 um and 0.8 um, 2 and 8 fingers, and the
+       pitches 5 um and 20 um.
+   * - G7
+     - The symmetry row measures DC source wiring only, so it cannot see a capacitive asymmetry of
+       the routing.
+     - low
+     - Tabulate the drain couplings of the reference pair.
+     - Fixed. The table found DB beside GA in the port-ordered tracks, 2.19 fF from DB to GA
+       against 0.06 fF from DA to GB on SG13G2 (1.17 and 0.12 fF on SKY130). The tracks now run
+       mirrored about S, and the couplings of each side agree within 4 % (Primitives, section
+       Diff pair). No row gates them.
+
+Random draw on SG13G2
+---------------------
+
+Twenty-four points drawn at random inside the SG13G2 ranges of switch and diff_pair (seed
+20261223) were built and run through ``signoff run --only drc,lvs`` on 2026-12-23. Every point fit
+its pitch, and all 24 passed DRC and LVS. Four of them are in the SG13G2 sweep
+(``switch_tg_random_a``, ``diff_pair_p_random_b``, ``switch_p_random_c`` and
+``diff_pair_n_random_d``). The draw itself is not kept in the repository.

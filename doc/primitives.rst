@@ -104,7 +104,8 @@ Spines are 0.2 um wide at 0.41 um, and end 0.145 um past their end track centres
 Tracks
 ------
 
-Above the rows each net has one met2 track, and every riser ends on its net's track with a via.
+Above the rows each net has one track (met2 on SKY130, Metal3 on SG13G2), and every riser ends on
+its net's track with a via.
 
 - A global net (a supply, or a phase of a switch) crosses the whole pitch with a pin on both side
   edges, so that abutting cells join it without routing.
@@ -144,8 +145,8 @@ sequence is a palindrome, so the unit at row r and place c is the unit at row R-
 k-1-c. A and B then share one centroid in both directions, and with two rows the second row is the
 first one mirrored (``ABAB`` over ``BABA`` for 8 fingers a side). Every row has its own end dummies
 and tap. Rows in the upper half of the stack take their A and B straps and tracks in swapped
-order (DB DA GB GA S and the body), so that both sides rise the same lengths and pass under the
-same tracks. The spines run body, GA, DA, S, DB, GB, body from the left, so the A and B spines
+order (the body, GB, DB, S, DA, GA and the body), so that both sides rise the same lengths and pass
+under the same tracks. The spines run body, GA, DA, S, DB, GB, body from the left, so the A and B spines
 mirror each other about the centre. An interdigitated pair folds serpentine, every second row
 reversed, which with an even number of rows puts A and B on one centroid across the row.
 
@@ -154,8 +155,9 @@ GN DN and its p unit above with A VDD Y VDD GP DP VSS. A and Y cross on spines w
 between them, and Y keeps its supply shields in both groups. An nmos or pmos switch is one unit
 and does not fold.
 
-Extracted couplings of two folded cells, from ``signoff extract`` on 2026-12-23, against the same
-devices in one tier:
+Extracted couplings of two folded cells on SKY130, from ``signoff extract`` on 2026-12-23, against
+the same devices in one tier (the pair's rows are after its change of track order, section Diff
+pair):
 
 .. list-table::
    :header-rows: 1
@@ -175,11 +177,11 @@ devices in one tier:
    * - pair, W 2.3 um, L 0.35 um, 8 fingers a side, at 10 um
      - DA to GA and DB to GB
      -
-     - 1.93 and 1.92 fF
+     - 4.16 and 4.13 fF
    * - the same
      - DA to S and DB to S
      -
-     - 4.68 and 4.71 fF
+     - 7.15 and 7.17 fF
 
 Only a single unit with its dummies that is wider than the pitch is refused, naming ``pitch_um``.
 The least L that is refused on SKY130, for the largest W (the width does not depend on W):
@@ -214,6 +216,48 @@ The least L that is refused on SKY130, for the largest W (the width does not dep
      - none
 
 From a pitch of 7.22 um no point of either family is refused.
+
+On SG13G2 the width of a row does not depend on W from 0.3 um up, but a finger under 0.3 um is
+wider, because the PCell keeps its gate 0.14 um from the dogbone's contacts instead of 0.11 um. The
+least L that is refused on SG13G2, over W 0.15, 0.29 and 5 um for the pair and 0.3, 0.58 and 4 um
+for the switch, from a scan of L in 5 nm steps. The SG13G2 suite of the tests holds every entry
+from both sides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pitch
+     - pair nmos
+     - pair pmos
+     - switch nmos
+     - switch pmos and tg
+   * - 5 um
+     - 0.305 um
+     - 0.21 um
+     - 0.43 um
+     - 0.24 um
+   * - 5.5 um
+     - 0.43 um
+     - 0.335 um
+     - 0.68 um
+     - 0.49 um
+   * - 6 um
+     - 0.555 um
+     - 0.46 um
+     - none
+     - 0.74 um
+   * - 6.5 um
+     - 0.68 um
+     - 0.585 um
+     - none
+     - none
+   * - 7 um
+     - none
+     - 0.71 um
+     - none
+     - none
+
+From a pitch of 7.37 um no point of either family is refused on SG13G2.
 
 Switch
 ------
@@ -265,6 +309,39 @@ side (2 to 8, even).
      - AABBAABB
    * - common_centroid
      - AABBBBAA
+
+The tracks of a tier run the body, GA, DA, S, DB, GB and the body again from the bottom. The order
+is mirrored about S, so DA and DB each lie between their own gate and the tail. The first pair ran
+its tracks in port order (DA DB GA GB S and the body), where DB lay beside GA. The reference pair
+then coupled DB to GA with 1.17 fF on SKY130 and 2.19 fF on SG13G2, and DA to GB with 0.12 and
+0.06 fF, a one-sided path from an output to the other input. Extracted couplings of the reference
+pair (``signoff extract`` on 2026-12-23, with wire resistance) in the mirrored order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling
+     - SKY130
+     - SG13G2
+   * - DA to GA, DB to GB
+     - 1.45, 1.42 fF
+     - 2.38, 2.30 fF
+   * - DA to GB, DB to GA
+     - 0.07, 0.14 fF
+     - 0.03, 0.14 fF
+   * - DA to S, DB to S
+     - 2.92, 2.91 fF
+     - 4.17, 4.26 fF
+   * - DA to the body, DB to the body
+     - 0.29, 0.36 fF
+     - 0.19, 0.24 fF
+   * - DA to DB
+     - 0.06 fF
+     - 0.03 fF
+
+Each drain now couples to its own gate more than before (1.45 fF against 0.40 fF on SKY130), which
+the two sides share alike. On the 8-finger folded pair of SG13G2 the same couplings agree within
+1 % (DA to GA 7.18 fF and DB to GB 7.17 fF, DA to S 10.93 fF and DB to S 10.91 fF).
 
 Columns alternate source and drain, with sources at both ends of the row, so two fingers of one
 device share every drain column. DA and DB have the same number of drain columns, so the pair's

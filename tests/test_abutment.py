@@ -5,6 +5,7 @@ from ostprim import kits
 from ostprim.primitives import FAMILIES, diff_pair, switch
 from ostprim.tile import abut
 
+
 def half_well_space(kit):
     return kit.edge_spacing["nwell"] / 2
 

@@ -174,3 +174,42 @@ def test_command_line_names_a_wrong_kit(tmp_path):
     assert status != 0
     assert "nokit" in error and all(name in error for name in kits.KITS), error
     assert folder_listing(out) == []
+
+
+def stub_pcell_folders(root, init_text):
+    """A PDK root that holds every PCell file the kit looks for, with a library of its own."""
+    python = root / SG13G2_PCELLS
+    (python / "sg13g2_pycell_lib" / "ihp").mkdir(parents=True)
+    (python / "sg13g2_pycell_lib" / "__init__.py").write_text(init_text)
+    for name in ("nmos_code.py", "pmos_code.py"):
+        (python / "sg13g2_pycell_lib" / "ihp" / name).write_text("")
+    (python / "pycell4klayout-api" / "source" / "python" / "cni").mkdir(parents=True)
+    return root
+
+
+def test_library_that_exits_is_a_kit_error(tmp_path):
+    root = stub_pcell_folders(tmp_path / "exits", "import sys\nsys.exit(1)\n")
+    status, output = run_python(f"""
+        from ostprim import kits
+        try:
+            kits.load("sg13g2", pdk_root={str(root)!r})
+        except kits.KitError as error:
+            print("refused:", error)
+    """)
+    assert status == 0 and "refused:" in output and "does not load" in output, output
+
+
+def test_load_leaves_the_temp_folder_as_it_was(tmp_path):
+    temp = tmp_path / "temp"
+    temp.mkdir()
+    env_script = f"""
+        import os, tempfile
+        os.environ["TMPDIR"] = {str(temp)!r}
+        tempfile.tempdir = None
+        from ostprim import kits
+        kits.load("sg13g2")
+        print("temp:", tempfile.gettempdir())
+    """
+    status, output = run_python(env_script)
+    assert status == 0 and f"temp: {temp}" in output, output
+    assert folder_listing(temp) == []

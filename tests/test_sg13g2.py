@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from ostprim import kits
+from ostprim.block import Block
 from ostprim.kits.base import ParameterError
 from ostprim.primitives import diff_pair, switch
 
@@ -172,3 +173,60 @@ def test_layout_without_rows_fails(sg13g2, tmp_path):
 def test_missing_layout_fails(sg13g2, tmp_path):
     with pytest.raises(FileNotFoundError):
         column_faults(tmp_path / "absent.gds", sg13g2)
+
+
+# WELLS ON VDD
+
+def test_p_row_with_its_well_off_vdd_is_refused(sg13g2):
+    with pytest.raises(ValueError, match="well must be on VDD"):
+        sg13g2.mos_row(Block(sg13g2, "probe"), 0, 0, kind="p", w=1.0, l=0.13, gates=["GA"], columns=["S", "D"],
+                       body_net="S", straps=["GA"])
+    row = sg13g2.mos_row(Block(sg13g2, "probe"), 0, 0, kind="p", w=1.0, l=0.13, gates=["GA"], columns=["S", "D"],
+                         body_net="VDD", straps=["GA"])
+    assert row.well is not None
+
+
+# LEAST REFUSED L
+# The table of the Primitives note, section Folding: at each pitch the least L at which
+# some W is refused. Rows under 0.3 um are wider, so both sides of that edge are drawn.
+
+PAIR_WS = (0.15, 0.29, 5.0)
+SWITCH_WS = (0.3, 0.58, 4.0)
+REFUSED = [
+    (5.0, "diff_pair", "nmos", 0.305), (5.0, "diff_pair", "pmos", 0.21), (5.0, "switch", "nmos", 0.43),
+    (5.0, "switch", "pmos", 0.24), (5.0, "switch", "tg", 0.24),
+    (5.5, "diff_pair", "nmos", 0.43), (5.5, "diff_pair", "pmos", 0.335), (5.5, "switch", "nmos", 0.68),
+    (5.5, "switch", "tg", 0.49), (6.0, "diff_pair", "nmos", 0.555), (6.0, "diff_pair", "pmos", 0.46),
+    (6.0, "switch", "tg", 0.74), (6.5, "diff_pair", "nmos", 0.68), (6.5, "diff_pair", "pmos", 0.585),
+    (7.0, "diff_pair", "pmos", 0.71),
+]
+
+
+def fits(kit, family, kind, w, l, pitch):
+    if family == "switch":
+        params = switch.SwitchParams(kind=kind, w=w, l=l, pitch_um=pitch)
+        module = switch
+    else:
+        params = diff_pair.DiffPairParams(kind=kind, w=w, l=l, fingers=2, pattern="interdigitated", pitch_um=pitch)
+        module = diff_pair
+    try:
+        module.build(kit, params, "cell")
+    except ParameterError as error:
+        assert "pitch_um" in str(error), error
+        return False
+    return True
+
+
+@pytest.mark.parametrize("pitch, family, kind, least", REFUSED,
+                         ids=[f"{family}-{kind}-{pitch:g}" for pitch, family, kind, _ in REFUSED])
+def test_least_refused_l(sg13g2, pitch, family, kind, least):
+    widths = SWITCH_WS if family == "switch" else PAIR_WS
+    assert all(fits(sg13g2, family, kind, w, round(least - 0.005, 3), pitch) for w in widths)
+    assert not all(fits(sg13g2, family, kind, w, least, pitch) for w in widths)
+
+
+@pytest.mark.parametrize("pitch, accepted", [(7.36, False), (7.37, True)])
+def test_no_point_is_refused_from_7_37_um(sg13g2, pitch, accepted):
+    points = [("diff_pair", kind, w) for kind in diff_pair.KINDS for w in PAIR_WS]
+    points += [("switch", kind, w) for kind in switch.KINDS for w in SWITCH_WS]
+    assert all(fits(sg13g2, family, kind, w, 0.8, pitch) for family, kind, w in points) == accepted

@@ -1,6 +1,8 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -110,9 +112,13 @@ def load_library(pdk_root):
         return library
 
     # IMPORT WITH PYA ALIASED
+    # The library writes preprocessed modules to the temp folder under fixed names and
+    # deletes them, so each load takes a folder of its own.
     api = os.path.join(path, "pycell4klayout-api", "source", "python")
     previous = sys.modules.get("pya")
     before = set(sys.modules)
+    saved_temp = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="ostprim_pcells_")
     sys.modules["pya"] = db
     sys.path[:0] = [path, api]
     try:
@@ -120,8 +126,9 @@ def load_library(pdk_root):
         library = db.Library.library_by_name(PCELL_LIBRARY)
         if library is None:
             raise KitError(f"sg13g2: {path} loaded, but no {PCELL_LIBRARY} library was registered")
-    except Exception as error:
+    except (Exception, SystemExit) as error:
         # A failed import must not stay cached, or a later load from a good path fails too.
+        # The library calls sys.exit when one of its modules does not run.
         for name in set(sys.modules) - before:
             if name != "pya":
                 del sys.modules[name]
@@ -129,6 +136,8 @@ def load_library(pdk_root):
             raise
         raise KitError(f"sg13g2: the PCell library at {path} does not load: {error}") from error
     finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = saved_temp
         for folder in (path, api):
             if folder in sys.path:
                 sys.path.remove(folder)
@@ -292,6 +301,8 @@ class Sg13g2(Kit):
         the order of their Metal1 straps above the row."""
         r = self.rules
         self.check_finger(kind, w, l)
+        if kind == "p" and body_net != "VDD":
+            raise ValueError(f"a p row's well must be on VDD, not {body_net}, for the cell's edge margin")
         if len(columns) != len(gates) + 1:
             raise ValueError("a row needs one more column than gates")
         shapes, gate_boxes, column_boxes = self.mos(kind, w, l, len(gates))

@@ -47,6 +47,15 @@ def ports(kind):
     return ["DA", "DB", "GA", "GB", "S", body(kind)]
 
 
+def tracks(kind):
+    """Track order of a tier, bottom to top.
+
+    The order is mirrored about S, with the body at both ends, so that DA and DB have
+    the same neighbours on their own side (GA and GB) and S between them. In port order
+    DB lay beside GA and coupled to it about ten times more than DA to GB."""
+    return [body(kind), "GA", "DA", "S", "DB", "GB", body(kind)]
+
+
 def units(params):
     """Unit sequence of the pair, one letter per unit of two fingers sharing a drain."""
     counts = {"A": params.fingers // 2, "B": params.fingers // 2}
@@ -115,7 +124,7 @@ def build(kit, params, name="diff_pair"):
         swapped = index >= (len(folded) + 1) // 2
         spec = row_spec(params, row_units, swapped)
         nets = set(spec["gates"]) | set(spec["columns"])
-        order = [exchange.get(net, net) for net in ports(params.kind)] if swapped else ports(params.kind)
+        order = [exchange.get(net, net) for net in tracks(params.kind)] if swapped else tracks(params.kind)
         specs.append(spec)
         tiers.append(([spec], [net for net in order if net in nets]))
     block = Block(kit, name)

@@ -26,7 +26,7 @@ test`, the build and `signoff run` of every configuration in signoff/, and the o
 
 | tool | use |
 |---|---|
-| Python 3.11 with venv | the package, with klayout, numpy, scipy, optuna, spicelib, jinja2 and pytest from PyPI |
+| Python 3.11 with venv | the package, with klayout, numpy, scipy, optuna, spicelib, jinja2, psutil (which the SG13G2 PCell library uses) and pytest from PyPI |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
 | ngspice | testbenches and the model check in the tests |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
@@ -66,8 +66,10 @@ n row and a p row. An nmos or pmos switch is one unit (the switch with its dummy
 A parameter out of its range raises an error that names the parameter and the range, and no file
 is written. A point whose single unit with its dummies is wider than the pitch is refused in the
 same way, naming pitch_um. On SKY130 a pair is refused at 5 um from L 0.25 um and at 6.5 um from
-L 0.625 um, and a pmos switch or a transmission gate at 5 um at every L. The design note Primitives,
-section Folding, gives the least refused L at each pitch.
+L 0.625 um, and a pmos switch or a transmission gate at 5 um at every L. On SG13G2 a pair is
+refused at 5 um from L 0.21 um (pmos) or 0.305 um (nmos), and nothing is refused from a pitch of
+7.37 um. The design note Primitives, section Folding, gives the least refused L at each pitch for
+both kits.
 
 ## Repository
 
