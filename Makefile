@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := $(CURDIR)/src
 VENV := .venv/.installed
 
-.PHONY: demo test primitives signoff clean
+.PHONY: demo test primitives signoff capacitors clean
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
@@ -21,6 +21,9 @@ signoff: primitives
 demo: $(VENV)
 	$(MAKE) signoff KIT=sky130
 	$(MAKE) signoff KIT=sg13g2
+
+capacitors: $(VENV)
+	$(MAKE) -C studies/capacitors -j2 PYTHON=$(abspath $(PYTHON))
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q

@@ -393,3 +393,195 @@ columns no longer favour a side, and the rest is 0.37 uV.
 
 One ngspice run of the switch deck takes 0.6 to 0.9 s. A run of the diff pair deck takes 5.9 to
 7.1 s, and 6.0 s on average for a mismatch sample, with the runs sharing 8 cores.
+
+Capacitor array
+---------------
+
+``benches/cap_array.sp`` ramps the shared plate T of ``cap_array_ref`` from 20 % to 80 % of
+``{vdd}`` in 1 us and holds the bottom plates A and B at ground through zero-volt sources. A linear
+ramp makes each plate current C dV/dt, so the ratio of the two currents is the ratio of the two
+capacitors with every extracted coupling of the routing in it. ``ratio_error_pct`` is the magnitude
+of that ratio over the drawn one (four units to four) less one. The deck holds the drawn counts of
+the reference array once, and the reference array has the same counts on both kits.
+
+Hand estimate. On SKY130 the model widens each side by 0.15 um at tt and gives 2 fF/um2, so a unit
+of 3.5 um is 3.65 x 3.65 x 2 = 26.6 fF and a capacitor of four is 106.6 fF. With the 6.32 fF that
+the extraction puts from A to T that is 112.9 fF, and the deck reads 112.90 fF. On SG13G2 the
+model gives 1.5 fF/um2 and 0.04 fF/um of edge, 18.9 fF a unit and 75.7 fF a capacitor, 77.6 fF
+with the 1.81 fF of wiring, against 77.55 fF simulated.
+
+The table comes from the ``signoff run`` of each configuration on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SKY130 A and B
+     - SKY130 ratio_error_pct
+     - SG13G2 A and B
+     - SG13G2 ratio_error_pct
+   * - tt
+     - 112.899, 112.901 fF
+     - 0.0018
+     - 77.555, 77.555 fF
+     - 0.0006
+   * - ss
+     - 131.422, 131.425 fF
+     - 0.0015
+     - 84.905, 84.905 fF
+     - 0.0005
+   * - ff
+     - 96.302, 96.304 fF
+     - 0.0021
+     - 70.205, 70.205 fF
+     - 0.0006
+   * - ss_85c
+     - 131.422, 131.425 fF
+     - 0.0015
+     - 84.923, 84.923 fF
+     - 0.0005
+
+The limit is 0.2 %. The error of the reference array is a hundred times smaller, because its two
+halves mirror each other. The random mismatch of the units is not in this row, and the capacitor
+study gives it.
+
+Current mirror
+--------------
+
+``benches/mirror.sp`` forces 1 uA into IN of ``current_mirror_ref`` from an ideal source and holds
+OUT at the voltage of IN through a voltage-controlled source, in series with a zero-volt source that
+senses the output current. A DC sweep of the input from 0.5 uA to 1.5 uA is measured at 1 uA. The
+cell is extracted with wire resistance (``parasitics = "rc"``). The deck prints these figures:
+
+- ``vin_mv``, the voltage of IN, which the output's drain also takes.
+- ``iout_ua``, the output current.
+- ``error_signed_pct``, 100 times the output current over the drawn ratio times 1 uA, less 100.
+- ``ratio_error_pct``, its magnitude, which the row mirror_ratio gates at 1 %.
+
+The deck holds no device size and no kit name. It defines the drawn ratio once, as
+``.param drawn_ratio = 2``. The reference cell has one input unit and two output units on both kits,
+and a test compares the parameter with the reference point of each sweep, so that the deck and the
+cell cannot disagree unnoticed.
+
+Further tests run the deck on the schematic of the reference with a known current drawn from OUT
+inside the cell, which it must read to 0.001 %. The currents are 1.01 % and 0.99 % of the drawn
+output, of both signs, on SG13G2, and -1.01 % on SKY130, where one run takes 6 s. A netlist without
+the reference cell must print no figure.
+
+Hand estimate
+~~~~~~~~~~~~~
+
+``current_mirror_ref`` is one row OIO, its fingers OOIIOO between two dummies. At 0.5 uA a finger
+works in moderate inversion on SKY130 (VGS 0.59 V at tt). A finger has a gm of 10.84 uS and a gmb
+of 2.53 uS, so a rise of its source lowers its current by (gm + gmb) / ID = 26.7 ppm per uV.
+
+The source wiring sets the error. Each shared source column carries an output finger and an input
+finger (1 uA), and each end column carries one output finger beside a dummy that draws nothing
+(0.5 uA). The path resistances below are those of the extracted network from each source terminal
+to the VSS port, with the other terminals open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fingers
+     - column current
+     - path to the VSS port
+     - source rise
+   * - O, end columns
+     - 0.5 uA
+     - 45.6 and 37.6 ohm
+     - 22.8 and 18.8 uV
+   * - O and I, the two shared columns
+     - 1 uA
+     - 37.6 and 38.0 ohm in common, then 8.4 ohm to each finger
+     - 41.8 and 42.2 uV
+
+Each rise leaves out the 3.5 to 4.8 uV that the other columns add through the track and the port,
+which is nearly the same for every finger. The sources of the input average 42.0 uV and those of
+the output 31.4 uV, so the output sits 10.6 uV lower and conducts more.
+
+::
+
+   error = +26.7 ppm/uV x 10.6 uV = +0.028 %
+
+The deck reads +0.0276 % at tt. An operating point of the tt deck puts the sources of the output
+10.28 uV below those of the input. The drains of the two devices lie within 2 uV of each other, which at a
+gds / ID of 0.17 /V moves the ratio by less than 0.0001 %. The bench sets the currents and the
+extracted resistances do not change with the corner, so the rises are the same at every corner. At
+ss_85c (gm + gmb) / ID falls to 23.2 ppm per uV, which gives 0.0239 % against 0.0241 % simulated.
+
+Results
+~~~~~~~
+
+The ratio errors below were first read in configurations of the mirror cells alone, and the
+``signoff run`` of ``signoff/primitives_sky130.toml`` and ``signoff/primitives_sg13g2.toml`` on
+2026-12-23 read the same ratio_error_pct at every corner (0.0241 to 0.0277 % and 0.0091 to
+0.0106 %). Every mirror cell of both kits passed DRC, LVS and extraction in those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - vin_mv
+     - iout_ua
+     - error_signed_pct
+     - ratio_error_pct
+   * - SKY130
+     - tt
+     - 590.48
+     - 2.00055
+     - +0.0276
+     - 0.0276
+   * - SKY130
+     - ss
+     - 609.89
+     - 2.00055
+     - +0.0276
+     - 0.0276
+   * - SKY130
+     - ff
+     - 571.19
+     - 2.00055
+     - +0.0277
+     - 0.0277
+   * - SKY130
+     - ss_85c
+     - 567.24
+     - 2.00048
+     - +0.0241
+     - 0.0241
+   * - SG13G2
+     - tt
+     - 248.57
+     - 2.00021
+     - +0.0105
+     - 0.0105
+   * - SG13G2
+     - ss
+     - 298.72
+     - 2.00021
+     - +0.0106
+     - 0.0106
+   * - SG13G2
+     - ff
+     - 201.62
+     - 2.00021
+     - +0.0104
+     - 0.0104
+   * - SG13G2
+     - ss_85c
+     - 249.93
+     - 2.00018
+     - +0.0091
+     - 0.0091
+
+The limit is 1 %, about 36 times the largest error. The row does not hold mismatch, which no
+row of the primitives gates for the mirror.
+
+We also ran the deck outside CI on the folded ``current_mirror_n_folded`` (two input and four
+output units, OIO over OIO), built under the name ``current_mirror_ref`` in a configuration of its
+own with wire resistance, with ``signoff sim CONFIG current_mirror`` on 2026-12-23. It reads 0.0124
+to 0.0144 % on SKY130 and 0.0047 to 0.0056 % on SG13G2 over the four corners. Each row is the
+reference's OIO, but at the same 1 uA in every finger carries half the current, so the source rises
+and the error halve.

@@ -69,7 +69,13 @@ First review
      - The transfer applies pixel level and ramp in turn to one node where it can, or the
        capacitors are sized from a mismatch budget per kit. The rows are defined on the line
        through the decision levels at 50 and 450 mV.
-     - Open, the capacitor study of the cap array and the slice schematic.
+     - The capacitor study (Capacitors, section Matching, from ``make capacitors`` on
+       2026-12-23) gives the ratio sigma of two units per kit. Two 4 x 4 um units match to
+       0.153 % on the SKY130 combined library, which the sign-off loads, and to 1.010 % on the
+       kit's original library, which is where the 1.08 % came from. SG13G2 gives 0.352 %. The
+       systematic ratio of the array is the cap_ratio row, 0.0015 to 0.0021 % on SKY130 and
+       0.0005 to 0.0006 % on SG13G2 in ``signoff run`` of each configuration. The slice's
+       mismatch budget is open (slice schematic).
    * - R8
      - A 0.42 um switch needs a 0.21 um dummy, which has no model on SKY130, and a 0.225 um dummy
        on SG13G2 is drawn without contacts.
@@ -91,7 +97,11 @@ First review
      - medium
      - Dummies sit only at the ends of the band, and a band-height table per kit is made before
        layout.
-     - Open, the cap array and its band-height table.
+     - The array puts dummy rows only at the two ends of the band, and every array cell passes
+       DRC, LVS and extraction in ``signoff run`` of both configurations. The band-height table
+       (Capacitors, section Band-height table, ``make capacitors``) gives 40 um on SKY130 and
+       50 um on SG13G2 for the 85 C pair, and the drawn ``cap_array_cds`` is 43.1 um and
+       53.6 um tall. The slice floorplan is open.
 
 Second review
 -------------

@@ -295,20 +295,22 @@ the dummy's finger is a multiple of 10 nm (R8). L runs from the kit's least L (0
 Diff pair
 ---------
 
-The pair is one row, or several when it folds, with a tied-off dummy at each end of every row. Its ports are DA DB GA GB S and the body
-(VSS for nmos, VDD for pmos). Each finger is one gate, and ``fingers`` counts the fingers of one
-side (2 to 8, even).
+The pair is one row, or several when it folds, with a tied-off dummy at each end of every row.
+Its ports are DA DB GA GB S and the body (VSS for nmos, VDD for pmos). Each finger is one gate,
+and ``fingers`` counts the fingers of one side (2 to 8, even).
 
 .. list-table::
    :header-rows: 1
 
    * - pattern
      - gates for 4 fingers a side
-     - columns start with
+     - source and drain columns
    * - interdigitated
      - AABBAABB
+     - S DA S DB S DA S DB S
    * - common_centroid
      - AABBBBAA
+     - S DA S DB S DB S DA S
 
 The tracks of a tier run the body, GA, DA, S, DB, GB and the body again from the bottom. The order
 is mirrored about S, so DA and DB each lie between their own gate and the tail. The first pair ran
@@ -352,3 +354,258 @@ W per finger runs from the least drawn W (0.42 um on SKY130, 0.15 um on SG13G2) 
 the kit's least L to 0.8 um, and ``pitch_um`` from 5 um to 20 um, because one unit with its dummies
 is 4.66 um wide at the least L on SKY130. A pair wider than
 the pitch folds into rows (section Folding).
+
+Unit-capacitor array
+--------------------
+
+The array holds two to four capacitors (A to D) of square MIM units with one shared plate T. The
+unit is sky130_fd_pr__cap_mim_m3_1 on SKY130, drawn from met3, capm, via3 and met4, and cap_cmim
+on SG13G2, placed from the cmim PCell (Metal5, MIM, Vmim and TopMetal1). The netlist lists every
+unit with its top plate first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - plate
+     - SKY130 metal
+     - SG13G2 metal
+   * - T
+     - every top plate, shared
+     - met4
+     - TopMetal1
+   * - A, B, C, D
+     - the bottom plates of one capacitor
+     - met1 bus
+     - Metal3 bus
+   * - VSS
+     - both plates of every dummy
+     - met3, at both side edges
+     - Metal5, at both side edges
+
+The units follow the common-centroid sequence of the unit counts (a palindrome, so at most one
+count may be odd) folded point-symmetric into rows of the most units that divide the count and fit
+the pitch. Every capacitor then has its centroid on the array's centre in both directions. A row of
+dummy units sits at each end of the band along the column and nowhere else, because the
+neighbouring columns give the units their side environment (R9). The dummies' plates are shorted
+on the outer side of each end row and tied to VSS, which runs on the plate metal to both side edges
+and joins at the level above.
+
+Each unit sits in a slot that keeps the plates of two nets apart by the kit's rule, half of it to
+every side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - SKY130
+     - SG13G2
+   * - plate past the cap
+     - 0.14 um (capm.3), 0.415 um at the bottom for the via2
+     - 0.6 um (MIM.c)
+   * - plates of two nets
+     - 1.2 um, so met3 keeps 1.34 um from unrelated capm (capm.11)
+     - 0.24 um (Mn.e)
+   * - slot beside the cap
+     - 1.48 um across, 1.745 um along the column
+     - 1.44 um both ways
+   * - least unit
+     - 1 um (capm.1)
+     - 1.86 um, because the PCell's TopMetal1 sits 0.11 um inside the MIM (TM1.a)
+
+Routing to the shared node is the same for every unit:
+
+- Each bottom plate takes one via down to a lane of its capacitor (met2 or Metal4) that runs
+  under its column. The lanes of a column are placed symmetric about its centre, in the order A
+  to D, and every lane spans the same height, from the buses below the band to the last active
+  row. The lanes end on one bus a capacitor below the band (met1 or Metal3) with a pin at its
+  left end.
+- T is a mesh on the top metal, one bar over every column of active units and one over every
+  active row, so every unit has the same top metal about it. The lanes pass under T only where
+  the column bars cross the gaps between rows, and there every lane crosses alike.
+
+In the reference array the left half mirrors onto the right half with A and B exchanged, so the
+couplings of A and B to T agree. Extracted (``signoff extract`` on 2026-12-23), A to T is 6.319 fF
+and B to T 6.321 fF on SKY130, and 1.8147 fF and 1.8152 fF on SG13G2. With unequal counts the
+lanes do not scale with the counts (one lane a column per capacitor), so the lane coupling to T
+adds a ratio error that no row of the specification measures. ``cap_array_four`` draws such an
+array.
+
+The unit runs from the least unit to 8 um on a 0.01 um step, each count from 1 to 16, and
+``pitch_um`` from 5 um to 20 um. A unit whose slot is wider than the pitch is refused naming
+``pitch_um``, and a unit too narrow for the lanes of its column is refused naming ``unit_um``.
+``cap_array_ref`` is two capacitors of four 3.5 um units at 10 um, two units a row, 32.5 um tall on
+SKY130 and 33.2 um on SG13G2.
+
+Current mirror
+--------------
+
+The mirror is a diode-connected input device and one output device of the same polarity, W and
+L. Both are drawn in units of two fingers around a shared drain, as in the pair, and the ratio is
+the number of output units over the number of input units. The gates of both devices are on IN,
+and the drain columns of the input rise to the same IN track, which joins drain and gate. Every
+source is on the body net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - nets on it
+   * - IN
+     - drain of the input device and the gates of both devices
+   * - OUT
+     - drain of the output device
+   * - VSS (nmos) or VDD (pmos)
+     - every source, the body and both columns and the gate of every end dummy
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - SKY130
+     - SG13G2
+   * - ``kind``
+     - nmos, pmos
+     - nmos, pmos
+   * - ``w``, per finger
+     - 0.42 to 5 um
+     - 0.15 to 5 um, a multiple of 10 nm under 0.3 um
+   * - ``l``
+     - 0.15 to 2 um
+     - 0.13 to 2 um
+   * - ``input_units``, ``output_units``
+     - 1 to 8 each
+     - 1 to 8 each
+   * - ``pitch_um``
+     - 5 to 20 um
+     - 5 to 20 um
+
+W and the pitch follow the pair. L runs to 2 um, because a bias mirror is drawn long for its
+output resistance and its matching. The unit counts give every ratio from 1:8 to 8:1, with up to 16
+units (32 fingers). ``current_mirror_ref`` is an nmos mirror of W 2 um and L 0.5 um, one input unit
+and two output units, in one row at 10 um (6.85 um tall on SKY130 and 6.09 um on SG13G2).
+
+Each row holds its units between two tied-off dummies, one at each end, whose gates and both
+columns are on the body. Columns alternate source and drain, with a source on each side of every
+unit.
+
+Pattern
+~~~~~~~
+
+The unit sequence is the interdigitated sequence of the two counts, I for a unit of the input and
+O for one of the output. Unit i of a device with n units sits at (i + 0.5) / n of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, output units
+     - units
+     - centroids
+   * - 1, 2 (the reference)
+     - OIO
+     - on the centre
+   * - 2, 4
+     - OIOOIO
+     - on the centre
+   * - 1, 8
+     - OOOOIOOOO
+     - on the centre
+   * - 1, 3
+     - OOIO
+     - I half a unit right, O a sixth of a unit left
+   * - 3, 1
+     - IIOI
+     - I a sixth of a unit left, O half a unit right
+   * - 2, 2
+     - IOIO
+     - I half a unit left, O half a unit right
+
+Where the largest powers of two that divide the two counts differ (1 and 2, 2 and 4, 3 and 4), no
+two units fall on the same place. The sequence is then mirror-symmetric, and both devices have their centroid on
+the row centre. Otherwise two units share a place, the device with more units goes first (I before
+O for equal counts), and each centroid lies up to half a unit from the centre. Equal counts are the
+worst case.
+
+Folding
+~~~~~~~
+
+A mirror folds like the pair. It takes the longest row of k units, with k dividing the number of
+units, that fits the pitch with its dummies, and fills the rows from the bottom. A mirror-symmetric
+sequence folds point-symmetric, so both devices keep their centroid on the centre of the array in
+both directions (``current_mirror_n_folded``, two input and four output units at 10 um, is OIO over
+OIO). Any other sequence folds serpentine, every second row reversed. IOIO in rows of two is then
+IO over OI, with both centroids on the centre.
+
+Every tier of one mirror has the same tracks, also where it has no terminal on one of them. A row
+of input units alone has no OUT drain, but its tier keeps the OUT track, which the OUT spines join.
+Every tier then has the same height, and the rows lie at one pitch along the column. A tier with
+only the tracks of its own nets would be one track pitch (0.42 um on SKY130, 0.41 um on SG13G2)
+lower. With OUT units in the rows above and below it, the centroid of the output would then move
+away from that of the input along the column.
+
+A unit count with no divisor but itself and one (2, 3, 5, 7, 11 or 13 units) folds one unit a row
+whenever the whole row does not fit. We accept that. The rows keep the interdigitated order along
+the column, with its centroids, and the cell grows along the column instead. Three input and four
+output units at 9 um with L 1 um take seven tiers. A designer who wants fewer tiers chooses counts
+whose sum has a divisor that fits, or a wider pitch.
+
+``current_mirror_ref_x3`` and ``current_mirror_n_folded_x3`` abut three columns of the reference
+and of the folded mirror, and go through DRC and LVS beside the single cells.
+
+The spines run OUT, the body, IN, the body and OUT from the left. The order is mirrored about IN,
+so that body spines screen IN on both sides and the two OUT spines share the output current.
+
+Track order
+~~~~~~~~~~~
+
+The tracks of every tier run the body, IN, the body and OUT from the bottom. A body track lies
+between IN and OUT, because the output swings with its column and any coupling into IN moves the
+bias of every column that shares the input. The body takes the lowest track, nearest the sources.
+The OUT risers still cross the IN track, and the drain columns of the output pass over the IN gate
+strap in the row. Both are needed to reach the tracks.
+
+Extracted with wire resistance (``signoff extract`` on 2026-12-23), ``current_mirror_ref`` couples
+IN to OUT with 0.48 fF on SKY130. The same cell with the tracks ordered body, IN, OUT and body
+coupled them with 1.55 fF.
+
+One unit with its dummies is as wide as one unit of the pair, and it is refused in the same way,
+naming ``pitch_um``. The least L that is refused, over W from the least to 5 um (and 0.29 um on
+SG13G2, whose dogbone is wider), from a scan of L in 5 nm steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pitch
+     - SKY130 nmos
+     - SKY130 pmos
+     - SG13G2 nmos
+     - SG13G2 pmos
+   * - 5 um
+     - 0.275 um
+     - 0.25 um
+     - 0.305 um
+     - 0.21 um
+   * - 6 um
+     - 0.525 um
+     - 0.5 um
+     - 0.555 um
+     - 0.46 um
+   * - 8 um
+     - 1.025 um
+     - 1.0 um
+     - 1.055 um
+     - 0.96 um
+   * - 10 um
+     - 1.525 um
+     - 1.5 um
+     - 1.555 um
+     - 1.46 um
+   * - 12 um
+     - none
+     - 2.0 um
+     - none
+     - 1.96 um
+
+At the column pitch of 10 um a mirror is therefore drawn up to an L of about 1.5 um. Every L up to
+2 um fits from a pitch of 12.02 um on SKY130 and 12.165 um on SG13G2. The tests hold every entry
+of the table, and both of these pitches from both sides.

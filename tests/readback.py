@@ -164,8 +164,8 @@ def compare(gds_path, spice_path, kit, pitch=None, ports_expected=None, several=
 
 # PER-DEVICE READBACK
 
-GdsDevice = namedtuple("GdsDevice", "polarity w l gate x y")
-SpiceDevice = namedtuple("SpiceDevice", "polarity w l gate")
+GdsDevice = namedtuple("GdsDevice", "polarity w l gate x y ends")  # ends: nets of both channel ends, sorted
+SpiceDevice = namedtuple("SpiceDevice", "polarity w l gate ends")
 
 # LAYER STACKS
 # Per kit: the diffusion layers, the contact cut from diffusion and poly and the layer
@@ -241,6 +241,12 @@ def _gate_size(gate, diff):
     The run is read from the diffusion just outside each gate edge, which must line both
     edges across the channel and neither edge along it. A dog-bone diffusion, wider at
     its contacts than under the gate, reads the same as a straight one."""
+    run = _gate_run(gate, diff)
+    return run[:2] if run else None
+
+
+def _gate_run(gate, diff):
+    """W, L and the two strips of diffusion just outside the channel ends, or None."""
     box = gate.bbox()
     outside = {
         "left": db.Box(box.left - 1, box.bottom, box.left, box.top),
@@ -251,9 +257,9 @@ def _gate_size(gate, diff):
     lined = {side: (db.Region(strip) - diff).is_empty() for side, strip in outside.items()}
     touched = {side: not (db.Region(strip) & diff).is_empty() for side, strip in outside.items()}
     if lined["left"] and lined["right"] and not (touched["bottom"] or touched["top"]):
-        return box.height(), box.width()
+        return box.height(), box.width(), (outside["left"], outside["right"])
     if lined["bottom"] and lined["top"] and not (touched["left"] or touched["right"]):
-        return box.width(), box.height()
+        return box.width(), box.height(), (outside["bottom"], outside["top"])
     return None
 
 
@@ -329,10 +335,21 @@ def net_area_um2(path, kit, key):
 
 
 def read_gds_devices(path, kit):
-    """Every gate of a cell as a GdsDevice, with W, L and centre in um and its labelled net."""
+    """Every gate of a cell as a GdsDevice, with W, L and centre in um, its labelled net
+    and the labelled nets of the diffusion at both ends of its channel."""
     layout, cell, netlist, regions, names = _extract(path, kit)
     dbu = layout.dbu
     poly = regions["poly"]
+    diffusion = netlist.layer_by_name("diffusion")
+
+    def label_at(region, point, place):
+        net = netlist.probe_net(region, point)
+        labels = sorted(names.get(net.cluster_id, ())) if net is not None else []
+        if not labels:
+            raise ValueError(f"{place} is on a net with no label")
+        if len(labels) > 1:
+            raise ValueError(f"{place} is on a net labelled {', '.join(labels)}")
+        return labels[0]
 
     # GATES
     # Flat copies of the layers give the geometry, because regions derived from the
@@ -348,20 +365,16 @@ def read_gds_devices(path, kit):
         place = f"gate at ({x:g}, {y:g}) um in {path}"
         if not gate.is_box():
             raise ValueError(f"{place} is not a rectangle")
-        size = _gate_size(gate, merged_diff)
-        if size is None:
+        run = _gate_run(gate, merged_diff)
+        if run is None:
             raise ValueError(f"{place} has no single diffusion run")
-        net = netlist.probe_net(poly, box.center())
-        labels = sorted(names.get(net.cluster_id, ())) if net is not None else []
-        if not labels:
-            raise ValueError(f"{place} is on a net with no label")
-        if len(labels) > 1:
-            raise ValueError(f"{place} is on a net labelled {', '.join(labels)}")
+        width, length, strips = run
+        gate_net = label_at(poly, box.center(), place)
+        ends = tuple(sorted(label_at(diffusion, strip.center(), f"diffusion beside the {place}") for strip in strips))
         polarity, fault = _polarity(gate, nwell, implant)
         if fault:
             raise ValueError(f"{place} {fault}")
-        width, length = size
-        devices.append(GdsDevice(polarity, round(width * dbu, 4), round(length * dbu, 4), labels[0], x, y))
+        devices.append(GdsDevice(polarity, round(width * dbu, 4), round(length * dbu, 4), gate_net, x, y, ends))
     if not devices:
         raise ValueError(f"layout {path} holds no gate")
     return sorted(devices, key=lambda device: (device.y, device.x))
@@ -397,7 +410,8 @@ def read_spice_devices(path, kit):
         if "w" not in values or "l" not in values:
             raise ValueError(f"device in {path} lacks w or l: {line!r}")
         polarity = polarity_of[tokens[model].lower()]
-        devices.append(SpiceDevice(polarity, length_um(values["w"]), length_um(values["l"]), tokens[2]))
+        devices.append(SpiceDevice(polarity, length_um(values["w"]), length_um(values["l"]), tokens[2],
+                                   tuple(sorted((tokens[1], tokens[3])))))
     if subcircuits != 1:
         raise ValueError(f"{path} holds {subcircuits} subcircuits, not one")
     if not devices:

@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from ostprim.primitives import diff_pair, switch
+from ostprim.primitives import diff_pair, mirror, switch
 from ostprim.primitives.params import L_LARGEST
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,16 +16,22 @@ def numeric_ranges(kit, module, kind):
         least = switch.least_w(kit, kind)
         w = (least, switch.W_LARGEST, kit.switch_step(least))
     else:
-        w = (kit.least_w[POLARITY[kind]], diff_pair.W_LARGEST, kit.grid)
-    ranges = {"w": w, "l": (kit.least_l, L_LARGEST, kit.grid), "pitch_um": (*module.PITCH_RANGE, None)}
+        w = (kit.least_w[POLARITY[kind]], module.W_LARGEST, kit.grid)
+    largest_l = mirror.L_LARGEST if module is mirror else L_LARGEST
+    ranges = {"w": w, "l": (kit.least_l, largest_l, kit.grid), "pitch_um": (*module.PITCH_RANGE, None)}
     if module is diff_pair:
         ranges["fingers"] = diff_pair.FINGERS
+    if module is mirror:
+        ranges["input_units"] = mirror.UNITS
+        ranges["output_units"] = mirror.UNITS
     return ranges
 
 
 def params_for(module, **values):
     if module is switch:
         return switch.SwitchParams(**values)
+    if module is mirror:
+        return mirror.MirrorParams(**{**dict(w=1.0, l=0.3, input_units=1, output_units=1), **values})
     base = dict(w=1.0, l=0.3, fingers=2, pattern="interdigitated")
     return diff_pair.DiffPairParams(**{**base, **values})
 

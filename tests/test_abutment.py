@@ -95,14 +95,16 @@ def edge_faults(layout, cell, kit, width_um, global_nets):
     """Shapes closer to a cell edge than half their layer's spacing.
 
     The side edges are the pitch; top and bottom are the boundary, where bands abut
-    along the column. Only a global net's track may reach the side edges."""
+    along the column. Only a metal labelled with a global net may reach the side edges."""
     dbu = layout.dbu
     bound = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layers["boundary"]))).bbox()
     if bound.empty():
         return ["no boundary"]
-    labels = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.layers[kit.track_layer + "_label"])))
     faults = []
     for key, spacing in kit.edge_spacing.items():
+        label_key = key + "_label"
+        labels = db.Texts(cell.begin_shapes_rec(layout.layer(*kit.layers[label_key]))) if label_key in kit.layers \
+            else db.Texts()
         half = round(spacing / 2 / dbu)
         shapes = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layers[key]))).merged()
         inner = db.Box(half, bound.bottom + half, round(width_um / dbu) - half, bound.top - half)
@@ -110,7 +112,7 @@ def edge_faults(layout, cell, kit, width_um, global_nets):
             touching = shapes.interacting(db.Region(polygon))
             names = {text.string for text in labels.interacting(touching).each()}
             side_only = polygon.bbox().bottom >= inner.bottom and polygon.bbox().top <= inner.top
-            if key == kit.track_layer and side_only and names and names <= set(global_nets):
+            if label_key in kit.layers and side_only and names and names <= set(global_nets):
                 continue
             faults.append(f"{key} at {polygon.bbox().to_dtype(dbu)} within {spacing / 2:g} um of an edge")
     return faults

@@ -5,7 +5,7 @@ import pytest
 
 from ostprim import kits
 from ostprim.kits.base import ParameterError
-from ostprim.primitives import diff_pair, switch
+from ostprim.primitives import diff_pair, mirror, switch
 
 from support import folder_listing, numeric_ranges, params_for
 
@@ -104,7 +104,7 @@ def test_every_diff_pair_choice_is_accepted(kit, out_dir, kind, pattern):
 def least_pitch_cases():
     cases = []
     for kit_name in kits.KITS:
-        for module in (switch, diff_pair):
+        for module in (switch, diff_pair, mirror):
             family = module.__name__.rsplit(".", 1)[1]
             cases.append(pytest.param(kit_name, module, id=f"{kit_name}-{family}"))
     return cases

@@ -5,13 +5,17 @@ import klayout.db as db
 import pytest
 
 from ostprim import kits, sweep
-from ostprim.primitives import FAMILIES, diff_pair, switch
+from ostprim.primitives import FAMILIES, diff_pair, mirror, switch
 
 from readback import (_gate_size, compare, layer_stack, read_gds, read_gds_devices, read_spice, scaled,
                       spice_lines, track_order)
 from support import read_toml, sweep_names, sweep_path
+from test_cap_array import sweep_caps
 
-SWEEP_CELLS = [(kit_name, name) for kit_name in kits.KITS for name in sweep_names(kit_name)]
+# MIM arrays are read back by their own suite, whose reader follows the plates.
+CAP_CELLS = {(kit_name, name) for kit_name, name in sweep_caps()}
+SWEEP_CELLS = [(kit_name, name) for kit_name in kits.KITS for name in sweep_names(kit_name)
+               if (kit_name, name) not in CAP_CELLS]
 
 EXTRA_POINTS = {
     "extra_switch_p_long": (switch, switch.SwitchParams(kind="pmos", w=4.0, l=0.8, pitch_um=10.0)),
@@ -20,6 +24,10 @@ EXTRA_POINTS = {
                                                                   pattern="common_centroid", pitch_um=12.0)),
     "extra_diff_pair_p_id6": (diff_pair, diff_pair.DiffPairParams(kind="pmos", w=0.6, l=0.8, fingers=6,
                                                                   pattern="interdigitated", pitch_um=20.0)),
+    "extra_mirror_n_in3_out5": (mirror, mirror.MirrorParams(kind="nmos", w=1.37, l=0.65, input_units=3, output_units=5,
+                                                            pitch_um=11.0)),
+    "extra_mirror_p_in4_out1": (mirror, mirror.MirrorParams(kind="pmos", w=3.0, l=1.2, input_units=4, output_units=1,
+                                                            pitch_um=14.0)),
 }
 
 
@@ -121,7 +129,8 @@ PERTURBATIONS = {
 @pytest.mark.parametrize("module, params", [
     (switch, switch.SwitchParams(kind="tg")),
     (diff_pair, diff_pair.DiffPairParams()),
-], ids=["switch", "diff_pair"])
+    (mirror, mirror.MirrorParams()),
+], ids=["switch", "diff_pair", "current_mirror"])
 def test_perturbed_netlist_is_reported(kit, out_dir, tmp_path, module, params, perturbation):
     gds, spice = out_dir / "cell.gds", out_dir / "cell.spice"
     module.generate(kit, params, str(gds), str(spice), "cell")

@@ -9,11 +9,14 @@ from ostprim.primitives import FAMILIES, diff_pair
 
 from readback import read_spice
 from support import numeric_ranges, read_toml, signoff_path, sweep_names, sweep_path
+from test_cap_array import netlist_units
 
 SHAPES_PER_DEVICE = 150  # about twice the densest cell, the largest switch
+SHAPES_PER_MIM_UM2 = 12  # about twice the contact array of a SKY130 unit, one cut per 0.16 um2
 
 FAMILY_RANGES = {"switch": ("kind", "w", "l", "pitch_um"),
-                 "diff_pair": ("kind", "w", "l", "fingers", "pattern", "pitch_um")}
+                 "diff_pair": ("kind", "w", "l", "fingers", "pattern", "pitch_um"),
+                 "current_mirror": ("kind", "w", "l", "input_units", "output_units", "pitch_um")}
 CHOICES = ("kind", "pattern")
 def family_points(kit_name, family):
     points = []
@@ -104,7 +107,15 @@ def test_sweep_work_is_bounded_by_count(kit_name, tmp_path, monkeypatch):
             return original(kit, params, name)
         return build
 
+    drawn_units = {}
+    original_unit = kit_class.mim_unit
+
+    def counted_unit(self, block, *args, **kwargs):
+        drawn_units[current[-1]] = drawn_units.get(current[-1], 0) + 1
+        return original_unit(self, block, *args, **kwargs)
+
     monkeypatch.setattr(kit_class, "mos_row", counted_row)
+    monkeypatch.setattr(kit_class, "mim_unit", counted_unit)
     monkeypatch.setattr(Block, "write", counted_write)
     for module, _ in FAMILIES.values():
         monkeypatch.setattr(module, "build", counted_build(module.build))
@@ -116,7 +127,8 @@ def test_sweep_work_is_bounded_by_count(kit_name, tmp_path, monkeypatch):
     assert writes == {name: 1 for name in names}
 
     cells = [entry["name"] for entry in read_toml(sweep_path(kit_name))["cell"]]
-    assert sorted(drawn_rows) == sorted(cells)
+    assert sorted(set(drawn_rows) | set(drawn_units)) == sorted(cells)
+    assert not set(drawn_rows) & set(drawn_units)
 
     kit = kits.load(kit_name)
     for name in names:
@@ -126,7 +138,22 @@ def test_sweep_work_is_bounded_by_count(kit_name, tmp_path, monkeypatch):
         diff = layout.find_layer(*kit.layers["diff"])
         rows = db.Region(cell.begin_shapes_rec(diff)).merged().count()
         shapes = sum(cell.shapes(index).size() for index in layout.layer_indexes())
-        devices = sum(read_spice(tmp_path / f"{name}.spice", kit)[1].values())
+        netlist = tmp_path / f"{name}.spice"
+        if kit.mim_model in netlist.read_text():
+            devices = len(netlist_units(netlist, kit))
+        else:
+            devices = sum(read_spice(netlist, kit)[1].values())
         if name in drawn_rows:
             assert drawn_rows[name] <= 2 * rows, f"{name} drew {drawn_rows[name]} rows for {rows}"
-        assert shapes <= SHAPES_PER_DEVICE * devices, f"{name} holds {shapes} shapes for {devices} devices"
+        if name in drawn_units:
+            cap = layout.find_layer(*kit.layers["capm" if "capm" in kit.layers else "mim"])
+            caps = db.Region(cell.begin_shapes_rec(cap)).merged().count()
+            assert drawn_units[name] == caps, f"{name} drew {drawn_units[name]} units for {caps} MIMs"
+        if kit.mim_model in netlist.read_text():
+            # A MIM unit holds a contact array, so its bound grows with its area.
+            cap = layout.find_layer(*kit.layers["capm" if "capm" in kit.layers else "mim"])
+            area = db.Region(cell.begin_shapes_rec(cap)).area() * layout.dbu ** 2
+            assert shapes <= SHAPES_PER_MIM_UM2 * area + SHAPES_PER_DEVICE * devices, \
+                f"{name} holds {shapes} shapes for {area:.0f} um2 of MIM"
+        else:
+            assert shapes <= SHAPES_PER_DEVICE * devices, f"{name} holds {shapes} shapes for {devices} devices"

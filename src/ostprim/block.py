@@ -50,6 +50,10 @@ class Block:
     def device(self, kind, d, g, s, b, w, l):
         self.devices.append((kind, d, g, s, b, w, l))
 
+    def capacitor(self, top, bottom, w, l):
+        """A MIM unit, top plate first."""
+        self.devices.append(("c", top, bottom, w, l))
+
     def bbox_um(self):
         box = self.cell.bbox()
         return (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
@@ -62,8 +66,14 @@ class Block:
         if missing:
             raise ValueError(f"ports {sorted(missing)} not in the port order of {self.name}")
         lines = [f".subckt {self.name} {' '.join(order)}"]
-        for index, (kind, d, g, s, b, w, l) in enumerate(self.devices, start=1):
-            lines.append(self.kit.device_line(f"XM{index}", kind, d, g, s, b, w, l))
+        transistors = capacitors = 0
+        for device in self.devices:
+            if device[0] == "c":
+                capacitors += 1
+                lines.append(self.kit.capacitor_line(f"XC{capacitors}", *device[1:]))
+            else:
+                transistors += 1
+                lines.append(self.kit.device_line(f"XM{transistors}", *device))
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -34,8 +34,13 @@ def abut(block, count, global_nets, name=None):
         offset = index * pitch
         for net, metal, (x1, y1, x2, y2) in block.pins:
             tile.port(rename(net, index), metal, (x1 + offset, y1, x2 + offset, y2))
-        for kind, d, g, s, b, w, l in block.devices:
-            tile.device(kind, *(rename(net, index) for net in (d, g, s, b)), w, l)
+        for device in block.devices:
+            if device[0] == "c":
+                _, top, bottom, w, l = device
+                tile.capacitor(rename(top, index), rename(bottom, index), w, l)
+            else:
+                kind, d, g, s, b, w, l = device
+                tile.device(kind, *(rename(net, index) for net in (d, g, s, b)), w, l)
         order += [rename(net, index) for net in block.port_order or block.ports]
     tile.port_order = list(dict.fromkeys(order))
     tile.width_um = count * pitch

@@ -48,6 +48,14 @@ RULES = {
     "mn_via_enclosure": 0.005,  # Mn.c
     "mn_via_enclosure_one": 0.05,  # Mn.c1
     "mn_area": 0.144,  # Mn.d
+    "mn_wide_space": 0.24,  # Mn.e
+    "mim_width": 1.14,  # 6.11 MIM.a
+    "m5_mim_enclosure": 0.60,  # 6.11 MIM.c
+    "topvia1_size": 0.42,  # TV1.a
+    "m5_topvia1_enclosure": 0.10,  # TV1.c
+    "tm1_topvia1_enclosure": 0.42,  # TV1.d
+    "tm1_width": 1.64,  # TM1.a
+    "tm1_space": 1.64,  # TM1.b
 }
 
 # GDS layer and datatype, from the kit's KLayout layer table
@@ -72,6 +80,16 @@ LAYERS = {
     "met4": (50, 0),
     "met4_pin": (50, 2),
     "met4_label": (50, 25),
+    "via4": (66, 0),
+    "met5": (67, 0),
+    "met5_pin": (67, 2),
+    "met5_label": (67, 25),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+    "topvia1": (125, 0),
+    "topmet1": (126, 0),
+    "topmet1_pin": (126, 2),
+    "topmet1_label": (126, 25),
     "boundary": (189, 4),  # prBoundary
 }
 
@@ -196,7 +214,8 @@ class Sg13g2(Kit):
         "cont": RULES["cont_space"], "psd": 0.31,  # pSD.b
         "met1": RULES["m1_space"], "via1": RULES["via_space"], "met2": RULES["mn_space"],
         "via2": RULES["via_space"], "met3": RULES["mn_space"], "via3": RULES["via_space"],
-        "met4": RULES["mn_space"],
+        "met4": RULES["mn_space"], "via4": RULES["via_space"], "met5": RULES["mn_wide_space"],
+        "mim": 0.60, "topvia1": 0.42, "topmet1": RULES["tm1_space"],  # MIM.b, TV1.b
     }
 
     def __init__(self, pdk_root=None):
@@ -206,6 +225,68 @@ class Sg13g2(Kit):
         self.scratch.dbu = 0.001
         self.scratch.technology_name = "sg13g2"
         self.pcells = {}
+
+    # MIM UNIT
+    # cap_cmim from the cmim PCell: Metal5 plate, MIM, Vmim up to a TopMetal1 top plate.
+    # The PCell's TopMetal1 sits 0.11 um inside the MIM, so a unit under 1.86 um would
+    # draw it under TM1.a.
+    mim_model = "cap_cmim"
+    least_unit = round(RULES["tm1_width"] + 0.22, 3)
+    mim_layers = dict(plate="met5", top="topmet1", down_via="via4", lane="met4", bus_via="via3", bus="met3",
+                      short_via="topvia1")
+    down_via_size = RULES["via_size"]
+    down_via_low = -(RULES["m5_mim_enclosure"] - RULES["mn_via_enclosure_one"])
+    plate_margin = (RULES["m5_mim_enclosure"],) * 4
+    plate_gap = RULES["mn_wide_space"]
+    plate_via_enclosure = RULES["mn_via_enclosure_one"]
+    top_inset = 0.11
+    top_space = RULES["tm1_space"]
+    lane_width = RULES["via_size"] + 2 * RULES["mn_via_enclosure"]
+    lane_pitch = lane_width + RULES["mn_space"]
+    lane_via_end = RULES["mn_via_enclosure_one"]
+    bus_via_size = RULES["via_size"]
+    bus_height = RULES["mn_width"]
+    bus_pitch = bus_height + RULES["mn_space"]
+    short_via_size = RULES["topvia1_size"]
+    short_via_space = RULES["m5_mim_enclosure"]  # short via to the dummy's MIM
+    short_top_enclosure = RULES["tm1_topvia1_enclosure"]
+    plate_edge = 0.12  # half the wide Metal5 space; the MIM then keeps 0.72 um and TopMetal1 0.83 um
+
+    def capacitor_line(self, name, top, bottom, w, l):
+        return f"{name} {top} {bottom} {self.mim_model} w={w:g}u l={l:g}u"
+
+    def mim_unit(self, block, x, y, size):
+        """One cmim PCell unit with its MIM's lower-left corner at (x, y); returns its
+        top-plate box."""
+        key = ("cmim", size)
+        if key not in self.pcells:
+            params = {"w": f"{size:.4f}u", "l": f"{size:.4f}u"}
+            cell = self.scratch.create_cell("cmim", PCELL_LIBRARY, params)
+            if cell is None:
+                raise KitError(f"sg13g2: the {PCELL_LIBRARY} library has no cmim PCell")
+            shapes = {}
+            for name in ("met5", "mim", "vmim", "topmet1"):
+                index = self.scratch.find_layer(*LAYERS[name])
+                boxes = []
+                if index is not None:
+                    for shape in cell.shapes(index).each():
+                        box = shape.bbox()
+                        boxes.append(tuple(round(v * self.scratch.dbu, 6)
+                                           for v in (box.left, box.bottom, box.right, box.top)))
+                shapes[name] = sorted(set(boxes))
+            self.scratch.delete_cell(cell.cell_index())
+            drawn = shapes["mim"][0] if len(shapes["mim"]) == 1 else None
+            if drawn is None or max(abs(a - b) for a, b in zip(drawn, (0.0, 0.0, size, size))) > 1e-6 \
+                    or not shapes["vmim"]:
+                raise KitError(f"sg13g2: the cmim PCell drew an unexpected unit at {size} um")
+            self.pcells[key] = shapes
+        top = None
+        for name, boxes in self.pcells[key].items():
+            for x1, y1, x2, y2 in boxes:
+                drawn = block.box(name, x + x1, y + y1, x + x2, y + y2)
+                if name == "topmet1":
+                    top = drawn
+        return top
 
     def switch_step(self, w):
         """W step of a switch: its half-size dummy under 0.3 um needs W/2 on 10 nm."""

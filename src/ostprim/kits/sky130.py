@@ -59,6 +59,19 @@ RULES = {
     "m2_via2_enclosure": 0.04,  # via2.4
     "m3_via2_enclosure": 0.065,  # met3.4
     "m3_space": 0.30,  # met3.2
+    "m3_width": 0.30,  # met3.1
+    "m3_wide_space": 0.40,  # met3.3d
+    "m3_via2_enclosure": 0.065,  # met3.4
+    "via3_size": 0.20,  # via3.1
+    "via3_space": 0.20,  # via3.2
+    "m4_via3_enclosure": 0.065,  # met4.3
+    "m4_wide_space": 0.40,  # met4.5b
+    "capm_width": 1.0,  # capm.1
+    "m3_capm_enclosure": 0.14,  # capm.3
+    "capm_via3_enclosure": 0.14,  # capm.4
+    "capm_via3_space": 0.14,  # capm.5
+    "capm_via2_space": 0.14,  # capm.8
+    "capm_m3_space": 1.34,  # capm.11, to unrelated met3
 }
 
 LAYERS = {
@@ -83,6 +96,11 @@ LAYERS = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "capm": (89, 44),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "boundary": (235, 4),
 }
 
@@ -130,7 +148,51 @@ class Sky130(Kit):
         "li": RULES["li_space"], "mcon": RULES["mcon_space"], "met1": RULES["m1_space"],
         "via1": RULES["via_space"], "met2": RULES["m2_space"],
         "via2": RULES["via2_space"], "met3": RULES["m3_space"],
+        "capm": 0.84, "via3": RULES["via3_space"], "met4": RULES["m4_wide_space"],  # capm.2a
     }
+
+    # MIM UNIT
+    # sky130_fd_pr__cap_mim_m3_1: met3 plate, capm, via3 up to a met4 top plate. The
+    # plate reaches past capm at the bottom, where a via2 takes it down to its lane.
+    mim_model = "sky130_fd_pr__cap_mim_m3_1"
+    least_unit = RULES["capm_width"]
+    mim_layers = dict(plate="met3", top="met4", down_via="via2", lane="met2", bus_via="via1", bus="met1",
+                      short_via="via3")
+    down_via_size = RULES["via2_size"]
+    down_via_low = -(RULES["capm_via2_space"] + RULES["via2_size"])  # lower edge, from the capm bottom
+    plate_margin = (RULES["m3_capm_enclosure"], RULES["capm_via2_space"] + RULES["via2_size"]
+                    + RULES["m3_via2_enclosure"], RULES["m3_capm_enclosure"], RULES["m3_capm_enclosure"])
+    plate_gap = RULES["capm_m3_space"] - RULES["m3_capm_enclosure"]  # plates of two nets
+    plate_via_enclosure = RULES["m3_via2_enclosure"]
+    top_inset = 0.0
+    top_space = RULES["m4_wide_space"]
+    lane_width = RULES["via2_size"] + 2 * RULES["m2_via2_enclosure"]
+    lane_pitch = lane_width + RULES["m2_space"]
+    lane_via_end = 0.085  # via.5a
+    bus_via_size = RULES["via_size"]
+    bus_height = RULES["via_size"] + 2 * RULES["m1_via_enclosure"]
+    bus_pitch = bus_height + RULES["m1_space"]
+    short_via_size = RULES["via3_size"]
+    short_via_space = RULES["capm_via3_space"]  # short via to the dummy's capm
+    short_top_enclosure = RULES["m4_via3_enclosure"]
+    plate_edge = plate_gap / 2  # a neighbour's plate may be on another net
+
+    def capacitor_line(self, name, top, bottom, w, l):
+        return f"{name} {top} {bottom} {self.mim_model} w={w:g} l={l:g}"
+
+    def mim_unit(self, block, x, y, size):
+        """One capm unit with its lower-left corner at (x, y); returns its top-plate box."""
+        r = self.rules
+        left, bottom, right, top = self.plate_margin
+        block.box("met3", x - left, y - bottom, x + size + right, y + size + top)
+        block.box("capm", x, y, x + size, y + size)
+        inset = r["capm_via3_enclosure"]
+        cuts = self.contact_stack(x, x + size, r["via3_size"], r["via3_space"], inset)
+        rows = self.contact_stack(y, y + size, r["via3_size"], r["via3_space"], inset)
+        for cx in cuts:
+            for cy in rows:
+                block.box("via3", cx, cy, cx + r["via3_size"], cy + r["via3_size"])
+        return block.box("met4", x, y, x + size, y + size)
 
     def check_finger(self, kind, w, l):
         if w < self.least_w[kind] - 1e-9:

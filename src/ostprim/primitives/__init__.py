@@ -1,6 +1,8 @@
-from . import diff_pair, switch
+from . import cap_array, diff_pair, mirror, switch
 
 FAMILIES = {
+    "cap_array": (cap_array, cap_array.CapArrayParams),
     "switch": (switch, switch.SwitchParams),
     "diff_pair": (diff_pair, diff_pair.DiffPairParams),
+    "current_mirror": (mirror, mirror.MirrorParams),
 }

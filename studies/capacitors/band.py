@@ -1,0 +1,108 @@
+import datetime
+import math
+import sys
+
+from mim import KITS
+
+BOLTZMANN = 1.380649e-23
+NOISE_LIMIT_V = 400e-6
+PITCH_UM = 10.0
+TEMPERATURES_C = (27.0, 85.0)
+SAMPLINGS = 2
+NODE_CAPACITORS = 2  # the summing node carries both capacitors of the divider
+DIVIDER_GAIN = 0.5
+
+
+def least_capacitance(temperature_c):
+    """Least capacitance in F of each divider capacitor: the kT/C noise of every sampling
+    on the summing node, referred to the input through the divider."""
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    return SAMPLINGS * kt / NODE_CAPACITORS / (DIVIDER_GAIN * NOISE_LIMIT_V) ** 2
+
+
+def single_plate_area(kit, capacitance):
+    """Area in um2 of one square plate of the given capacitance."""
+    low, high = 0.0, 100.0
+    for _ in range(60):
+        side = (low + high) / 2
+        low, high = (side, high) if kit.capacitance(side, side) < capacitance else (low, side)
+    return low * low
+
+
+def pattern(units_across, rows):
+    """Common-centroid rows of A and B: a unit and its image through the centre belong to
+    one capacitor."""
+    grid = [[None] * units_across for _ in range(rows)]
+    pairs = units_across * rows // 2
+    left = {"A": pairs // 2, "B": pairs - pairs // 2}
+    for index in range(pairs):
+        row, column = divmod(index, units_across)
+        name = "A" if (row + column) % 2 == 0 else "B"
+        if left[name] == 0:
+            name = "B" if name == "A" else "A"
+        left[name] -= 1
+        grid[row][column] = grid[rows - 1 - row][units_across - 1 - column] = name
+    for name in "AB":
+        places = [(r, c) for r in range(rows) for c in range(units_across) if grid[r][c] == name]
+        centroid = tuple(sum(p[i] for p in places) / len(places) for i in (0, 1))
+        assert centroid == ((rows - 1) / 2, (units_across - 1) / 2), (name, centroid)
+    return grid
+
+
+def candidates(kit, capacitance):
+    across = 1
+    while True:
+        unit = kit.snap_down(PITCH_UM / across - kit.gap_um)
+        if unit < kit.least_unit_um:
+            return
+        unit_c = kit.capacitance(unit, unit)
+        units = math.ceil(capacitance / unit_c - 1e-9)
+        while units % 2 or (2 * units) % across:
+            units += 1
+        rows = 2 * units // across + 2
+        yield dict(across=across, unit=unit, unit_c=unit_c, units=units, total_c=units * unit_c, rows=rows,
+                   height=rows * (unit + kit.gap_um), sigma=kit.ratio_sigma(unit, unit, units))
+        across += 1
+
+
+def main():
+    print(f"band.py, {datetime.date.today().isoformat()}")
+    print(f"input noise limit {NOISE_LIMIT_V * 1e6:.0f} uV rms, column pitch {PITCH_UM:g} um, "
+          f"{SAMPLINGS} samplings on {NODE_CAPACITORS} C, divider gain {DIVIDER_GAIN:g}")
+    for temperature in TEMPERATURES_C:
+        print(f"  {temperature:4.0f} C: C >= {least_capacitance(temperature) * 1e15:6.1f} fF")
+
+    chosen = []
+    for kit in KITS.values():
+        print()
+        print(f"{kit.name} {kit.device}: unit gap {kit.gap_um:.2f} um ({kit.gap_rules}), "
+              f"least unit {kit.least_unit_um:.2f} um ({kit.least_unit_rules})")
+        for temperature in TEMPERATURES_C:
+            capacitance = least_capacitance(temperature)
+            print(f"  {temperature:.0f} C, one square plate of {capacitance * 1e15:.1f} fF: "
+                  f"{single_plate_area(kit, capacitance):.1f} um2")
+        print(f"  {'temp':>5} {'across':>6} {'unit um':>8} {'unit fF':>8} {'units':>6} {'C fF':>7} "
+              f"{'rows':>5} {'band um':>8} {'ratio sigma %':>14}")
+        for temperature in TEMPERATURES_C:
+            options = list(candidates(kit, least_capacitance(temperature)))
+            best = min(options, key=lambda option: (round(option["height"], 6), option["total_c"]))
+            for option in options:
+                mark = "  <" if option is best else ""
+                print(f"  {temperature:5.0f} {option['across']:6d} {option['unit']:8.3f} "
+                      f"{option['unit_c'] * 1e15:8.2f} {option['units']:6d} {option['total_c'] * 1e15:7.1f} "
+                      f"{option['rows']:5d} {option['height']:8.2f} {option['sigma'] * 100:14.3f}{mark}")
+            chosen.append((kit, temperature, best))
+
+    print()
+    print("least band per kit and temperature (A, B the two capacitors, D a dummy; first row at the top)")
+    for kit, temperature, best in chosen:
+        print(f"  {kit.name} {temperature:.0f} C: {best['units']} units of {best['unit']:.3f} um a capacitor, "
+              f"{best['across']} across, {best['rows']} rows, band {best['height']:.2f} um")
+        grid = pattern(best["across"], best["rows"] - 2)
+        for line in [["D"] * best["across"]] + grid + [["D"] * best["across"]]:
+            print("    " + " ".join(line))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

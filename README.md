@@ -48,6 +48,8 @@ every unmet figure and every part of the specification not built yet.
 |---|---|---|---|---|
 | switch | kind (nmos, pmos, tg), W, L, pitch_um | W 0.84 to 4 um on a 0.01 um step, L 0.15 to 0.8 um, pitch 5 to 20 um | W 0.3 to 4 um, on a 0.02 um step up to 0.6 um and 0.01 um above, L 0.13 to 0.8 um, pitch 5 to 20 um | nmos: A Y GN DN VSS, pmos: A Y GP DP VDD, tg: A Y GN GP DN DP VDD VSS |
 | diff_pair | kind (nmos, pmos), W per finger, L, fingers per side, pattern (interdigitated, common_centroid), pitch_um | W 0.42 to 5 um, L 0.15 to 0.8 um, fingers 2 to 8 (a multiple of 4 for common_centroid), pitch 5 to 20 um | W 0.15 to 5 um (a multiple of 10 nm under 0.3 um), L 0.13 to 0.8 um, fingers and pitch as on SKY130 | DA DB GA GB S and VSS (nmos) or VDD (pmos) |
+| cap_array | unit_um (side of the square MIM unit), counts (units of each capacitor, two to four), pitch_um | unit 1 to 8 um on a 0.01 um step, each count 1 to 16 (at most one odd), pitch 5 to 20 um | unit 1.86 to 8 um, counts and pitch as on SKY130 | T (shared top plate), A to D (bottom plates), VSS (dummies) |
+| current_mirror | kind (nmos, pmos), W per finger, L, input_units and output_units (units of two fingers), pitch_um | W 0.42 to 5 um, L 0.15 to 2 um, units 1 to 8 each, pitch 5 to 20 um | W 0.15 to 5 um (a multiple of 10 nm under 0.3 um), L 0.13 to 2 um, units and pitch as on SKY130 | IN (input drain and both gates), OUT, and VSS (nmos) or VDD (pmos) |
 
 A is the driven side of a switch and Y the held side. The dummy of half the W sits on Y with its
 gate on its own port (DN or DP). The least switch W is twice the least drawn transistor W, so the
@@ -62,6 +64,11 @@ row with its own tracks, and joins a net's tracks across rows with a spine on th
 takes the fewest rows that fit, down to one unit of two fingers a side a row, and a common-centroid
 pair folds so that A and B keep one centroid in both directions. A transmission gate folds into an
 n row and a p row. An nmos or pmos switch is one unit (the switch with its dummy) and does not fold.
+
+A unit-capacitor array places square MIM units of two to four capacitors in a common-centroid
+pattern folded into rows across the pitch, with a row of dummy units at each end of the band along
+the column and none at its sides. Every unit has the same routing to the shared top plate, so the
+reference array's two capacitors agree to 0.002 % (Primitive testbenches, section Capacitor array).
 
 A parameter out of its range raises an error that names the parameter and the range, and no file
 is written. A point whose single unit with its dummies is wider than the pitch is refused in the
