@@ -585,3 +585,49 @@ own with wire resistance, with ``signoff sim CONFIG current_mirror`` on 2026-12-
 to 0.0144 % on SKY130 and 0.0047 to 0.0056 % on SG13G2 over the four corners. Each row is the
 reference's OIO, but at the same 1 uA in every finger carries half the current, so the source rises
 and the error halve.
+
+Logic row
+---------
+
+``benches/logic.sp`` holds two copies of ``logic_ref``, each with 5 fF on Q. EN is high for 20 ns
+and then falls in 0.1 ns. Each copy sees the other level on D first and its own level from 3 ns
+before EN falls, so one copy must capture a high and the other a low. D then toggles every 2 us
+through the 10 us hold, as the count bus does. ``capture_ok`` is 1 when the high copy's Q stays
+above 0.9 of the supply and the low copy's Q below 0.1 of it from 2 ns after the close to the end
+of the hold.
+
+The deck is tested on stand-ins of ideal elements in the suite: a switch onto a hold capacitor
+reads 1, a buffer reads 0, and a leak that lets the held high fall to 0.895 of the supply reads 0
+where one that lets it fall to 0.905 reads 1.
+
+The ``signoff run`` of each configuration on 2026-12-23 read ``capture_ok`` = 1 at all four
+corners. The toggling bus couples into the held nodes, and the worst levels over the hold were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SKY130 high, least
+     - SKY130 low, most
+     - SG13G2 high, least
+     - SG13G2 low, most
+   * - tt
+     - 1.445 V
+     - 0.052 V
+     - 1.054 V
+     - 0.046 V
+   * - ss
+     - 1.443 V
+     - 0.057 V
+     - 1.052 V
+     - 0.048 V
+   * - ff
+     - 1.447 V
+     - 0.047 V
+     - 1.056 V
+     - 0.044 V
+   * - ss_85c
+     - 1.442 V
+     - 0.059 V
+     - 1.051 V
+     - 0.050 V

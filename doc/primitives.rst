@@ -609,3 +609,41 @@ SG13G2, whose dogbone is wider), from a scan of L in 5 nm steps:
 At the column pitch of 10 um a mirror is therefore drawn up to an L of about 1.5 um. Every L up to
 2 um fits from a pitch of 12.02 um on SKY130 and 12.165 um on SG13G2. The tests hold every entry
 of the table, and both of these pitches from both sides.
+
+Logic row
+---------
+
+The logic row gives the slice its inverter and its count-latch bit, drawn from the finger rows
+of each kit like the analog primitives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - ports
+     - devices
+   * - inverter
+     - A Y VDD VSS
+     - one n and one p finger
+   * - latch
+     - D EN Q VDD VSS
+     - ten fingers, five of each polarity
+
+The latch is a transmission-gate latch. While EN is high the input gate passes D onto the storage
+node X, X drives QB and QB drives Q, so Q follows D. When EN falls the input gate opens and the
+feedback gate closes Q back onto X, which holds the level. An inverter inside the cell makes ENB
+from EN. Each polarity is one diffusion on an Euler path (QB, the supply, Q, X and D, with gates X,
+QB and the two enables) beside a one-finger row for the ENB inverter.
+
+The count bus D is shared by every column, so D is a global net with pins at both side edges,
+like the supplies. EN and Q belong to the column. ENB, X and QB have tracks but no pins. The
+tracks run the supply, D, EN, ENB, X, QB and Q from the bottom, which keeps the storage node away
+from the count bus. A latch is two tiers (its n rows, then its p rows, with spines for the six
+signal nets) at 10 um, because one tier needs 14.3 um on SKY130 and 14.9 um on SG13G2. An
+inverter is one tier from a pitch of 5.67 um (SKY130) or 5.24 um (SG13G2), and two below.
+
+``wn`` runs from the kit's least n W to 2 um, ``wp`` from the least p W to 4 um, L from the kit's
+least L to 0.5 um and ``pitch_um`` from 5 um to 20 um. A latch narrower than its two tiers
+(about 7.7 um) is refused naming ``pitch_um``. ``logic_ref`` is the latch at the least sizes of
+each kit with ``wp`` twice ``wn`` (0.42 and 0.84 um on SKY130, 0.15 and 0.3 um on SG13G2) at
+10 um.

@@ -177,13 +177,13 @@ def route_group(block, rows, nets, base, height, pitch):
     return tracks, base + len(nets) * pitch
 
 
-def draw_tracks(block, groups, pitch_um, height, global_nets):
+def draw_tracks(block, groups, pitch_um, height, global_nets, internal=()):
     """Track shapes and pins of every group.
 
     A global net's track crosses the whole pitch with a pin on both side edges, so that
     cells abut into a tile at every tier. A column net's track stops short of both
     edges, so that neighbouring columns stay apart, and takes one pin, on its highest
-    track."""
+    track. An internal net takes no pin."""
     kit = block.kit
     edge = 2 * kit.track_height
     inset = kit.column_track_inset
@@ -201,7 +201,7 @@ def draw_tracks(block, groups, pitch_um, height, global_nets):
                     block.port(net, kit.track_layer, (pitch_um - edge, low, pitch_um, high))
                 else:
                     block.box(kit.track_layer, inset, low, pitch_um - inset, high)
-                    if centre == highest[net]:
+                    if centre == highest[net] and net not in internal:
                         block.port(net, kit.track_layer, (inset, low, inset + edge, high))
 
 
@@ -238,7 +238,7 @@ def draw_spines(block, groups, pitch_um, order):
             block.box(kit.spine_via, x - via, y - via, x + via, y + via)
 
 
-def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), probes=None):
+def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), probes=None, internal=()):
     """Stack tiers of rows along the column, each with its own track group above it.
 
     tiers: (row specs, track nets) per tier, bottom first. A single tier keeps the
@@ -273,7 +273,7 @@ def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), pro
         wells = [row.well[3] for row in rows if row.well]
         well_top = max(wells) if wells else None
         bottom = top + kit.tier_gap
-    draw_tracks(block, groups, pitch_um, height, global_nets)
+    draw_tracks(block, groups, pitch_um, height, global_nets, internal)
     draw_spines(block, groups, pitch_um, spine_order)
     block.box("boundary", 0, 0, pitch_um, top + margin)
     return placed

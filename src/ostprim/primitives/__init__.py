@@ -1,8 +1,9 @@
-from . import cap_array, diff_pair, mirror, switch
+from . import cap_array, diff_pair, logic, mirror, switch
 
 FAMILIES = {
     "cap_array": (cap_array, cap_array.CapArrayParams),
     "switch": (switch, switch.SwitchParams),
     "diff_pair": (diff_pair, diff_pair.DiffPairParams),
     "current_mirror": (mirror, mirror.MirrorParams),
+    "logic": (logic, logic.LogicParams),
 }

@@ -48,6 +48,7 @@ every unmet figure and every part of the specification not built yet.
 |---|---|---|---|---|
 | switch | kind (nmos, pmos, tg), W, L, pitch_um | W 0.84 to 4 um on a 0.01 um step, L 0.15 to 0.8 um, pitch 5 to 20 um | W 0.3 to 4 um, on a 0.02 um step up to 0.6 um and 0.01 um above, L 0.13 to 0.8 um, pitch 5 to 20 um | nmos: A Y GN DN VSS, pmos: A Y GP DP VDD, tg: A Y GN GP DN DP VDD VSS |
 | diff_pair | kind (nmos, pmos), W per finger, L, fingers per side, pattern (interdigitated, common_centroid), pitch_um | W 0.42 to 5 um, L 0.15 to 0.8 um, fingers 2 to 8 (a multiple of 4 for common_centroid), pitch 5 to 20 um | W 0.15 to 5 um (a multiple of 10 nm under 0.3 um), L 0.13 to 0.8 um, fingers and pitch as on SKY130 | DA DB GA GB S and VSS (nmos) or VDD (pmos) |
+| logic | kind (inverter, latch), wn, wp, L, pitch_um | wn 0.42 to 2 um, wp 0.42 to 4 um, L 0.15 to 0.5 um, pitch 5 to 20 um (a latch needs about 7.7 um) | wn and wp from 0.15 um, L from 0.13 um, otherwise as on SKY130 | inverter: A Y VDD VSS, latch: D EN Q VDD VSS |
 | cap_array | unit_um (side of the square MIM unit), counts (units of each capacitor, two to four), pitch_um | unit 1 to 8 um on a 0.01 um step, each count 1 to 16 (at most one odd), pitch 5 to 20 um | unit 1.86 to 8 um, counts and pitch as on SKY130 | T (shared top plate), A to D (bottom plates), VSS (dummies) |
 | current_mirror | kind (nmos, pmos), W per finger, L, input_units and output_units (units of two fingers), pitch_um | W 0.42 to 5 um, L 0.15 to 2 um, units 1 to 8 each, pitch 5 to 20 um | W 0.15 to 5 um (a multiple of 10 nm under 0.3 um), L 0.13 to 2 um, units and pitch as on SKY130 | IN (input drain and both gates), OUT, and VSS (nmos) or VDD (pmos) |
 
