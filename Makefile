@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := $(CURDIR)/src
 VENV := .venv/.installed
 
-.PHONY: demo test primitives signoff capacitors clean
+.PHONY: demo test primitives signoff capacitors rings column_slice clean
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
@@ -17,6 +17,12 @@ primitives: $(VENV)
 
 signoff: primitives
 	signoff run signoff/primitives_$(KIT).toml
+
+column_slice: $(VENV)
+	$(PYTHON) -m ostprim slice --kit $(KIT) --description designs/column_slice.toml --sizes designs/sizes/$(KIT).toml --out build/column_$(KIT)
+
+rings: $(VENV)
+	$(PYTHON) -m ostprim check rings --kit $(KIT) --sweep designs/primitives_$(KIT).toml --build build/$(KIT)
 
 demo: $(VENV)
 	$(MAKE) signoff KIT=sky130

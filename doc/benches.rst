@@ -631,3 +631,163 @@ corners. The toggling bus couples into the held nodes, and the worst levels over
      - 0.059 V
      - 1.051 V
      - 0.050 V
+
+Column slice
+------------
+
+``benches/static.sp`` and ``benches/decision.sp`` measure ``column_slice`` with ``column_bias``
+at schematic level until the layout exists. Both decks feed the bias master its reference current
+(1.25 uA, the value of the sizes file, which a test holds the decks to) from the supply through an
+ideal source and hold the count bus at 0 V (Design review, section First review, R1). The supply
+current that counts is that of the one ``{vdd}`` source, which feeds the slice, the bias master
+and the reference current. The converted input is the reset level of VIN less its signal level,
+and both decks run at the two ends of the SKY130 reset range, 0.9 V and 1.1 V. Each deck runs all
+its cases in one ngspice process with ``alterparam`` and ``reset``, so the models load once, and
+it prints its figures only when every case has run.
+
+The slice takes three phases. AZ auto-zeroes the comparator on the reset level, HOLD keeps its
+output still from auto-zero until the ramp starts, and RAMP is high while the ramp runs. Both
+decks drop HOLD before the ramp leaves 0 V and raise RAMP as it does (200 ns after HOLD in the
+decision deck).
+
+Static current
+~~~~~~~~~~~~~~
+
+The static deck takes the slice through one conversion and into the auto-zero of the next row.
+Each state is held for 2 us and read as the mean supply current over its last 0.2 us. Between
+holds the ramp moves at its nominal slope of 512 mV per 10.24 us, and it returns to 0 V in 0.1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - AZ
+     - VIN
+     - VRAMP
+   * - clamp
+     - high, from the operating point
+     - reset level
+     - 0 V
+   * - sample
+     - low
+     - reset level
+     - 0 V
+   * - signal
+     - low
+     - signal level
+     - 0 V
+   * - below
+     - low
+     - signal level
+     - input less 2 mV
+   * - above
+     - low
+     - signal level
+     - input plus 2 mV
+   * - decided
+     - low
+     - signal level
+     - 512 mV
+   * - returned
+     - low
+     - signal level
+     - 0 V, after the decision
+   * - auto-zero
+     - high again, after the decision
+     - reset level
+     - 0 V
+
+The two holds near the input lie 2 mV either side of it, which is the pass limit of the offset,
+so the comparator is read once just short of its decision and once just past it. A state counts
+as settled when its reading lies within 0.02 uA of the mean over the same window 1 us earlier. An
+unsettled state is named in an error line and the deck then prints no figure, so that the row
+fails rather than take a current that is still moving. The first draft of the slice released its
+output as AZ fell, sat at its trip point while VIN held the reset level, and failed that check in
+the sample state. HOLD now keeps the output high until the ramp starts.
+
+The sequence runs at both reset levels with inputs of 50 mV and 450 mV, and ``i_column_ua`` is
+the largest reading of the four runs. The deck also prints the largest reading of each state
+(``i_clamp_ua`` to ``i_autozero_ua``) and ``settle_ua``, the largest change that the settling
+check saw.
+
+Decision levels and delay
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run starts in auto-zero. AZ falls in 1 ns at 0.2 us and samples the reset level, VIN moves
+to its signal level from 0.3 us in 0.1 us, HOLD falls at 0.5 us, and the ramp leaves 0 V at
+0.7 us. Each input thus keeps the full time from sampling to its crossing. The decision is the
+first fall of COMP through half the supply after the ramp starts.
+
+- Static runs at 50 mV and 450 mV. The ramp rises at the nominal slope to 3 mV below the input and
+  then at 1 mV/us to 3 mV above it. The decision level is the ramp level at the decision. A run
+  that decides within 1 mV of the slow start, or not at all, is repeated with the slow part twice
+  as wide, up to four runs.
+- The line through the two decision levels gives ``offset_mv`` (its intercept at zero input) and
+  ``gain_error_pct`` (100 times the magnitude of its slope less one).
+- Delay runs at 50 mV to 450 mV in 50 mV steps at the nominal slope. The delay is the decision
+  time less the time at which the nominal ramp reaches the line at that input, and ``spread_ns``
+  is the largest delay less the least.
+- ``pass`` is 1 when the offset is within 2 mV and the spread within 10 ns. The two thresholds
+  are the deck's ``offset_pass_mv`` and ``spread_pass_ns``, and a test holds them to the locked
+  limits.
+
+A plain run takes 22 transients, two static and nine delay runs at each reset level. A run fails
+with an error line and no figure when COMP is low as the ramp starts, when it does not fall
+within 0.5 us of the line, or when a transient stops early.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``offset_mv``
+     - the offset of larger magnitude of the two reset levels, with its sign
+   * - ``spread_ns``
+     - the larger spread of the two
+   * - ``gain_error_pct``
+     - the larger gain error of the two
+   * - ``pass``
+     - 1 when both reset levels pass
+   * - ``reset_low_*`` and ``reset_high_*``
+     - the four figures at 0.9 V and at 1.1 V, with ``delay_least_ns`` and ``delay_largest_ns``
+
+Note two properties of the method. A static level read on the slow slope lies the slow slope
+times the delay above the trip level, so for a fixed delay of 20 ns the offset reads 0.02 mV
+high. The line carries that shift at every input, and each delay then reads 2 % short (1 mV/us
+over the nominal 50 mV/us).
+
+The largest time step is 20 ns, which is 0.02 mV of level on the slow slope. The output
+inverter's edge is too fast for the step control of ngspice, and at a plain 20 ns step a delay
+lands anywhere within a step. On a draft of the slice at tt a plain run read a spread of 14.8 ns
+where a 0.5 ns step read 4.8 ns. A pulse train on a spare source therefore puts a breakpoint
+every 4 ns from 100 ns ahead of the expected decision to 200 ns after it. The expected decision
+is the line's time plus the delay of the previous input, and a decision outside the window is
+run again with the window about it.
+
+The suite runs both decks on a stand-in of ideal elements from the tests' own cases. It holds the
+reset level when AZ falls, lets COMP fall a set delay after the ramp passes a set level, and draws
+a set current in each state. Offset, gain and delay may differ between the two reset levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stand-in
+     - read
+   * - offset of +1.5 mV and of -1.5 mV
+     - +1.52 mV and -1.48 mV
+   * - gain of 1.02 and of 0.98
+     - 2.00 %
+   * - delay rising or falling by 12 ns from 50 to 450 mV
+     - spread 11.76 ns, pass 0
+   * - delay rising by 8 ns
+     - spread 7.84 ns, pass 1
+   * - offset of 2.1 mV and of 1.9 mV, of both signs
+     - pass 0 and pass 1
+   * - one reset level worse in every figure, then the other
+     - the worse level's figures
+   * - COMP never falls, falls 2 us late, or is low as the ramp starts
+     - an error line and no figure
+   * - largest current in each of the eight states in turn
+     - that state's current plus the reference current
+   * - a figure missing, garbled, printed twice or not a number
+     - the reader fails

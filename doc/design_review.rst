@@ -47,7 +47,10 @@ First review
      - high
      - A decided flag and the end of the ramp close the latches, the count bus is Gray-coded and
        saturates at 1023, and Q is read after the ramp returns.
-     - Open, the logic row and the conversion bench.
+     - The latch bit of the logic row is built on both kits (``logic_ref``), and latch_capture
+       passes at every corner in ``signoff run`` of both configurations, with the count bus
+       toggling through the 10 us hold. The decided flag, the Gray-coded bus and the conversion
+       bench are open (slice schematic).
    * - R5
      - A trial with 0.75 mV sigma reads 40 of 40 samples inside 2 mV and wins the study, while the
        offset row fails.
@@ -424,9 +427,10 @@ PCells at fingers from 0.15 um to 0.305 um and found the contact trap as the kit
      - The 0.31 um edge margin holds only while every well is on VDD, and nothing refuses another.
      - low
      - Refuse an n-well that is not on VDD.
-     - Fixed. The SG13G2 kit refuses a p row whose body is not VDD, and a test holds it. A
-       primitive with a well on another net (an n-well ring) will need 0.9 um instead. Open, the
-       guard rings.
+     - Fixed. The SG13G2 kit refuses a p row whose body is not VDD, and a test holds it. The
+       n-well guard ring is on VDD too, and it joins the VDD of the pmos block it guards, which
+       the kit's deck needs for NW.b1. Every ring cell passes DRC, LVS and extraction in
+       ``signoff run`` of both configurations.
    * - G6
      - No SG13G2 refusal table, and the sweep might not draw every range end.
      - low

@@ -613,8 +613,8 @@ of the table, and both of these pitches from both sides.
 Logic row
 ---------
 
-The logic row gives the slice its inverter and its count-latch bit, drawn from the finger rows
-of each kit like the analog primitives.
+The logic row gives the slice its inverter, the NOR gate of its decided flag and its count-latch
+bit, drawn from the finger rows of each kit like the analog primitives.
 
 .. list-table::
    :header-rows: 1
@@ -625,6 +625,9 @@ of each kit like the analog primitives.
    * - inverter
      - A Y VDD VSS
      - one n and one p finger
+   * - nor2
+     - A B Y VDD VSS
+     - two parallel n fingers and two series p fingers
    * - latch
      - D EN Q VDD VSS
      - ten fingers, five of each polarity
@@ -647,3 +650,206 @@ least L to 0.5 um and ``pitch_um`` from 5 um to 20 um. A latch narrower than its
 (about 7.7 um) is refused naming ``pitch_um``. ``logic_ref`` is the latch at the least sizes of
 each kit with ``wp`` twice ``wn`` (0.42 and 0.84 um on SKY130, 0.15 and 0.3 um on SG13G2) at
 10 um.
+
+Guard rings
+-----------
+
+A guard ring is a closed tap band around the primitive it guards. A p-tap ring ties the substrate
+to VSS around an nmos block, and an n-well ring is an n-tap in a ring of n-well on VDD around a
+pmos block. The guarded primitive is named by ``guards``, a table of its family and its
+parameters as a sweep point writes them, and it is drawn by its own generator and copied flat
+into the ring. Its devices make up the ring cell's netlist and its ports are the ring cell's
+ports, with the ring's supply added where the primitive has no net of that name.
+
+.. code-block:: toml
+
+   [[cell]]
+   name = "guard_ring_ref"
+   family = "guard_ring"
+   kind = "ptap"
+   guards = { family = "diff_pair", kind = "nmos", w = 2.3, l = 0.35, fingers = 4, pattern = "common_centroid", pitch_um = 7.5 }
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - ring supply
+     - tap
+     - guards
+   * - ptap
+     - VSS
+     - tap under the p implant, outside every well
+     - an nmos block, whose body is VSS
+   * - nwell
+     - VDD
+     - n-tap inside a ring of n-well, with no p implant
+     - a pmos block, whose body is VDD
+
+The ring's supply and the guarded block's net of the same name are one net in the layout. Every
+global track of the block (its supplies, and the phases of a switch) runs on across the ring to
+both side edges of the cell, with its pins there, so that abutting columns still join it. Where a
+track on the ring's supply crosses a side of the ring it takes a via from the ring's metal (via1
+to met2 on SKY130, Via1 and Via2 on a Metal2 pad to Metal3 on SG13G2). A p-tap ring's VSS thus
+joins an nmos block's body, and an n-well ring's VDD joins a pmos block's body and well. On SG13G2
+DRC needs that join. A pmos pair placed in an n-well ring without it failed (scratch configuration
+``rings_fit_sg13g2``, 2026-12-23), because the deck takes two wells that are not joined for
+different nets, which must be 1.8 um apart (NW.b1) and, with the buried layer that the deck
+derives under the pair's wide well, 2.2 um (NBL.d). The ring's own supply track still crosses the
+pitch over the bottom side of the ring. A supply that is not on the track metal (the dummy plates of a
+capacitor array) is left to the level above, which joins those plates already.
+
+The box that the ring guards is the extent of the guarded block. Its width is the block's
+``pitch_um`` and its height that of the block's boundary, each rounded up to an even number of 5 nm
+steps, because the cut rows of a side meet at its corners only on such a length. We derive the box
+rather than take it as a parameter, because a designer chooses the primitive and the two pitches,
+and a box given a second time could only disagree with the block it holds. The box is at most
+15 um wide (a round width under the 15.58 um that an n-well ring on SKY130 holds at 20 um) and
+50 um tall.
+
+The cell is exactly ``pitch_um`` wide with the box centred in it to the grid. Every layer of the
+ring keeps half its spacing from all four cell edges and from the box, and the guarded block keeps
+half of each spacing from its own edges (section Tracks), so the two never come closer than the
+rules allow. The tap therefore lies one clearance from the edges and one from the box, and each
+side of the cell outside the box is twice the clearance plus the tap band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer or value
+     - SKY130
+     - SG13G2
+   * - tap band
+     - tap, 0.58 um
+     - Activ, 0.47 um
+   * - contacts
+     - licon 0.17 um at 0.17 um (licon.2), at least 0.12 um inside both tap edges (licon.7), and
+       mcon 0.17 um at 0.19 um (ct.2), at least 0.06 um inside both met1 edges (m1.5)
+     - Cont 0.16 um at 0.18 um (Cnt.b), at least 0.07 um inside both Activ edges (Cnt.c)
+   * - metal over the band
+     - li and met1, as wide as the tap
+     - Metal1, as wide as the tap
+   * - p-tap ring
+     - psdm 0.125 um past the tap (psd.5a)
+     - pSD 0.05 um past the tap, over pSD.c1
+   * - n-well ring
+     - nsdm 0.125 um (nsd.5a) and nwell 0.18 um (difftap.10) past the tap
+     - NWell 0.24 um past the tap (NW.e)
+   * - supply to the track
+     - via1 row to a met2 track 0.26 um tall
+     - Via1 and Via2 stacked on a Metal2 strip, to a Metal3 track 0.2 um tall
+   * - join to a block's track
+     - one via1 in the middle of the band
+     - one Via1 and Via2 on a Metal2 pad as wide as the band and 0.31 um tall (Mn.d)
+   * - clearance, p-tap ring
+     - 0.315 um (half of psd.2 past the implant)
+     - 0.205 um (half of pSD.b past the pSD)
+   * - clearance, n-well ring
+     - 0.815 um (half of nwell.2a past the well)
+     - 0.55 um (half of NW.b past the well)
+   * - side, p-tap and n-well ring
+     - 1.21 um and 2.21 um
+     - 0.88 um and 1.57 um
+
+Each cut layer has one row of cuts along every side, and the corner cuts belong to both sides. A
+row sits at the offset across the band that puts the corner cuts of its side a whole number of
+cut pitches apart, so every cut has its neighbours at exactly the least spacing all round. The
+band is wider than one row needs so that this offset can move by half a cut pitch (0.17 um for
+licon and Cont, 0.18 um for mcon) and still keep the enclosures above. A side of an odd number of
+grid steps has no such offset, which is why the box is rounded to an even number. The
+ring-continuity check relies on that spacing (Ring-continuity check, section Design).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - ``kind``
+     - ptap, nwell
+   * - ``guards``
+     - a table of a family other than ``guard_ring`` and its parameters, each in its family's
+       range, whose box is at most 15 um wide and 50 um tall
+   * - ``pitch_um``
+     - 5 to 20 um, and at least the box plus two sides
+
+A ring whose ``guards`` is missing or empty, is not a table, names no family or the guard ring
+itself, or gives a parameter that its family does not have is refused with an error that names
+``guards``. An error of the guarded family is passed on after ``guards:``, and so is a box past
+15 um or 50 um. A pitch that does not hold the box and two sides is refused naming ``pitch_um``.
+As every family starts at a pitch of 5 um, no ring is drawn at 5 um. The widest box at 10 um is
+7.58 um for a p-tap ring and 5.58 um for an n-well ring on SKY130, and 8.24 um and 6.86 um on
+SG13G2. At 20 um both kinds take the widest box on both kits.
+
+``guard_ring_ref`` is a p-tap ring at 10 um around the reference pair (W 2.3 um, L 0.35 um, four
+fingers a side, common centroid) drawn at a ``pitch_um`` of 7.5 um, which holds a comparator input
+stage. A p-tap ring around the nmos input pair holds the substrate under the pair at VSS and
+collects the substrate current of the other columns and of the counters before it reaches the
+inputs. The pair folds into two rows, so its box is 7.5 um by 16.74 um on SKY130 and 7.5 um by
+15.59 um on SG13G2, and the cell is 19.16 um and 17.35 um tall.
+
+The sweep of each kit holds four points of each kind. Among them are the least box that a block
+of the ring's polarity gives at the least pitch of 5 um, at the least ring pitch that holds it,
+and the widest box at 20 um around a long mirror that one more output unit would take past the
+50 um height. The
+sweep also holds three abutted columns of the reference (``guard_ring_ref_x3``) and of the
+n-well ring around the pmos pair (``guard_ring_n_ref_x3``). On SKY130 no pmos switch fits 5 um
+(section Folding), so its least pmos box is a mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - kind and pitch
+     - guards
+     - box on SKY130
+     - box on SG13G2
+   * - ``guard_ring_ref``
+     - ptap, 10 um
+     - nmos pair, W 2.3 um, L 0.35 um, 4 fingers a side, common centroid, at 7.5 um
+     - 7.5 by 16.74 um
+     - 7.5 by 15.59 um
+   * - ``guard_ring_p_least``
+     - ptap, 7.42 um (SKY130), 6.76 um (SG13G2)
+     - nmos switch at the least W and L (0.84 and 0.15 um, 0.3 and 0.13 um), at 5 um
+     - 5 by 6.49 um
+     - 5 by 5.34 um
+   * - ``guard_ring_p_largest``
+     - ptap, 20 um
+     - nmos mirror, W 3 um, L 2 um, 2 input and 5 output units, at 15 um
+     - 15 by 49.03 um
+     - 15 by 47.08 um
+   * - ``guard_ring_p_odd``
+     - ptap, 9.87 um
+     - nmos mirror, W 2 um, L 0.5 um, 1 input and 2 output units, at 7.13 um
+     - 7.13 by 18.63 um
+     - 7.13 by 17.42 um
+   * - ``guard_ring_n_ref``
+     - nwell, 12 um
+     - pmos pair of the reference size, at 7.5 um
+     - 7.5 by 16.85 um
+     - 7.5 by 16.17 um
+   * - ``guard_ring_n_least``
+     - nwell, 9.42 um (SKY130), 8.14 um (SG13G2)
+     - pmos mirror, W 0.42 um, L 0.15 um, one unit each (SKY130), and pmos switch at the least W
+       and L (SG13G2), at 5 um
+     - 5 by 9.73 um
+     - 5 by 5.63 um
+   * - ``guard_ring_n_largest``
+     - nwell, 20 um
+     - pmos mirror, W 3 um, L 2 um, 2 input and 5 output units, at 15 um
+     - 15 by 49.42 um
+     - 15 by 49.11 um
+   * - ``guard_ring_n_odd``
+     - nwell, 9.87 um
+     - pmos pair, W 1 um, L 0.3 um, 2 fingers a side, interdigitated, at 5.45 um
+     - 5.45 by 11.73 um
+     - 5.45 by 11.15 um
+
+``guard_ring_n_odd`` on SKY130 sits at exactly the least pitch for its box, 5.45 um plus two
+sides of 2.21 um.
+
+Every ring cell of both sweeps and both arrays passed DRC, LVS and extraction in
+``signoff run --only drc,lvs,pex`` on the scratch configurations ``rings_sky130`` and
+``rings_sg13g2`` (2026-12-23), which list the ten ring cells of each sweep as built by
+``ostprim primitives``. LVS matched every device and port, for example 12 devices and 6 ports in
+``guard_ring_ref`` and 36 devices and 16 ports in ``guard_ring_ref_x3``. ``guard_ring_pitch`` was
+met at 10 um in ``--only spec`` on the same configurations.

@@ -147,12 +147,17 @@ def test_sweep_cell_keeps_half_spacing_from_its_edges(built, kit_name, name):
     points, arrays = read(f"designs/primitives_{kit_name}.toml")
     source = next(a["of"] for a in arrays if a["name"] == name) if name in {a["name"] for a in arrays} else name
     point = next(p for p in points if p["name"] == source)
-    module = FAMILIES[point["family"]][0]
+    module, params_class = FAMILIES[point["family"]]
+    if hasattr(module, "global_nets"):
+        nets = module.global_nets(params_class(**{key: value for key, value in point.items()
+                                                  if key not in ("name", "family")}))
+    else:
+        nets = module.GLOBAL_NETS
     layout = db.Layout()
     layout.read(str(built(kit_name) / f"{name}.gds"))
     cell = layout.top_cell()
     width = cell.bbox().width() * layout.dbu
-    assert edge_faults(layout, cell, kit, width, module.GLOBAL_NETS) == []
+    assert edge_faults(layout, cell, kit, width, nets) == []
 
 
 def test_shape_near_an_edge_is_caught(kit):

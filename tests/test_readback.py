@@ -40,12 +40,16 @@ def declared(kit_name, name):
     source = next(cell for cell in description["cell"] if cell["name"] == source_name)
     module, params_class = FAMILIES[source["family"]]
     params = params_class(**{key: value for key, value in source.items() if key not in ("name", "family")})
+    if hasattr(module, "global_nets"):
+        ports, nets = module.ports(kits.load(kit_name), params), module.global_nets(params)
+    else:
+        ports, nets = module.ports(params.kind), module.GLOBAL_NETS
     if not array:
-        return None, module.ports(params.kind), module.GLOBAL_NETS
+        return None, ports, nets
     order = []
     for index in range(array["count"]):
-        order += [net if net in module.GLOBAL_NETS else f"{net}{index}" for net in module.ports(params.kind)]
-    return params.pitch_um, list(dict.fromkeys(order)), module.GLOBAL_NETS
+        order += [net if net in nets else f"{net}{index}" for net in ports]
+    return params.pitch_um, list(dict.fromkeys(order)), nets
 
 
 @pytest.fixture(scope="module")

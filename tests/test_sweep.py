@@ -5,6 +5,7 @@ import pytest
 
 from ostprim import kits, sweep
 from ostprim.block import Block
+from ostprim.checks import ring_continuity
 from ostprim.primitives import FAMILIES, diff_pair
 
 from readback import read_spice
@@ -13,6 +14,7 @@ from test_cap_array import netlist_units
 
 SHAPES_PER_DEVICE = 150  # about twice the densest cell, the largest switch
 SHAPES_PER_MIM_UM2 = 12  # about twice the contact array of a SKY130 unit, one cut per 0.16 um2
+SHAPES_PER_RING_UM = 13  # about twice the 6.7 shapes per um of the SKY130 reference ring
 
 FAMILY_RANGES = {"switch": ("kind", "w", "l", "pitch_um"),
                  "diff_pair": ("kind", "w", "l", "fingers", "pattern", "pitch_um"),
@@ -114,8 +116,16 @@ def test_sweep_work_is_bounded_by_count(kit_name, tmp_path, monkeypatch):
         drawn_units[current[-1]] = drawn_units.get(current[-1], 0) + 1
         return original_unit(self, block, *args, **kwargs)
 
+    drawn_rings = {}
+    original_ring = kit_class.tap_ring
+
+    def counted_ring(self, block, *args, **kwargs):
+        drawn_rings[current[-1]] = drawn_rings.get(current[-1], 0) + 1
+        return original_ring(self, block, *args, **kwargs)
+
     monkeypatch.setattr(kit_class, "mos_row", counted_row)
     monkeypatch.setattr(kit_class, "mim_unit", counted_unit)
+    monkeypatch.setattr(kit_class, "tap_ring", counted_ring)
     monkeypatch.setattr(Block, "write", counted_write)
     for module, _ in FAMILIES.values():
         monkeypatch.setattr(module, "build", counted_build(module.build))
@@ -127,10 +137,13 @@ def test_sweep_work_is_bounded_by_count(kit_name, tmp_path, monkeypatch):
     assert writes == {name: 1 for name in names}
 
     cells = [entry["name"] for entry in read_toml(sweep_path(kit_name))["cell"]]
-    assert sorted(set(drawn_rows) | set(drawn_units)) == sorted(cells)
+    assert sorted(set(drawn_rows) | set(drawn_units) | set(drawn_rings)) == sorted(cells)
     assert not set(drawn_rows) & set(drawn_units)
+    assert set(drawn_rings) <= set(drawn_rows) | set(drawn_units), "a ring guards no drawn block"
+    assert all(count == 1 for count in drawn_rings.values()), drawn_rings
 
     kit = kits.load(kit_name)
+    rings = dict(ring_continuity.expected(kit, str(sweep_path(kit_name))))
     for name in names:
         layout = db.Layout()
         layout.read(str(tmp_path / f"{name}.gds"))
@@ -149,11 +162,21 @@ def test_sweep_work_is_bounded_by_count(kit_name, tmp_path, monkeypatch):
             cap = layout.find_layer(*kit.layers["capm" if "capm" in kit.layers else "mim"])
             caps = db.Region(cell.begin_shapes_rec(cap)).merged().count()
             assert drawn_units[name] == caps, f"{name} drew {drawn_units[name]} units for {caps} MIMs"
+
+        # A ring holds rows of cuts, so its share of the bound grows with its length, the
+        # mean of the outer and inner edges of its tap.
+        tap = db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layers[kit.ring_tap])))
+        length = 0.0
+        for ring in rings.get(name, []):
+            band = db.Region(db.Box(*(round(value / layout.dbu) for value in ring.outer)))
+            band -= db.Region(db.Box(*(round(value / layout.dbu) for value in ring.inner)))
+            length += (tap & band).merged().perimeter() * layout.dbu / 2
+        bound = SHAPES_PER_DEVICE * devices + SHAPES_PER_RING_UM * length
         if kit.mim_model in netlist.read_text():
             # A MIM unit holds a contact array, so its bound grows with its area.
             cap = layout.find_layer(*kit.layers["capm" if "capm" in kit.layers else "mim"])
             area = db.Region(cell.begin_shapes_rec(cap)).area() * layout.dbu ** 2
-            assert shapes <= SHAPES_PER_MIM_UM2 * area + SHAPES_PER_DEVICE * devices, \
+            assert shapes <= SHAPES_PER_MIM_UM2 * area + bound, \
                 f"{name} holds {shapes} shapes for {area:.0f} um2 of MIM"
         else:
-            assert shapes <= SHAPES_PER_DEVICE * devices, f"{name} holds {shapes} shapes for {devices} devices"
+            assert shapes <= bound, f"{name} holds {shapes} shapes for {devices} devices and {length:.0f} um of ring"

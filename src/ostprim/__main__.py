@@ -1,7 +1,9 @@
 import argparse
 import sys
 
-from . import sweep
+from . import kits, sweep
+from .column import netlist
+from .checks import CHECKS
 from .kits.base import KitError, ParameterError
 
 
@@ -12,7 +14,30 @@ def main(argv=None):
     primitives.add_argument("--kit", required=True)
     primitives.add_argument("--sweep", required=True)
     primitives.add_argument("--out", required=True)
+    check = commands.add_parser("check", help="check the layouts of a built sweep")
+    check.add_argument("name", choices=sorted(CHECKS))
+    check.add_argument("--kit", required=True)
+    check.add_argument("--sweep", required=True)
+    check.add_argument("--build", required=True, help="the folder that the sweep was built into")
+    column = commands.add_parser("slice", help="write the column slice and bias master netlists")
+    column.add_argument("--kit", required=True)
+    column.add_argument("--description", required=True)
+    column.add_argument("--sizes", required=True)
+    column.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+
+    if args.command == "check":
+        return CHECKS[args.name].run(args.kit, args.sweep, args.build, sys.stdout, sys.stderr)
+
+    if args.command == "slice":
+        try:
+            read = netlist.write(kits.load(args.kit), args.description, args.sizes, args.out)
+        except (KitError, ParameterError) as error:
+            print(f"ostprim: {error}", file=sys.stderr)
+            return 2
+        count = sum(instance.count for instance in read["instances"])
+        print(f"column_slice: {count} primitive instances, {len(read['ports'])} ports, in {args.out}")
+        return 0
 
     try:
         times = sweep.build(args.kit, args.sweep, args.out)

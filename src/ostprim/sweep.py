@@ -66,7 +66,7 @@ def build(kit_name, sweep_path, out_dir):
             block = module.build(kit, params, name)
         except ParameterError as error:
             raise ParameterError(f"cell {name}: {error}") from error
-        modules[name] = (module, block)
+        modules[name] = (module, params, block)
         drawn.append((block, time.perf_counter() - start))
 
     # ABUTTED COLUMNS
@@ -78,8 +78,9 @@ def build(kit_name, sweep_path, out_dir):
         if source not in modules or isinstance(count, bool) or not isinstance(count, int) or count < 2:
             raise ParameterError(f"array {name}: needs a cell of the sweep as 'of' and a count of at least 2")
         start = time.perf_counter()
-        module, block = modules[source]
-        tile = abut(block, count, module.GLOBAL_NETS, name)
+        module, params, block = modules[source]
+        nets = module.global_nets(params) if hasattr(module, "global_nets") else module.GLOBAL_NETS
+        tile = abut(block, count, nets, name)
         drawn.append((tile, time.perf_counter() - start))
 
     # FILES

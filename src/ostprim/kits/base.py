@@ -55,3 +55,45 @@ class Kit:
 
     def device_line(self, name, kind, d, g, s, b, w, l):
         raise NotImplementedError
+
+    # GUARD RING
+
+    def ring_boxes(self, block, key, box, width):
+        """A closed band of one layer inside box: full-width bands at the bottom and
+        top, and the sides between them."""
+        x1, y1, x2, y2 = box
+        block.box(key, x1, y1, x2, y1 + width)
+        block.box(key, x1, y2 - width, x2, y2)
+        block.box(key, x1, y1 + width, x1 + width, y2 - width)
+        block.box(key, x2 - width, y1 + width, x2, y2 - width)
+
+    def ring_cut_offset(self, length, size, space, low, high):
+        """Offset of a cut row from the outer edge of its band, between low and high,
+        that puts the corner cuts of a side of this length a whole number of pitches
+        apart; the one nearest the middle of the range."""
+        steps = [round(value / self.grid) for value in (length, size, size + space, low, high)]
+        length, size, pitch, low, high = steps
+        middle = (low + high) / 2
+        found = [(length - size - count * pitch) // 2 for count in range((length - size) // pitch + 1)
+                 if (length - size - count * pitch) % 2 == 0 and 2 * low <= length - size - count * pitch <= 2 * high]
+        if not found:
+            raise KitError(f"{self.name}: no cut row fits a ring side of {length * self.grid:g} um")
+        return self.snap(min(found, key=lambda offset: (abs(offset - middle), offset)) * self.grid)
+
+    def ring_cuts(self, block, key, box, size, space, low, high):
+        """One row of cuts along every side of a ring band, the corner cuts shared, at the
+        least spacing all round; low and high bound the offset from the band's outer edge."""
+        x1, y1, x2, y2 = box
+        pitch = size + space
+        across_x = self.ring_cut_offset(x2 - x1, size, space, low, high)  # of the left and right columns
+        across_y = self.ring_cut_offset(y2 - y1, size, space, low, high)  # of the bottom and top rows
+        columns = round((x2 - x1 - 2 * across_x - size) / pitch)
+        rows = round((y2 - y1 - 2 * across_y - size) / pitch)
+        for index in range(columns + 1):
+            x = x1 + across_x + index * pitch
+            for y in (y1 + across_y, y2 - across_y - size):
+                block.box(key, x, y, x + size, y + size)
+        for index in range(1, rows):
+            y = y1 + across_y + index * pitch
+            for x in (x1 + across_x, x2 - across_x - size):
+                block.box(key, x, y, x + size, y + size)

@@ -292,6 +292,69 @@ class Sg13g2(Kit):
         """W step of a switch: its half-size dummy under 0.3 um needs W/2 on 10 nm."""
         return 0.02 if w / 2 < self.contact_w - 1e-9 else 0.01
 
+    # GUARD RING
+    # The tap band is wider than one cut row needs, so that each row can move across it
+    # by half a cut pitch and the cuts meet at every corner at the least spacing.
+    ring_band = 0.47
+    ring_cut_rules = (("cont", RULES["cont_size"], RULES["cont_space"], RULES["diff_cont_enclosure"]),)
+    ring_loops = (("diff", "Activ", None), ("cont", "Cont", RULES["cont_space"]),
+                  ("met1", "Metal1", None))  # layer, name, cut spacing
+    ring_tap, ring_p_implant, ring_well = "diff", "psd", "nwell"
+
+    def ring_reach(self, kind):
+        """How far each band layer of a ring reaches past its tap, on both sides."""
+        reach = {"diff": 0.0, "met1": 0.0}
+        if kind == "ptap":
+            reach["psd"] = self.psd_tap_reach
+        else:
+            reach["nwell"] = RULES["nwell_ntap_enclosure"]  # NW.e
+        return reach
+
+    def tap_ring(self, block, box, kind):
+        """Tap band of a guard ring whose Activ has the outer edge box, with Cont and
+        Metal1 all round, and pSD for a substrate ring or NWell for an n-well ring."""
+        x1, y1, x2, y2 = box
+        band = self.ring_band
+        for key, reach in self.ring_reach(kind).items():
+            self.ring_boxes(block, key, (x1 - reach, y1 - reach, x2 + reach, y2 + reach), band + 2 * reach)
+        for key, size, space, enclosure in self.ring_cut_rules:
+            self.ring_cuts(block, key, box, size, space, enclosure, band - size - enclosure)
+
+    def ring_pin(self, block, x1, x2, centre):
+        """Via1 and Via2 stacked along [x1, x2] on a Metal2 strip, from the ring's Metal1
+        up to a Metal3 track centred at centre."""
+        r = self.rules
+        via = r["via_size"]
+        cuts = self.stack(x1, x2, via, r["via_space"], r["m1_via_enclosure_one"])
+        for x in cuts:
+            for key in ("via1", "via2"):
+                block.box(key, x, centre - via / 2, x + via, centre + via / 2)
+        half = r["mn_width"] / 2
+        block.box("met2", cuts[0] - r["mn_via_enclosure_one"], centre - half,
+                  cuts[-1] + via + r["mn_via_enclosure_one"], centre + half)
+
+    def ring_join(self, block, x1, x2, centres):
+        """Via1 and Via2 stacked from a side of the ring's Metal1, across [x1, x2], up to each
+        Metal3 track centred at centres, on a Metal2 pad as wide as the band.
+
+        A pad under one track would be under Mn.d, so it is made taller than the track, and
+        pads that would come closer than Mn.b merge into one."""
+        r = self.rules
+        via = r["via_size"]
+        steps = math.ceil(round(r["mn_area"] / (x2 - x1) / self.grid, 6))
+        half = max(via / 2 + r["mn_via_enclosure_one"], math.ceil(steps / 2) * self.grid)
+        pads = []
+        for centre in sorted(centres):
+            for x in self.stack(x1, x2, via, r["via_space"], r["m1_via_enclosure_one"]):
+                for key in ("via1", "via2"):
+                    block.box(key, x, centre - via / 2, x + via, centre + via / 2)
+            if pads and centre - half - pads[-1][1] < r["mn_space"] - 1e-9:
+                pads[-1][1] = centre + half
+            else:
+                pads.append([centre - half, centre + half])
+        for low, high in pads:
+            block.box("met2", x1, low, x2, high)
+
     def check_finger(self, kind, w, l):
         if w < self.least_w[kind] - 1e-9:
             raise ParameterError(f"finger W {w} um is under the least drawn W {self.least_w[kind]} um")

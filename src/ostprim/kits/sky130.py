@@ -194,6 +194,47 @@ class Sky130(Kit):
                 block.box("via3", cx, cy, cx + r["via3_size"], cy + r["via3_size"])
         return block.box("met4", x, y, x + size, y + size)
 
+    # GUARD RING
+    # The tap band is wider than one cut row needs, so that each row can move across it
+    # by half a cut pitch and the cuts meet at every corner at the least spacing.
+    ring_band = 0.58
+    ring_implant = {"ptap": "psdm", "nwell": "nsdm"}
+    ring_cut_rules = (("licon", RULES["licon_size"], RULES["licon_space"], RULES["tap_licon_enclosure_one"]),
+                      ("mcon", RULES["mcon_size"], RULES["mcon_space"], RULES["m1_mcon_enclosure_one"]))
+    ring_loops = (("tap", "tap", None), ("licon", "licon", RULES["licon_space"]), ("li", "li", None),
+                  ("mcon", "mcon", RULES["mcon_space"]), ("met1", "met1", None))  # layer, name, cut spacing
+    ring_tap, ring_p_implant, ring_well = "tap", "psdm", "nwell"
+
+    def ring_reach(self, kind):
+        """How far each band layer of a ring reaches past its tap, on both sides."""
+        reach = {"tap": 0.0, "li": 0.0, "met1": 0.0, self.ring_implant[kind]: RULES["implant_diff_enclosure"]}
+        if kind == "nwell":
+            reach["nwell"] = RULES["nwell_ntap_enclosure"]
+        return reach
+
+    def tap_ring(self, block, box, kind):
+        """Tap band of a guard ring whose tap has the outer edge box, with licon, li, mcon
+        and met1 all round, its implant and, for an n-well ring, its well."""
+        x1, y1, x2, y2 = box
+        band = self.ring_band
+        for key, reach in self.ring_reach(kind).items():
+            self.ring_boxes(block, key, (x1 - reach, y1 - reach, x2 + reach, y2 + reach), band + 2 * reach)
+        for key, size, space, enclosure in self.ring_cut_rules:
+            self.ring_cuts(block, key, box, size, space, enclosure, band - size - enclosure)
+
+    def ring_pin(self, block, x1, x2, centre):
+        """Via1 row along [x1, x2] from the ring's met1 up to a met2 track centred at centre."""
+        r = self.rules
+        via = r["via_size"]
+        for x in self.contact_stack(x1, x2, via, r["via_space"], r["m1_via_enclosure_one"]):
+            block.box("via1", x, centre - via / 2, x + via, centre + via / 2)
+
+    def ring_join(self, block, x1, x2, centres):
+        """Via1 from a side of the ring's met1, across [x1, x2], up to each met2 track
+        centred at centres."""
+        for centre in centres:
+            self.ring_pin(block, x1, x2, centre)
+
     def check_finger(self, kind, w, l):
         if w < self.least_w[kind] - 1e-9:
             raise ParameterError(f"finger W {w} um is under the least drawn W {self.least_w[kind]} um")

@@ -1,4 +1,4 @@
-from . import cap_array, diff_pair, logic, mirror, switch
+from . import cap_array, diff_pair, guard_ring, logic, mirror, switch
 
 FAMILIES = {
     "cap_array": (cap_array, cap_array.CapArrayParams),
@@ -6,4 +6,5 @@ FAMILIES = {
     "diff_pair": (diff_pair, diff_pair.DiffPairParams),
     "current_mirror": (mirror, mirror.MirrorParams),
     "logic": (logic, logic.LogicParams),
+    "guard_ring": (guard_ring, guard_ring.GuardRingParams),
 }

@@ -4,13 +4,13 @@ from ..block import Block
 from ..geometry import Probes, place_stack, tier_width
 from .params import choice, in_range
 
-KINDS = ("inverter", "latch")
+KINDS = ("inverter", "nor2", "latch")
 WN_LARGEST = 2.0
 WP_LARGEST = 4.0
 L_LARGEST = 0.5
 PITCH_RANGE = (5.0, 20.0)
 GLOBAL_NETS = ("D", "VDD", "VSS")  # the count bus is shared by every column
-INTERNAL = ("ENB", "X", "QB")  # latch nodes with a track but no pin
+INTERNAL = ("ENB", "X", "QB", "PM")  # nodes with a track but no pin
 
 
 @dataclass(frozen=True)
@@ -33,7 +33,8 @@ def check(kit, params):
 
 
 def ports(kind):
-    return {"inverter": ["A", "Y", "VDD", "VSS"], "latch": ["D", "EN", "Q", "VDD", "VSS"]}[kind]
+    return {"inverter": ["A", "Y", "VDD", "VSS"], "nor2": ["A", "B", "Y", "VDD", "VSS"],
+            "latch": ["D", "EN", "Q", "VDD", "VSS"]}[kind]
 
 
 def row(kind, w, l, columns, gates):
@@ -51,6 +52,9 @@ def rows(params):
     wn, wp, l = params.wn, params.wp, params.l
     if params.kind == "inverter":
         return [row("n", wn, l, ["VSS", "Y"], ["A"])], [row("p", wp, l, ["VDD", "Y"], ["A"])]
+    if params.kind == "nor2":
+        # Parallel n fingers share Y, the series p fingers meet at PM.
+        return [row("n", wn, l, ["Y", "VSS", "Y"], ["A", "B"])], [row("p", wp, l, ["VDD", "PM", "Y"], ["A", "B"])]
     n_rows = [row("n", wn, l, ["QB", "VSS", "Q", "X", "D"], ["X", "QB", "ENB", "EN"]),
               row("n", wn, l, ["VSS", "ENB"], ["EN"])]
     p_rows = [row("p", wp, l, ["VDD", "ENB"], ["EN"]),
@@ -63,6 +67,8 @@ def tracks(kind, supply):
     enables and the outputs, away from the count bus D."""
     if kind == "inverter":
         return [supply, "A", "Y"]
+    if kind == "nor2":
+        return [supply, "A", "B", "Y"] + (["PM"] if supply == "VDD" else [])
     return [supply, "D", "EN", "ENB", "X", "QB", "Q"]
 
 
@@ -74,13 +80,15 @@ def build(kit, params, name="logic"):
 
     # ONE TIER, OR A TIER A POLARITY
     if tier_width(kit, specs, probes, kit.edge_margin) <= params.pitch_um + 1e-9:
-        tiers = [(specs, tracks(params.kind, "VSS") + ["VDD"])]
+        low = tracks(params.kind, "VSS")
+        high = [net for net in tracks(params.kind, "VDD")[1:] if net not in low]
+        tiers = [(specs, low + high + ["VDD"])]
     else:
         tiers = [(n_rows, tracks(params.kind, "VSS")), (p_rows, tracks(params.kind, "VDD"))]
 
     block = Block(kit, name)
     place_stack(block, tiers, params.pitch_um, kit.edge_margin, GLOBAL_NETS,
-                spine_order=["A", "Y", "D", "EN", "ENB", "X", "QB", "Q"], probes=probes, internal=INTERNAL)
+                spine_order=["A", "B", "Y", "D", "EN", "ENB", "X", "QB", "Q"], probes=probes, internal=INTERNAL)
     for spec in specs:
         for k, gate in enumerate(spec["gates"]):
             block.device(spec["kind"], spec["columns"][k + 1], gate, spec["columns"][k], spec["body_net"],

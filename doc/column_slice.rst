@@ -1,0 +1,102 @@
+Column slice
+============
+
+The slice converts one column of the pixel array. It holds the difference of the pixel's reset
+and signal levels on a capacitor pair, compares it with the shared ramp in an auto-zeroed
+comparator, and latches the count bus when the comparator decides. It is drawn only from the
+primitives. ``designs/column_slice.toml`` is its one description (ports, phases, bands, instances,
+nets and the two device roles that the faults patch), and ``designs/sizes/sky130.toml`` holds
+every size. ``make column_slice KIT=sky130`` writes ``column_slice.spice`` and
+``column_bias.spice`` from the primitives' own subcircuits. No ideal element is inside either
+cell. The slice is at schematic level on SKY130 and has no layout yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - VDD, VSS
+     - supply
+     - 1.5 V on SKY130
+   * - VIN
+     - input
+     - column line, reset level first and then the signal level
+   * - VRAMP
+     - input
+     - shared ramp, 0 to 512 mV in 10.24 us
+   * - VBN
+     - input
+     - bias from ``column_bias``
+   * - AZ
+     - input
+     - auto-zero, high while VIN holds its reset level
+   * - HOLD
+     - input
+     - high from auto-zero until the ramp starts
+   * - RAMP
+     - input
+     - high while the ramp runs, rising at least 100 ns after HOLD falls
+   * - D0 to D9
+     - input
+     - Gray-coded count bus
+   * - Q0 to Q9
+     - output
+     - latched code
+   * - COMP
+     - output
+     - comparator output, for test
+
+Circuit
+-------
+
+The capacitor array holds two capacitors of six 3.52 um units on a shared top plate G, the
+summing node. One capacitor's bottom plate is VIN and the other's VRAMP. The comparator is three
+stages.
+
+- The input side of a pmos pair (W 2 um, L 0.8 um, two fingers a side) takes G and drives X. An
+  nmos pair on VBN (W 1 um, L 0.8 um, four fingers a side) sinks 1.25 uA from X and from Y.
+- The auto-zero switch, a transmission gate with its half-size dummy on G, closes G onto X while
+  AZ is high, so the input device stores the gate voltage at which it carries the sink's current.
+- The other side of the pmos pair takes X and drives Y. A pmos reset switch holds Y at VDD while
+  HOLD is high, so the output inverter draws no crowbar current while the comparator sits at its
+  trip point (R2).
+- An inverter turns Y into COMP.
+
+While AZ is high VIN holds its reset level and VRAMP 0 V. AZ falls and G floats. VIN then falls by
+the input, and G falls by the input times Cin over the total of G. As the ramp rises, G returns to
+its stored level when VRAMP equals the input times Cin over Cr, and COMP falls. No capacitor
+ratio but Cin over Cr enters the gain, and the two come from one common-centroid array. The same
+transistor sees the reset level and the ramp, so its mismatch is auto-zeroed. What remains is the
+auto-zero switch's charge, the second stage's offset over the first stage's gain, and the drift
+of G over the conversion (Offset budget).
+
+Each switch dummy takes its phase after the buffer of its switch's phase (AZB and AZD, HOLDB and
+HOLDD), so the dummy turns on after the switch turns off.
+
+Decided flag
+~~~~~~~~~~~~
+
+A NOR latch of two NOR gates is reset by AZ and set by a third NOR gate of COMP and RAMPB, so it
+sets once COMP is low while the ramp runs. A zero input sets it as soon as the ramp starts. The
+count latches are open while NOR of the flag and RAMPB is high, so they close at the decision or
+at the end of the ramp, whichever comes first, and stay closed until the next auto-zero (R4). RAMP
+rises after HOLD has released the comparator, so COMP is already high when the flag is armed.
+
+Bias master
+~~~~~~~~~~~
+
+``column_bias`` is the input side of the bias mirror, one for all columns: a current mirror
+primitive with its output on its own input, so the cell is one diode of four fingers (W 1 um,
+L 0.8 um). The testbench feeds it 1.25 uA. Each side of the slice's sink pair has four fingers of
+the same size, so each carries the reference current.
+
+Bands
+-----
+
+Along the column the description orders the bands bias, capacitors, switches, comparator and
+logic. The band-height table (Capacitors, section Band-height table) gives the capacitor band;
+the floorplan is not drawn yet.

@@ -1,0 +1,3 @@
+from . import ring_continuity
+
+CHECKS = {"rings": ring_continuity}

@@ -1,0 +1,5 @@
+[[cell]]
+name = "ring_alone"
+family = "guard_ring"
+kind = "ptap"
+pitch_um = 10.0

@@ -21,6 +21,12 @@ package and its dependencies).
 
 `make primitives KIT=sky130` (or `KIT=sg13g2`) builds one sweep alone. `.ci/run` is what CI runs: install, `make
 test`, the build and `signoff run` of every configuration in signoff/, and the open list.
+`make column_slice KIT=sky130` writes the column slice and its bias master at schematic level
+(build/column_sky130) from the slice's one description, designs/column_slice.toml, and its sizes,
+designs/sizes/sky130.toml. `make capacitors` runs the capacitor matching study outside CI.
+
+`make rings KIT=sky130` (or `KIT=sg13g2`) checks that every guard ring of a built sweep is closed on its tap,
+contacts and metal and has its kind, and fails naming the cell, the ring and the place of each break.
 
 ## Tools
 
@@ -48,9 +54,10 @@ every unmet figure and every part of the specification not built yet.
 |---|---|---|---|---|
 | switch | kind (nmos, pmos, tg), W, L, pitch_um | W 0.84 to 4 um on a 0.01 um step, L 0.15 to 0.8 um, pitch 5 to 20 um | W 0.3 to 4 um, on a 0.02 um step up to 0.6 um and 0.01 um above, L 0.13 to 0.8 um, pitch 5 to 20 um | nmos: A Y GN DN VSS, pmos: A Y GP DP VDD, tg: A Y GN GP DN DP VDD VSS |
 | diff_pair | kind (nmos, pmos), W per finger, L, fingers per side, pattern (interdigitated, common_centroid), pitch_um | W 0.42 to 5 um, L 0.15 to 0.8 um, fingers 2 to 8 (a multiple of 4 for common_centroid), pitch 5 to 20 um | W 0.15 to 5 um (a multiple of 10 nm under 0.3 um), L 0.13 to 0.8 um, fingers and pitch as on SKY130 | DA DB GA GB S and VSS (nmos) or VDD (pmos) |
-| logic | kind (inverter, latch), wn, wp, L, pitch_um | wn 0.42 to 2 um, wp 0.42 to 4 um, L 0.15 to 0.5 um, pitch 5 to 20 um (a latch needs about 7.7 um) | wn and wp from 0.15 um, L from 0.13 um, otherwise as on SKY130 | inverter: A Y VDD VSS, latch: D EN Q VDD VSS |
+| logic | kind (inverter, nor2, latch), wn, wp, L, pitch_um | wn 0.42 to 2 um, wp 0.42 to 4 um, L 0.15 to 0.5 um, pitch 5 to 20 um (a latch needs about 7.7 um) | wn and wp from 0.15 um, L from 0.13 um, otherwise as on SKY130 | inverter: A Y VDD VSS, nor2: A B Y VDD VSS, latch: D EN Q VDD VSS |
 | cap_array | unit_um (side of the square MIM unit), counts (units of each capacitor, two to four), pitch_um | unit 1 to 8 um on a 0.01 um step, each count 1 to 16 (at most one odd), pitch 5 to 20 um | unit 1.86 to 8 um, counts and pitch as on SKY130 | T (shared top plate), A to D (bottom plates), VSS (dummies) |
 | current_mirror | kind (nmos, pmos), W per finger, L, input_units and output_units (units of two fingers), pitch_um | W 0.42 to 5 um, L 0.15 to 2 um, units 1 to 8 each, pitch 5 to 20 um | W 0.15 to 5 um (a multiple of 10 nm under 0.3 um), L 0.13 to 2 um, units and pitch as on SKY130 | IN (input drain and both gates), OUT, and VSS (nmos) or VDD (pmos) |
+| guard_ring | kind (ptap, nwell), guards (the primitive it guards, a table of its family and parameters), pitch_um | any other family within its own ranges, whose box (the guarded block's extent) is at most 15 um wide and 50 um tall, and a pitch of 5 to 20 um that is at least the box plus 2.42 um (ptap) or 4.42 um (nwell) | as on SKY130, with at least the box plus 1.76 um (ptap) or 3.14 um (nwell) | the guarded primitive's, with VSS (ptap) or VDD (nwell) added where it has none |
 
 A is the driven side of a switch and Y the held side. The dummy of half the W sits on Y with its
 gate on its own port (DN or DP). The least switch W is twice the least drawn transistor W, so the
@@ -71,6 +78,11 @@ pattern folded into rows across the pitch, with a row of dummy units at each end
 the column and none at its sides. Every unit has the same routing to the shared top plate, so the
 reference array's two capacitors agree to 0.002 % (Primitive testbenches, section Capacitor array).
 
+A guard ring draws the primitive it guards with that primitive's own generator, flat inside the
+ring, and its netlist holds the primitive's devices. The ring's supply joins the primitive's net
+of the same name on metal, and the primitive's global tracks run on across the ring to both side
+edges. A ring that guards nothing is refused naming guards.
+
 A parameter out of its range raises an error that names the parameter and the range, and no file
 is written. A point whose single unit with its dummies is wider than the pitch is refused in the
 same way, naming pitch_um. On SKY130 a pair is refused at 5 um from L 0.25 um and at 6.5 um from
@@ -85,6 +97,7 @@ both kits.
 |---|---|
 | src/ostprim/kits | layer and rule tables, device drawing per kit (rows drawn from layers on SKY130, from the SG13_dev PCells on SG13G2) |
 | src/ostprim/primitives | the primitive generators and their parameter checks |
+| src/ostprim/checks | checks of the layouts of a built sweep (the ring-continuity check) |
 | src/ostprim/geometry.py | pattern sequences, folding into rows, row placement, track and spine routing |
 | designs/primitives_KIT.toml | the sweep of each kit, with three-column abutted arrays of the reference, least-pitch and folded cells |
 | benches | ngspice testbenches shared by both kits |
