@@ -12,11 +12,12 @@ column slice settled supply current over every phase
 .param time_step = 20n
 
 * RAMP, INPUTS AND RESET LEVELS
-* The ramp is held near below and near above the input. A decision level within 2 mV of
-* the input, the pass limit of the offset, then lies between the two holds.
+* The ramp is held 5 mV below and 5 mV above the input. A decision level within the 2 mV pass
+* limit of the offset lies between the two holds, and so does the drift of the held node at
+* 85 C, which left a 2 mV hold unsettled on the fault of the doubled bias mirror.
 .param ramp_top = 0.512
 .param nominal_slope = {ramp_top / 10.24u}
-.param near = 2m
+.param near = 5m
 .param input_least = 0.05
 .param input_largest = 0.45
 .param reset_low = 0.9

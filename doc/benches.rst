@@ -679,11 +679,11 @@ holds the ramp moves at its nominal slope of 512 mV per 10.24 us, and it returns
    * - below
      - low
      - signal level
-     - input less 2 mV
+     - input less 5 mV
    * - above
      - low
      - signal level
-     - input plus 2 mV
+     - input plus 5 mV
    * - decided
      - low
      - signal level
@@ -697,8 +697,10 @@ holds the ramp moves at its nominal slope of 512 mV per 10.24 us, and it returns
      - reset level
      - 0 V
 
-The two holds near the input lie 2 mV either side of it, which is the pass limit of the offset,
-so the comparator is read once just short of its decision and once just past it. A state counts
+The two holds near the input lie 5 mV either side of it, so a decision level within the 2 mV pass
+limit of the offset lies between them, and the comparator is read once short of its decision and
+once past it. Holds of 2 mV left the below state unsettled at ss_85c on the fault of the doubled
+bias mirror, because the held node drifts at 85 C. A state counts
 as settled when its reading lies within 0.02 uA of the mean over the same window 1 us earlier. An
 unsettled state is named in an error line and the deck then prints no figure, so that the row
 fails rather than take a current that is still moving. The first draft of the slice released its
@@ -791,3 +793,43 @@ a set current in each state. Offset, gain and delay may differ between the two r
      - that state's current plus the reference current
    * - a figure missing, garbled, printed twice or not a number
      - the reader fails
+
+Results on the SKY130 schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/column_slice_sky130.toml`` on 2026-12-23, the nominal runs, with the
+auto-zero switch on its local phase chain (the 40-sample figures are in Offset budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - i_column_ua
+     - offset_mv
+     - spread_ns
+     - gain_error_pct
+   * - tt
+     - 4.10
+     - -0.37
+     - 1.96
+     - 0.030
+   * - ss
+     - 4.09
+     - -0.35
+     - 2.36
+     - 0.007
+   * - ff
+     - 4.12
+     - -0.63
+     - 2.43
+     - 0.030
+   * - ss_85c
+     - 4.08
+     - -0.41
+     - 2.27
+     - 0.020
+
+Outside CI the decision bench at ff and 85 C read an offset of -0.50 mV, a spread of 1.50 ns and
+a gain error of 0.015 %. One run of the decision bench on the slice takes about 20 s (3.8 s of
+model loading and about 0.75 s a transient), so its 160 samples take about 27 minutes on two
+cores.

@@ -24,7 +24,7 @@ Ports
      - 1.5 V on SKY130
    * - VIN
      - input
-     - column line, reset level first and then the signal level
+     - column line, reset level first and then the signal level, which must stay until RAMP falls
    * - VRAMP
      - input
      - shared ramp, 0 to 512 mV in 10.24 us
@@ -74,8 +74,11 @@ transistor sees the reset level and the ramp, so its mismatch is auto-zeroed. Wh
 auto-zero switch's charge, the second stage's offset over the first stage's gain, and the drift
 of G over the conversion (Offset budget).
 
-Each switch dummy takes its phase after the buffer of its switch's phase (AZB and AZD, HOLDB and
-HOLDD), so the dummy turns on after the switch turns off.
+The auto-zero switch takes its phases from a local chain of four inverters on AZ (its n gate on
+AZD, its p gate on AZE), so the charge it leaves on G does not follow the fall time of the AZ line
+across the array. Each switch dummy takes its phase after the buffer of its switch's phase (AZE
+and AZF for the auto-zero switch, HOLDB and HOLDD for the reset switch), so the dummy turns on
+after the switch turns off.
 
 Decided flag
 ~~~~~~~~~~~~

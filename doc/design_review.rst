@@ -33,14 +33,23 @@ First review
      - high
      - The static bench takes the largest settled current over every phase, and the output stage
        draws no crowbar current in auto-zero.
-     - Open, the static bench of the slice (slice testbenches).
+     - The static bench of the slice reads every phase at every corner, and HOLD keeps the
+       output stage at a rail from auto-zero until the ramp starts, so no crowbar current flows.
+       The largest settled current is 4.08 to 4.12 uA in ``signoff run
+       signoff/column_slice_sky130.toml`` on the schematic, 2026-12-23 (Primitive testbenches,
+       section Column slice). The first draft released the output as AZ fell and failed the
+       bench's settling check there. A dark input with HOLD low is not in the bench yet (S1).
    * - R3
      - The stage after the auto-zeroed one adds 0.5 to 0.6 mV sigma and up to 10 mV of systematic
        offset on SG13G2.
      - high
      - An offset budget by hand at every corner, stage by stage, and every stage that the gain
        ahead of it does not divide by ten is auto-zeroed or sized for it.
-     - Open, the offset budget (slice schematic).
+     - The offset budget (Offset budget) gives each term by hand at tt and the 40-sample
+       sigma and mean at all four corners from ``signoff run signoff/column_slice_sky130.toml``
+       on the schematic, 0.236 to 0.303 mV sigma. The second stage is the other side of the
+       auto-zeroed stage's own pair, so its systematic offset is small, and the first stage's
+       gain of 67 divides its 4.6 mV of random offset to 0.145 mV at the input by hand.
    * - R4
      - The ramp's return reopens the latches, a 512 mV input reads 1024 or a wrapped code, and a
        binary bus caught mid-change latches a mix of two codes.
@@ -64,7 +73,11 @@ First review
      - high
      - The description names the two devices by role, and each fault is predicted by hand and by
        a 40-sample schematic Monte Carlo. A fault not caught stays on the open list.
-     - Open, the slice schematic and the fault entries.
+     - Both faults are [[fault]] entries of signoff/column_slice_sky130.toml, predicted in the
+       Offset budget, section Faults. The doubled bias mirror output is caught on
+       static_current. The quarter-W input device reads 0.501 mV sigma at tt in a 40-sample
+       schematic Monte Carlo, under the 0.6 mV of the row, so it is not caught. It stays as an
+       entry for --release runs and on the open list.
    * - R7
      - Two 4 x 4 um SKY130 MIMs match to 1.08 % sigma, which is 2.7 mV at 250 mV, through any
        clamp-and-sample divider.
@@ -77,8 +90,10 @@ First review
        0.153 % on the SKY130 combined library, which the sign-off loads, and to 1.010 % on the
        kit's original library, which is where the 1.08 % came from. SG13G2 gives 0.352 %. The
        systematic ratio of the array is the cap_ratio row, 0.0015 to 0.0021 % on SKY130 and
-       0.0005 to 0.0006 % on SG13G2 in ``signoff run`` of each configuration. The slice's
-       mismatch budget is open (slice schematic).
+       0.0005 to 0.0006 % on SG13G2 in ``signoff run`` of each configuration. The slice takes
+       two capacitors of six units on one array, so the ratio only tilts its line. Its gain error
+       is 0.007 to 0.030 % nominal and at most 0.19 % over 40 samples at each corner on the
+       SKY130 schematic, against the 1 % stretch row (Offset budget).
    * - R8
      - A 0.42 um switch needs a 0.21 um dummy, which has no model on SKY130, and a 0.225 um dummy
        on SG13G2 is drawn without contacts.
@@ -123,14 +138,20 @@ Second review
        level passes every bench that holds reset at 0 V.
      - The input is reset minus signal, with a reset range per kit. Every bench drives VIN that
        way, and the decision bench runs at both ends of the reset range to the same limits.
-     - Not built yet. The rule is in the slice description, and the slice rows are on the open
-       list.
+     - Fixed on the SKY130 schematic. Both slice benches drive VIN as reset minus signal and run
+       at 0.9 V and 1.1 V, and the decision bench prints the worse of the two. The two reset
+       levels read the same to five digits at every corner, because the MIM units are linear and
+       only the plate of Cin sees the reset level. SG13G2 is open.
    * - 2
      - A ramp window that starts just below each input gives every input the same short hold, so
        the droop spread from leakage at fast transistors and 85 C (about 24 ns) vanishes.
      - A windowed bench keeps the full time from sampling to crossing for each input, and window
        and full ramp are compared at every locked corner and at fast, 85 C.
-     - Not built yet. The rule is in the slice description.
+     - Covered on the SKY130 schematic. The decision bench simulates no shortened window:
+       every static and delay run starts at sampling and keeps the whole time to its crossing,
+       and only the static runs slow the ramp near the input. So there is no window to compare.
+       The same bench outside CI at ff and 85 C (``signoff sim ... decision --corner ff --at
+       temp=85``, 2026-12-23) read a spread of 1.50 ns and an offset of -0.50 mV.
    * - 3
      - An over-range input is closed only by the end of the ramp, at the instant a free-running
        counter wraps from 1023 to 0, so white can read as black.
@@ -456,3 +477,95 @@ Twenty-four points drawn at random inside the SG13G2 ranges of switch and diff_p
 its pitch, and all 24 passed DRC and LVS. Four of them are in the SG13G2 sweep
 (``switch_tg_random_a``, ``diff_pair_p_random_b``, ``switch_p_random_c`` and
 ``diff_pair_n_random_d``). The draw itself is not kept in the repository.
+
+Review of the column slice
+--------------------------
+
+One reviewer read the requirements of the SKY130 slice at schematic level, the plan, the slice's
+design note, description and sizes, and the Offset budget, without the code, and checked cases
+with small netlists of its own (ideal capacitors, no junction areas), which we take as estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - state
+   * - S1
+     - A dark pixel with HOLD low, before the ramp leaves 0 V or after it returns, leaves Y at
+       X's auto-zero level, and the output inverter draws crowbar current. The reviewer's sweep of
+       G by 0.6 mV about its stored level gave a column total of up to 6.3 uA at tt and 10 uA at
+       ff. The static bench holds inputs of 50 and 450 mV only, so it misses the case.
+     - high
+     - Park Y whenever the ramp is not running without arming the flag early, or pull the output
+       stage from VBN, and add a dark-input state to the static bench.
+     - Open. On the open list with the static_current row of the slice.
+   * - S2
+     - The auto-zero switch's n gate was the global AZ line, so the charge left on G followed the
+       line's fall time: +0.09 mV on G for a 50 ps fall and -0.69 mV for 20 ns by the reviewer's
+       netlist, about -1.4 mV at the input.
+     - high
+     - Drive the switch from a local buffer, with the dummy after it.
+     - Fixed. The switch takes AZD and AZE from a local chain of four inverters, and its dummy AZE
+       and AZF. The figures of the Offset budget are from this circuit. A run over AZ fall times
+       is not made.
+   * - S3
+     - A decision at the ramp start opens the count latches for two gate delays only, and a runt
+       pulse can leave the last row's code.
+     - medium
+     - Open the latches from HOLD's fall while the bus holds 0, or clear Q in auto-zero.
+     - Open, the conversion bench.
+   * - S4
+     - Zero input sits at the ramp start, so with a -0.95 mV sample at ss_85c and the temporal
+       noise the dark level clips at code 0.
+     - medium
+     - Hold VRAMP a few mV above its start during auto-zero, as a pedestal.
+     - Open, the conversion bench.
+   * - S5
+     - The noise at G in auto-zero integrates to 182 to 241 uV rms by the reviewer's .noise run,
+       against the 110 uV of ideal kT/C in the budget, which is 0.38 to 0.51 mV at the input,
+       over the 400 uV stretch row, and the first stage's noise in the ramp is not budgeted.
+     - medium
+     - Budget the sampled noise with the loop's noise factor, and decouple VBN.
+     - Open, the noise bench (the stretch row is not measured yet).
+   * - S6
+     - The budget is worked by hand at tt only, and the drift at 85 C grows with the time from
+       auto-zero to the ramp, which no port limits.
+     - medium
+     - Budget every corner, give a longest HOLD, and size the drift from the junctions.
+     - Open. The Monte Carlo is at every corner.
+   * - S7
+     - VIN stays on Cin through the ramp, so the column line must hold its signal level for the
+       whole conversion, which the plan's clamp-and-sample stage would not need.
+     - medium
+     - State it in the ports, or add a sample stage.
+     - Fixed in the ports table of the design note. A column-line model in the bench is open.
+   * - S8
+     - The quarter-W fault cannot reach 0.6 mV with this topology, because the input device is
+       auto-zeroed and the second stage's share is divided by a gain of 67.
+     - low
+     - List the miss with the analysis, and run its samples at all four corners.
+     - Listed, with its prediction (Offset budget, section Faults). It runs at --release only.
+   * - S9
+     - The static current's floor is three reference currents, 3.75 uA, which leaves 0.9 uA of
+       margin to the 5 uA row at 4.1 uA.
+     - low
+     - Give the figure per corner and the diode's finger count.
+     - Done in the benches note (4.08 to 4.12 uA) and the design note (four fingers).
+   * - S10
+     - The layout will need a shield on G from the capacitor band to the comparator band, the
+       count bus kept in the logic band (about 20 cells, likely the tallest band), a bias band
+       that holds no instance yet, and a least auto-zero time from a rail after power-up.
+     - low
+     - Carry these into the floorplan.
+     - Open, the slice layout.
+
+The reviewer found sound that the decided flag closes the latches at the decision or at the end
+of the ramp and resets only in auto-zero, so the ramp's return cannot reopen them (R4), that an
+input over the top of the ramp reads 1023, that only Cin over Cr sets the gain (R7), that Y's
+balance point adds about 66 uV on G, and that the doubled-mirror fault is caught with margin.
+Against the offset row the design is about twice as strong as needed, and the noise stretch row
+is where it is weak.

@@ -35,14 +35,14 @@ Cflag flag vss 1p
 Rflag flag vss 1e12
 
 * SUPPLY CURRENT OF EACH STATE
-* The ramp is near the level within 5 mV on either side. The extras are added at the high
+* The ramp is near the level within 8 mV on either side. The extras are added at the high
 * reset level and, once VIN has moved, above 250 mV of input.
 Bsupply vdd vss i = {stand_high_extra} * v(side) + (v(input) > 0.25 ? {stand_input_extra} : 0)
 + + (v(azhigh) > 0.5 ? (v(flag) > 0.5 ? {stand_autozero} : {stand_clamp})
 + : v(input) < 3m ? {stand_sample} + {stand_drift} * time
-+ : v(vramp) - v(level) < -5m ? (v(flag) > 0.5 ? {stand_returned} : {stand_signal})
++ : v(vramp) - v(level) < -8m ? (v(flag) > 0.5 ? {stand_returned} : {stand_signal})
 + : v(vramp) - v(level) < 0 ? {stand_below}
-+ : v(vramp) - v(level) < 5m ? {stand_above} : {stand_decided})
++ : v(vramp) - v(level) < 8m ? {stand_above} : {stand_decided})
 
 * OUTPUTS
 Rq0 q0 vss 1meg

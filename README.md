@@ -100,6 +100,9 @@ both kits.
 | src/ostprim/checks | checks of the layouts of a built sweep (the ring-continuity check) |
 | src/ostprim/geometry.py | pattern sequences, folding into rows, row placement, track and spine routing |
 | designs/primitives_KIT.toml | the sweep of each kit, with three-column abutted arrays of the reference, least-pitch and folded cells |
+| designs/column_slice.toml, designs/sizes | the slice's one description (ports, phases, bands, instances, fault roles) and its sizes per kit |
+| src/ostprim/column | the slice description reader and the netlist writer from the primitives' own subcircuits |
+| studies/capacitors | the capacitor matching study and the band-height table, run outside CI |
 | benches | ngspice testbenches shared by both kits |
 | signoff | configurations, the locked limits and the open list |
 | doc | design notes and the review table |
