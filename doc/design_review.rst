@@ -45,8 +45,8 @@ First review
      - high
      - An offset budget by hand at every corner, stage by stage, and every stage that the gain
        ahead of it does not divide by ten is auto-zeroed or sized for it.
-     - The offset budget (Offset budget) gives each term by hand at tt and the 40-sample
-       sigma and mean at all four corners from ``signoff run signoff/column_slice_sky130.toml``
+     - The offset budget (Offset budget) gives each term by hand at tt, the bias-dependent
+       terms by hand at every corner, and the 40-sample sigma and mean at all four corners from ``signoff run signoff/column_slice_sky130.toml``
        on the schematic, 0.236 to 0.303 mV sigma. The second stage is the other side of the
        auto-zeroed stage's own pair, so its systematic offset is small, and the first stage's
        gain of 67 divides its 4.6 mV of random offset to 0.145 mV at the input by hand.
@@ -536,7 +536,8 @@ with small netlists of its own (ideal capacitors, no junction areas), which we t
        auto-zero to the ramp, which no port limits.
      - medium
      - Budget every corner, give a longest HOLD, and size the drift from the junctions.
-     - Open. The Monte Carlo is at every corner.
+     - The bias-dependent terms are now by hand at every corner (Offset budget, section Every
+       corner by hand). The longest HOLD and the drift from the junction areas are open.
    * - S7
      - VIN stays on Cin through the ramp, so the column line must hold its signal level for the
        whole conversion, which the plan's clamp-and-sample stage would not need.

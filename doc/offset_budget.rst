@@ -64,6 +64,62 @@ largest candidates are the switch's threshold spread, which we took from a coeff
 rather than from the kit's mismatch models, and the gain of the first stage, which mismatch of the
 sinks moves.
 
+Every corner by hand
+--------------------
+
+The same terms at each locked corner, from operating points of the slice in auto-zero with the
+corner's models (ngspice, 2026-12-23). The charge term takes the same 55 to 45 split at every
+corner, and the random terms take the same threshold coefficient, so only the bias moves them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - G in auto-zero
+     - switch overdrive
+     - channel charge
+     - charge term at the input
+     - first-stage gain
+     - random terms by hand
+     - Monte Carlo sigma
+   * - tt
+     - 0.481 V
+     - 0.30 V
+     - 1.06 fC
+     - 0.33 mV
+     - 67.5
+     - 0.19 mV
+     - 0.303 mV
+   * - ss
+     - 0.467 V
+     - 0.29 V
+     - 1.02 fC
+     - 0.31 mV
+     - 67.2
+     - 0.19 mV
+     - 0.259 mV
+   * - ff
+     - 0.496 V
+     - 0.31 V
+     - 1.10 fC
+     - 0.34 mV
+     - 67.7
+     - 0.19 mV
+     - 0.284 mV
+   * - ss_85c
+     - 0.563 V
+     - 0.23 V
+     - 0.82 fC
+     - 0.25 mV
+     - 67.3
+     - 0.19 mV
+     - 0.236 mV
+
+The first stage's gain hardly moves, because its gm and the sinks' gds scale together with the
+bias current that the mirror holds. The hand table does not order the corners as the Monte Carlo
+does, which we take as a sign that a term we treat as fixed (the threshold spread of the switch
+at its own bias) carries the corner dependence.
+
 Monte Carlo at every corner
 ---------------------------
 
