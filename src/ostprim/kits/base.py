@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 
@@ -35,7 +36,10 @@ class Kit:
     rules = {}
     models = {}
     least_w = {}
+    least_l = None
     switch_w_step = None
+    gate_cut_size = None  # contact on a gate pad
+    gate_cut_enclosure = None  # poly past that contact
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
@@ -48,7 +52,39 @@ class Kit:
         return self.switch_w_step
 
     def check_finger(self, kind, w, l):
-        pass
+        if w < self.least_w[kind] - 1e-9:
+            raise ParameterError(f"finger W {w} um is under the least drawn W {self.least_w[kind]} um")
+        if l < self.least_l - 1e-9:
+            raise ParameterError(f"L {l} um is under {self.least_l} um")
+        for value in (w, l):
+            if not self.on_grid(value):
+                raise ParameterError(f"{value} um is off the {self.grid} um grid")
+
+    def contact_stack(self, low, high, size, space, enclosure):
+        """Cut positions along one axis, centred in [low, high]."""
+        room = high - low - 2 * enclosure
+        count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
+        span = count * size + (count - 1) * space
+        start = self.snap(low + (high - low - span) / 2)
+        return [start + i * (size + space) for i in range(count)]
+
+    # FINGER ROW
+
+    def gate_pad_width(self, l):
+        """Poly pad under a gate contact, centred on the gate.
+
+        A pad narrower than L takes L. Otherwise pad and L differ by an even number of
+        grid steps, so both pad edges stay on the grid for an L of odd steps."""
+        pad = self.gate_cut_size + 2 * self.gate_cut_enclosure
+        if l >= pad - 1e-9:
+            return l
+        if round((pad - l) / self.grid) % 2:
+            pad += self.grid
+        return self.snap(pad)
+
+    def gate_centre(self, gate_x, l):
+        """Contact centre of a gate; half a grid step left of the middle for an L of odd steps."""
+        return self.snap(math.floor(round((gate_x + l / 2) / self.grid, 3)) * self.grid)
 
     def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps):
         raise NotImplementedError
@@ -57,6 +93,11 @@ class Kit:
         raise NotImplementedError
 
     # GUARD RING
+    ring_band = None  # width of the tap band
+    ring_cut_rules = ()  # layer, size, space and tap enclosure of each cut row
+
+    def ring_reach(self, kind):
+        raise NotImplementedError
 
     def ring_boxes(self, block, key, box, width):
         """A closed band of one layer inside box: full-width bands at the bottom and
@@ -97,3 +138,13 @@ class Kit:
             y = y1 + across_y + index * pitch
             for x in (x1 + across_x, x2 - across_x - size):
                 block.box(key, x, y, x + size, y + size)
+
+    def tap_ring(self, block, box, kind):
+        """Tap band of a guard ring whose tap has the outer edge box: each layer that
+        ring_reach names, grown by its reach, and a row of each cut layer all round."""
+        x1, y1, x2, y2 = box
+        band = self.ring_band
+        for key, reach in self.ring_reach(kind).items():
+            self.ring_boxes(block, key, (x1 - reach, y1 - reach, x2 + reach, y2 + reach), band + 2 * reach)
+        for key, size, space, enclosure in self.ring_cut_rules:
+            self.ring_cuts(block, key, box, size, space, enclosure, band - size - enclosure)

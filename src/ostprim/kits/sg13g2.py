@@ -177,6 +177,8 @@ class Sg13g2(Kit):
     least_l = 0.13
     contact_w = 0.30  # a finger under this W is drawn with its contacts on a dogbone
     switch_w_step = 0.01
+    gate_cut_size = RULES["cont_size"]
+    gate_cut_enclosure = RULES["poly_cont_enclosure"]
 
     # ROUTING METALS
     # Metal1 straps over the rows, Metal2 risers, Metal3 tracks, Metal4 spines
@@ -310,22 +312,12 @@ class Sg13g2(Kit):
             reach["nwell"] = RULES["nwell_ntap_enclosure"]  # NW.e
         return reach
 
-    def tap_ring(self, block, box, kind):
-        """Tap band of a guard ring whose Activ has the outer edge box, with Cont and
-        Metal1 all round, and pSD for a substrate ring or NWell for an n-well ring."""
-        x1, y1, x2, y2 = box
-        band = self.ring_band
-        for key, reach in self.ring_reach(kind).items():
-            self.ring_boxes(block, key, (x1 - reach, y1 - reach, x2 + reach, y2 + reach), band + 2 * reach)
-        for key, size, space, enclosure in self.ring_cut_rules:
-            self.ring_cuts(block, key, box, size, space, enclosure, band - size - enclosure)
-
     def ring_pin(self, block, x1, x2, centre):
         """Via1 and Via2 stacked along [x1, x2] on a Metal2 strip, from the ring's Metal1
         up to a Metal3 track centred at centre."""
         r = self.rules
         via = r["via_size"]
-        cuts = self.stack(x1, x2, via, r["via_space"], r["m1_via_enclosure_one"])
+        cuts = self.contact_stack(x1, x2, via, r["via_space"], r["m1_via_enclosure_one"])
         for x in cuts:
             for key in ("via1", "via2"):
                 block.box(key, x, centre - via / 2, x + via, centre + via / 2)
@@ -345,7 +337,7 @@ class Sg13g2(Kit):
         half = max(via / 2 + r["mn_via_enclosure_one"], math.ceil(steps / 2) * self.grid)
         pads = []
         for centre in sorted(centres):
-            for x in self.stack(x1, x2, via, r["via_space"], r["m1_via_enclosure_one"]):
+            for x in self.contact_stack(x1, x2, via, r["via_space"], r["m1_via_enclosure_one"]):
                 for key in ("via1", "via2"):
                     block.box(key, x, centre - via / 2, x + via, centre + via / 2)
             if pads and centre - half - pads[-1][1] < r["mn_space"] - 1e-9:
@@ -356,13 +348,7 @@ class Sg13g2(Kit):
             block.box("met2", x1, low, x2, high)
 
     def check_finger(self, kind, w, l):
-        if w < self.least_w[kind] - 1e-9:
-            raise ParameterError(f"finger W {w} um is under the least drawn W {self.least_w[kind]} um")
-        if l < self.least_l - 1e-9:
-            raise ParameterError(f"L {l} um is under {self.least_l} um")
-        for value in (w, l):
-            if not self.on_grid(value):
-                raise ParameterError(f"{value} um is off the {self.grid} um grid")
+        super().check_finger(kind, w, l)
         if w < self.contact_w - 1e-9 and abs(w / 0.01 - round(w / 0.01)) > 1e-6:
             raise ParameterError(f"finger W {w} um under {self.contact_w} um must be a multiple of 10 nm, "
                                  f"or the kit's PCell draws it without contacts")
@@ -412,28 +398,6 @@ class Sg13g2(Kit):
         self.pcells[(kind, w, l, fingers)] = (shapes, gates, columns)
         return self.pcells[(kind, w, l, fingers)]
 
-    def stack(self, low, high, size, space, enclosure):
-        """Cut positions along one axis, centred in [low, high]."""
-        room = high - low - 2 * enclosure
-        count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
-        span = count * size + (count - 1) * space
-        start = self.snap(low + (high - low - span) / 2)
-        return [start + i * (size + space) for i in range(count)]
-
-    def gate_centre(self, gate_x, l):
-        """Contact centre of a gate; half a grid step left of the middle for an L of odd steps."""
-        return self.snap(math.floor(round((gate_x + l / 2) / self.grid, 3)) * self.grid)
-
-    def gate_pad_width(self, l):
-        """Poly pad under a gate contact, centred on the gate, with both edges on the grid."""
-        r = self.rules
-        pad = r["cont_size"] + 2 * r["poly_cont_enclosure"]
-        if l >= pad - 1e-9:
-            return l
-        if round((pad - l) / self.grid) % 2:
-            pad += self.grid
-        return self.snap(pad)
-
     # FINGER ROW
 
     def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps):
@@ -469,7 +433,7 @@ class Sg13g2(Kit):
         # SOURCE AND DRAIN COLUMNS
         # A Via1 stack on each column's Metal1, widened for the via, and a Metal2 foot.
         # The widened Metal1 grows along the column where a short one would be under M1.d.
-        vias = self.stack(m1_low, m1_top, via, r["via_space"], r["m1_via_enclosure_one"])
+        vias = self.contact_stack(m1_low, m1_top, via, r["via_space"], r["m1_via_enclosure_one"])
         enclosure = via / 2 + r["m1_via_enclosure"]
         patch_low = vias[0] - r["m1_via_enclosure_one"]
         patch_top = vias[-1] + via + r["m1_via_enclosure_one"]
@@ -548,7 +512,7 @@ class Sg13g2(Kit):
         block.box("diff", tap_left, tap_low, tap_right, tap_top)
         cut_y = tap_low + r["diff_cont_enclosure"]
         # Cuts keep half their spacing from the tap ends, for rows that share an end.
-        for x in self.stack(tap_left, tap_right, cont, r["cont_space"], r["cont_space"] / 2):
+        for x in self.contact_stack(tap_left, tap_right, cont, r["cont_space"], r["cont_space"] / 2):
             block.box("cont", x, cut_y, x + cont, cut_y + cont)
         # Rails run to the tap ends, so that rows sharing a tap edge merge their rails.
         rail_low = cut_y + cont / 2 - self.strap_height / 2

@@ -1,6 +1,4 @@
-import math
-
-from .base import Kit, ParameterError, Row, Terminal
+from .base import Kit, Row, Terminal
 
 
 # Rule values in um, from the SkyWater SKY130 PDK design rules, section
@@ -114,6 +112,8 @@ class Sky130(Kit):
     least_w = {"n": 0.42, "p": 0.42}  # diff/tap.2, above the nfet model bins from 0.36
     least_l = 0.15
     switch_w_step = 0.01  # keeps W/2 on the 5 nm grid
+    gate_cut_size = RULES["licon_size"]
+    gate_cut_enclosure = RULES["poly_licon_enclosure"]
 
     # ROUTING METALS
     # Met1 risers from the rows, met2 tracks along the column, met3 spines across tiers
@@ -212,16 +212,6 @@ class Sky130(Kit):
             reach["nwell"] = RULES["nwell_ntap_enclosure"]
         return reach
 
-    def tap_ring(self, block, box, kind):
-        """Tap band of a guard ring whose tap has the outer edge box, with licon, li, mcon
-        and met1 all round, its implant and, for an n-well ring, its well."""
-        x1, y1, x2, y2 = box
-        band = self.ring_band
-        for key, reach in self.ring_reach(kind).items():
-            self.ring_boxes(block, key, (x1 - reach, y1 - reach, x2 + reach, y2 + reach), band + 2 * reach)
-        for key, size, space, enclosure in self.ring_cut_rules:
-            self.ring_cuts(block, key, box, size, space, enclosure, band - size - enclosure)
-
     def ring_pin(self, block, x1, x2, centre):
         """Via1 row along [x1, x2] from the ring's met1 up to a met2 track centred at centre."""
         r = self.rules
@@ -235,36 +225,10 @@ class Sky130(Kit):
         for centre in centres:
             self.ring_pin(block, x1, x2, centre)
 
-    def check_finger(self, kind, w, l):
-        if w < self.least_w[kind] - 1e-9:
-            raise ParameterError(f"finger W {w} um is under the least drawn W {self.least_w[kind]} um")
-        if l < self.least_l - 1e-9:
-            raise ParameterError(f"L {l} um is under {self.least_l} um")
-        for value in (w, l):
-            if not self.on_grid(value):
-                raise ParameterError(f"{value} um is off the {self.grid} um grid")
-
     def device_line(self, name, kind, d, g, s, b, w, l):
         return f"{name} {d} {g} {s} {b} {self.models[kind]} w={w:g} l={l:g}"
 
     # FINGER ROW
-
-    def gate_pad_width(self, l):
-        """Poly pad under a gate contact, centred on the gate.
-
-        A pad narrower than L takes L. Otherwise pad and L differ by an even number of
-        grid steps, so both pad edges stay on the grid for an L of odd steps."""
-        r = self.rules
-        pad = r["licon_size"] + 2 * r["poly_licon_enclosure"]
-        if l >= pad - 1e-9:
-            return l
-        if round((pad - l) / self.grid) % 2:
-            pad += self.grid
-        return self.snap(pad)
-
-    def gate_centre(self, gate_x, l):
-        """Contact centre of a gate; half a grid step left of the middle for an L of odd steps."""
-        return self.snap(math.floor(round((gate_x + l / 2) / self.grid, 3)) * self.grid)
 
     def column_width(self, l):
         """Inner source/drain column, wide enough for gate pads side by side."""
@@ -286,14 +250,6 @@ class Sky130(Kit):
         centres.append(gates[-1] + l + self.rules["licon_gate_space"] + self.rules["licon_size"] / 2)
         length = 2 * end + gate_count * l + (gate_count - 1) * inner
         return gates, [self.snap(c) for c in centres], self.snap(length)
-
-    def contact_stack(self, low, high, size, space, enclosure):
-        """Cut positions along one axis, centred in [low, high]."""
-        room = high - low - 2 * enclosure
-        count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
-        span = count * size + (count - 1) * space
-        start = self.snap(low + (high - low - span) / 2)
-        return [start + i * (size + space) for i in range(count)]
 
     def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps):
         """Draw one diffusion with its gates, contacts up to met1 and a body tap.
