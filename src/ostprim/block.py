@@ -7,6 +7,24 @@ import klayout.db as db
 DBU = 0.001
 
 
+def marker_keys(kit):
+    """Layer keys of the kit's pins and labels."""
+    return tuple(key for key in kit.layers if key.endswith(("_label", "_pin")))
+
+
+def copy_shapes(source, target, trans, skip=()):
+    """Copy every shape of source flat into target under trans (in database units),
+    leaving out the layers whose keys are in skip."""
+    left_out = {tuple(source.kit.layers[key]) for key in skip}
+    for layer_index in source.layout.layer_indexes():
+        info = source.layout.get_info(layer_index)
+        if (info.layer, info.datatype) in left_out:
+            continue
+        destination = target.layout.layer(info.layer, info.datatype)
+        for shape in source.cell.shapes(layer_index).each():
+            target.cell.shapes(destination).insert(shape.polygon.transformed(trans))
+
+
 class Block:
     """A layout cell, its ports and its subcircuit, written together."""
 

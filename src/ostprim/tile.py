@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .block import DBU, Block
+from .block import DBU, Block, copy_shapes, marker_keys
 
 
 def abut(block, count, global_nets, name=None):
@@ -12,18 +12,10 @@ def abut(block, count, global_nets, name=None):
     kit = block.kit
     pitch = block.width_um
     tile = Block(kit, name or f"{block.name}_x{count}")
-    skip = {block.layer(key) for key in kit.layers if key.endswith("_label") or key.endswith("_pin")}
 
     # SHAPES
     for index in range(count):
-        shift = db.Trans(round(index * pitch / DBU), 0)
-        for layer_index in block.layout.layer_indexes():
-            if layer_index in skip:
-                continue
-            info = block.layout.get_info(layer_index)
-            target = tile.layout.layer(info.layer, info.datatype)
-            for shape in block.cell.shapes(layer_index).each():
-                tile.cell.shapes(target).insert(shape.polygon.transformed(shift))
+        copy_shapes(block, tile, db.Trans(round(index * pitch / DBU), 0), marker_keys(kit))
 
     # PINS AND DEVICES
     def rename(net, index):

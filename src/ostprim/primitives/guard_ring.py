@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..block import DBU, Block
+from ..block import DBU, Block, copy_shapes, marker_keys
 from ..kits.base import ParameterError
 from .params import choice, in_range
 
@@ -149,15 +149,7 @@ def place(block, inner, box, tap, params, nets):
     kit = block.kit
     x0, y0, width, _ = extent(inner)
     dx, dy = kit.snap(box[0] - x0), kit.snap(box[1] - y0)
-    shift = db.Trans(round(dx / DBU), round(dy / DBU))
-    skip = {inner.layer(key) for key in kit.layers if key.endswith(("_label", "_pin"))} | {inner.layer("boundary")}
-    for layer_index in inner.layout.layer_indexes():
-        if layer_index in skip:
-            continue
-        info = inner.layout.get_info(layer_index)
-        target = block.layout.layer(info.layer, info.datatype)
-        for shape in inner.cell.shapes(layer_index).each():
-            block.cell.shapes(target).insert(shape.polygon.transformed(shift))
+    copy_shapes(inner, block, db.Trans(round(dx / DBU), round(dy / DBU)), marker_keys(kit) + ("boundary",))
     block.devices.extend(inner.devices)
 
     # PORTS
