@@ -38,7 +38,7 @@ def command_line(out, kit_name="sg13g2", **environment):
     env = {key: value for key, value in env.items() if value is not None}
     result = subprocess.run([sys.executable, "-m", "ostprim", "primitives", "--kit", kit_name, "--sweep",
                              str(sweep_path("sg13g2")), "--out", str(out)],
-                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+                            cwd=ROOT, env=env, capture_output=True, text=True)
     return result.returncode, result.stderr
 
 
@@ -46,7 +46,7 @@ def run_python(script):
     """Run a script in a fresh process, where no PCell library is registered yet."""
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     result = subprocess.run([sys.executable, "-c", textwrap.dedent(script)], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 

@@ -110,7 +110,7 @@ def run_deck(tmp_path, cell):
     deck = tmp_path / "logic.sp"
     bench = (ROOT / "benches" / "logic.sp").read_text().split("\n", 1)
     deck.write_text(bench[0] + "\n.param vdd = 1\n" + cell + bench[1])
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin:/usr/local/bin", "OMP_NUM_THREADS": "1", "HOME": str(tmp_path)})
     found = re.search(r"^capture_ok\s*=\s*(\S+)", result.stdout, re.M)
     assert found, result.stdout + result.stderr

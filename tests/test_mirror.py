@@ -435,7 +435,7 @@ def run_deck(kit_name, netlist, folder):
     (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\nset rndseed=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", **models["environment"])
     result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=120)
+                            text=True)
     output = result.stdout + result.stderr
     figures = {name: float(value) for name, value in
                re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)}

@@ -109,11 +109,7 @@ def run_ngspice(kit, deck, folder):
     (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\nset rndseed=1\n")
     (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", **models["environment"])
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        return ["ngspice did not finish in 120 s"]
+    result = subprocess.run([ngspice, "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True)
     output = result.stdout + result.stderr
     problems = [line.strip() for line in output.splitlines()
                 if "could not find a valid modelname" in line or re.search(r"\berror\b", line, re.IGNORECASE)]

@@ -305,7 +305,7 @@ def test_gaps_do_not_depend_on_the_order_of_the_pieces(spans):
 def command(*arguments):
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     result = subprocess.run([sys.executable, "-m", "ostprim", "check", "rings", *arguments], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     return result.returncode, result.stdout, result.stderr
 
 

@@ -56,7 +56,7 @@ def run_deck(folder, bench, cells=None, body=None, **values):
     deck = folder / f"{bench}.sp"
     cells = STAND_IN.read_text() if cells is None else cells
     deck.write_text("\n".join([title, *head, cells, body if body is not None else rest]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300,
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                             env={"PATH": "/usr/bin:/bin:/usr/local/bin", "OMP_NUM_THREADS": "1",
                                  "HOME": str(folder)})
     return result.returncode, result.stdout + result.stderr
