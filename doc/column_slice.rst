@@ -97,6 +97,18 @@ primitive with its output on its own input, so the cell is one diode of four fin
 L 0.8 um). The testbench feeds it 1.25 uA. Each side of the slice's sink pair has four fingers of
 the same size, so each carries the reference current.
 
+Sizes file
+----------
+
+The sizes file names its kit at the top (``kit = "sky130"``), and the slice writer refuses a sizes
+file of another kit or one that names none. It holds ``[bias]`` with ``iref_ua`` and one table for
+each name that the description's instances and bias master give as ``sizes``. Each such table
+gives a family and every parameter of it, except ``pitch_um``, which takes the ``pitch_um`` of the
+description (10 um). A parameter left out, a table that no instance takes and an unknown table or
+key of the description are each refused with an error that names them. Both netlists are written
+to a temporary folder beside the output folder and moved in together, so a refused size or a
+failed write leaves the output folder as it was.
+
 Bands
 -----
 

@@ -6,6 +6,24 @@ and track metals, with a third metal for spines where it folds. A cell is exactl
 wide, so that columns abut. Its layout and its subcircuit are written
 from the same parameter object, the GDS and the SPICE file under temporary names first.
 
+Sweep files
+-----------
+
+A sweep file holds ``[[cell]]`` tables, each a cell name, a family and every parameter of that
+family, and ``[[array]]`` tables of abutted columns. Only ``pitch_um`` may be left out, and it then
+takes the column pitch of our slice, 10 um. A parameter left out and a parameter that the family
+does not have are refused with an error that names the cell and the parameters. A table or key
+other than ``cell`` and ``array`` at the top of the file is refused naming it and the two known
+tables. The parameter classes keep their defaults for use from Python.
+
+``python -m ostprim primitives`` draws every cell in memory before it writes a file, so a refused
+cell writes nothing. The files are written to a temporary folder beside the build folder and
+moved in together once all are written. A failed write (a full disk, or ``--out`` naming a file)
+ends with one line naming the path and exit status 2, and leaves the build folder as it was. Files
+of the build folder that the sweep does not write are left alone. A GDS file carries no time
+stamps, so that two builds of a sweep give the same bytes, and every file takes the mode that
+the umask gives a new file.
+
 Finger row
 ----------
 
@@ -772,9 +790,10 @@ ring-continuity check relies on that spacing (Ring-continuity check, section Des
      - 5 to 20 um, and at least the box plus two sides
 
 A ring whose ``guards`` is missing or empty, is not a table, names no family or the guard ring
-itself, or gives a parameter that its family does not have is refused with an error that names
-``guards``. An error of the guarded family is passed on after ``guards:``, and so is a box past
-15 um or 50 um. A pitch that does not hold the box and two sides is refused naming ``pitch_um``.
+itself, gives a parameter that its family does not have or leaves out one other than ``pitch_um``
+is refused with an error that names ``guards``. An error of the guarded family is passed on after
+``guards:``, and so is a box past 15 um or 50 um. A pitch that does not hold the box and two sides
+is refused naming ``pitch_um``.
 As every family starts at a pitch of 5 um, no ring is drawn at 5 um. The widest box at 10 um is
 7.58 um for a p-tap ring and 5.58 um for an n-well ring on SKY130, and 8.24 um and 6.86 um on
 SG13G2. At 20 um both kinds take the widest box on both kits.

@@ -77,3 +77,18 @@ def folder_listing(folder):
     if not folder.exists():
         return []
     return sorted(str(path.relative_to(folder)) for path in folder.rglob("*"))
+
+
+def snapshot(folder):
+    """Every path under a folder with its mode, and a file's bytes, inode and time, so
+    that a file written again with the same bytes still shows. A folder's time is left
+    out, because a move that is undone still changes it."""
+    found = {}
+    for path in sorted(folder.rglob("*")):
+        status = path.lstat()
+        if path.is_dir():
+            found[str(path.relative_to(folder))] = (None, status.st_mode)
+        else:
+            found[str(path.relative_to(folder))] = (path.read_bytes(), status.st_mode, status.st_ino,
+                                                    status.st_mtime_ns)
+    return found

@@ -101,7 +101,13 @@ def edited(tmp_path, text, old, new):
     ('role = "bias mirror output"\n', '\n', "exactly one bias mirror output"),
     ('band = "caps"', 'band = "attic"', "band"),
     ('GA = "G", ', '', "have no net"),
-], ids=["sizes-missing", "role-unknown", "role-missing", "band-unknown", "port-without-net"])
+    ('[[instance]]\nname = "caps"', '[[instances]]\nname = "caps"', "unknown tables or keys instances"),
+    ('band = "caps"', 'band = "caps"\nplace = "left"', "instance caps has unknown tables or keys place"),
+    ('[bias_master]\n', '[bias_master]\nsize = "column_bias"\n', r"\[bias_master\] of the slice description"),
+    ('name = "VIN"\n', 'name = "VIN"\nwidht = 2\n', "port 'VIN'"),
+    ("pitch_um = 10.0", 'pitch_um = "10"', "pitch_um of the slice description"),
+], ids=["sizes-missing", "role-unknown", "role-missing", "band-unknown", "port-without-net", "table-unknown",
+        "instance-key-unknown", "master-key-unknown", "port-key-unknown", "pitch-garbled"])
 def test_broken_description_is_refused(sky130, tmp_path, old, new, words):
     broken = edited(tmp_path, DESCRIPTION.read_text(), old, new)
     out = tmp_path / "out"
@@ -114,7 +120,9 @@ def test_broken_description_is_refused(sky130, tmp_path, old, new, words):
     ("w = 2.0", "w = 0.1", "w"),
     ("iref_ua = 1.25", "iref_ua = 0", "iref_ua"),
     ('family = "cap_array"', 'family = "nokit"', "family"),
-], ids=["w-past-least", "iref-zero", "family-unknown"])
+    ("[bias]\n", '[spare]\nfamily = "switch"\n\n[bias]\n', "unknown tables or keys spare"),
+    ("iref_ua = 1.25", "iref_ua = 1.25\niref_na = 1250", "unknown tables or keys iref_na"),
+], ids=["w-past-least", "iref-zero", "family-unknown", "table-unused", "bias-key-unknown"])
 def test_broken_sizes_are_refused(sky130, tmp_path, old, new, words):
     broken = edited(tmp_path, SIZES.read_text(), old, new)
     out = tmp_path / "out"

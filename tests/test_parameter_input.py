@@ -53,6 +53,9 @@ GARBLED_SWEEPS = {
     "array_unknown_parameter.toml": ["pitch_um"],
     "array_unknown_cell.toml": ["mirror_ref"],
     "later_cell_out_of_range.toml": ["switch_long", "l ="],
+    "cells_table.toml": ["cells_table.toml", "cells", "[[cell]] and [[array]]"],
+    "missing_parameter.toml": ["cell pair_without_sizes", "w, l"],
+    "guards_missing_parameter.toml": ["cell ring_without_l", "guards", "l of switch"],
 }
 
 

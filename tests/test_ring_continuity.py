@@ -371,7 +371,8 @@ def test_command_fails_on_a_bad_layout(kit, sweep_build, case, words):
 
 @pytest.mark.parametrize("case, words", [
     (CASES / "garbled_syntax.toml", "cannot be read"), (RING_CASES / "no_ring.toml", "no cell of the sweep"),
-    (RING_CASES / "refused_point.toml", "pitch_um"), (RING_CASES / "guards_nothing.toml", "guards names no primitive"),
+    (RING_CASES / "refused_point.toml", "pitch_um"),
+    (RING_CASES / "guards_nothing.toml", "cell ring_alone: parameters guards of guard_ring are not given"),
     (RING_CASES / "absent.toml", "cannot be read"),
 ], ids=["garbled", "no-ring", "refused-point", "guards-nothing", "absent"])
 def test_command_fails_on_a_sweep_it_cannot_use(kit, tmp_path, case, words):

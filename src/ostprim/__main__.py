@@ -5,26 +5,46 @@ from . import kits, sweep
 from .column import netlist
 from .checks import CHECKS
 from .kits.base import KitError, ParameterError
+from .output import OutputError
+
+KIT_HELP = f"process kit, one of {', '.join(kits.KITS)}"
+
+
+def command_line():
+    parser = argparse.ArgumentParser(prog="ostprim", description="Pitch-aware layout primitives for column readout.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    primitives = commands.add_parser("primitives", help="generate a kit's primitive sweep",
+                                     description="Draw every cell of a sweep and write its GDS and SPICE subcircuit.")
+    primitives.add_argument("--kit", required=True, help=KIT_HELP)
+    primitives.add_argument("--sweep", required=True, metavar="TOML",
+                            help="sweep file of [[cell]] and [[array]] tables (designs/primitives_KIT.toml)")
+    primitives.add_argument("--out", required=True, metavar="FOLDER",
+                            help="build folder; its cells are replaced only once the whole sweep is written")
+
+    check = commands.add_parser("check", help="check the layouts of a built sweep",
+                                description="Check the layouts of a built sweep against the sweep file.")
+    check.add_argument("name", choices=sorted(CHECKS),
+                       help="the check to run; rings finds every guard ring of the build closed and of its kind")
+    check.add_argument("--kit", required=True, help=KIT_HELP)
+    check.add_argument("--sweep", required=True, metavar="TOML", help="the sweep file that the build was made from")
+    check.add_argument("--build", required=True, metavar="FOLDER", help="the folder that the sweep was built into")
+
+    column = commands.add_parser("slice", help="write the column slice and bias master netlists",
+                                 description="Write column_slice.spice and column_bias.spice from the primitives' "
+                                             "own subcircuits.")
+    column.add_argument("--kit", required=True, help=KIT_HELP + "; the sizes file must name the same kit")
+    column.add_argument("--description", required=True, metavar="TOML",
+                        help="slice description of ports, bands, instances and nets (designs/column_slice.toml)")
+    column.add_argument("--sizes", required=True, metavar="TOML",
+                        help="sizes of every instance for one kit (designs/sizes/KIT.toml)")
+    column.add_argument("--out", required=True, metavar="FOLDER",
+                        help="folder for the two netlists; both are replaced together or not at all")
+    return parser
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ostprim")
-    commands = parser.add_subparsers(dest="command", required=True)
-    primitives = commands.add_parser("primitives", help="generate a kit's primitive sweep")
-    primitives.add_argument("--kit", required=True)
-    primitives.add_argument("--sweep", required=True)
-    primitives.add_argument("--out", required=True)
-    check = commands.add_parser("check", help="check the layouts of a built sweep")
-    check.add_argument("name", choices=sorted(CHECKS))
-    check.add_argument("--kit", required=True)
-    check.add_argument("--sweep", required=True)
-    check.add_argument("--build", required=True, help="the folder that the sweep was built into")
-    column = commands.add_parser("slice", help="write the column slice and bias master netlists")
-    column.add_argument("--kit", required=True)
-    column.add_argument("--description", required=True)
-    column.add_argument("--sizes", required=True)
-    column.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
+    args = command_line().parse_args(argv)
 
     if args.command == "check":
         return CHECKS[args.name].run(args.kit, args.sweep, args.build, sys.stdout, sys.stderr)
@@ -32,7 +52,7 @@ def main(argv=None):
     if args.command == "slice":
         try:
             read = netlist.write(kits.load(args.kit), args.description, args.sizes, args.out)
-        except (KitError, ParameterError) as error:
+        except (KitError, ParameterError, OutputError) as error:
             print(f"ostprim: {error}", file=sys.stderr)
             return 2
         count = sum(instance.count for instance in read["instances"])
@@ -41,7 +61,7 @@ def main(argv=None):
 
     try:
         times = sweep.build(args.kit, args.sweep, args.out)
-    except (KitError, ParameterError) as error:
+    except (KitError, ParameterError, OutputError) as error:
         print(f"ostprim: {error}", file=sys.stderr)
         return 2
     for name, seconds in times:

@@ -3,6 +3,8 @@ import tempfile
 
 import klayout.db as db
 
+from .output import file_mode
+
 
 DBU = 0.001
 
@@ -82,6 +84,7 @@ class Block:
     def write(self, gds_path, spice_path, port_order=None):
         """Write both files under temporary names first, so a failure leaves neither."""
         netlist = self.subcircuit(port_order)
+        mode = file_mode()
         written = []
         replaced = []
         try:
@@ -92,6 +95,7 @@ class Block:
                 os.close(handle)
                 written.append((temporary, path))
                 writer(temporary)
+                os.chmod(temporary, mode)  # mkstemp makes the file private
             for temporary, path in written:
                 os.replace(temporary, path)
                 replaced.append(path)
@@ -104,7 +108,13 @@ class Block:
             raise
 
     def _write_gds(self, path):
-        self.layout.write(path)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False  # so that a build gives the same bytes every time
+        try:
+            self.layout.write(path, options)
+        except RuntimeError as error:  # klayout reports a file it cannot write so
+            raise OSError(f"{path}: {error}") from error
 
     @staticmethod
     def _write_text(text):

@@ -1,4 +1,3 @@
-import dataclasses
 import os
 import re
 import time
@@ -6,11 +5,13 @@ import tomllib
 
 from . import kits
 from .kits.base import ParameterError
-from .primitives import FAMILIES
+from .output import OutputError, reason, staged
+from .primitives import params_of as family_params
 from .tile import abut
 
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
-ARRAY_KEYS = {"name", "of", "count"}
+TABLES = ("cell", "array")
+ARRAY_KEYS = ("name", "of", "count")
 
 
 def read(path):
@@ -19,6 +20,10 @@ def read(path):
             description = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ParameterError(f"cannot read the sweep {path}: {error}") from error
+    unknown = sorted(set(description) - set(TABLES))
+    if unknown:
+        raise ParameterError(f"the sweep {path} has unknown tables or keys {', '.join(unknown)}; "
+                             f"the known ones are {' and '.join(f'[[{key}]]' for key in TABLES)}")
     points = description.get("cell")
     arrays = description.get("array", [])
     for key, entries in (("cell", points), ("array", arrays)):
@@ -34,27 +39,29 @@ def read(path):
         if name in names:
             raise ParameterError(f"the sweep {path} repeats the cell name {name}")
         names.append(name)
+    for array in arrays:
+        unknown = sorted(set(array) - set(ARRAY_KEYS))
+        if unknown:
+            raise ParameterError(f"array {array['name']}: unknown keys {', '.join(unknown)}; "
+                                 f"the known ones are {', '.join(ARRAY_KEYS)}")
     return points, arrays
 
 
 def params_of(point):
-    point = dict(point)
-    name = point.pop("name", None)
-    family = point.pop("family", None)
-    if family not in FAMILIES:
-        raise ParameterError(f"cell {name}: family {family!r} is not one of {', '.join(FAMILIES)}")
-    module, params_class = FAMILIES[family]
-    fields = {f.name for f in dataclasses.fields(params_class)}
-    unknown = set(point) - fields
-    if unknown:
-        raise ParameterError(f"cell {name}: unknown parameters {', '.join(sorted(unknown))}")
-    return name, module, params_class(**point)
+    """Name, module and parameters of a [[cell]] of a sweep."""
+    values = dict(point)
+    name = values.pop("name", None)
+    family = values.pop("family", None)
+    module, params = family_params(family, values, f"cell {name}")
+    return name, module, params
 
 
 def build(kit_name, sweep_path, out_dir):
     """Generate every cell of a sweep; return (name, seconds) per cell.
 
-    Every cell is drawn in memory first, so a refused point writes no file at all."""
+    Every cell is drawn in memory first, so a refused point writes no file at all. The
+    files are written to a folder beside out_dir and moved in together, so a failed
+    write leaves out_dir as it was."""
     kit = kits.load(kit_name)
     points, arrays = read(sweep_path)
     drawn = []
@@ -71,10 +78,7 @@ def build(kit_name, sweep_path, out_dir):
 
     # ABUTTED COLUMNS
     for array in arrays:
-        name, source, count = array.get("name"), array.get("of"), array.get("count")
-        unknown = set(array) - ARRAY_KEYS
-        if unknown:
-            raise ParameterError(f"array {name}: unknown keys {', '.join(sorted(unknown))}")
+        name, source, count = array["name"], array.get("of"), array.get("count")
         if source not in modules or isinstance(count, bool) or not isinstance(count, int) or count < 2:
             raise ParameterError(f"array {name}: needs a cell of the sweep as 'of' and a count of at least 2")
         start = time.perf_counter()
@@ -85,8 +89,13 @@ def build(kit_name, sweep_path, out_dir):
 
     # FILES
     times = []
-    for block, seconds in drawn:
-        start = time.perf_counter()
-        block.write(os.path.join(out_dir, block.name + ".gds"), os.path.join(out_dir, block.name + ".spice"))
-        times.append((block.name, seconds + time.perf_counter() - start))
+    with staged(out_dir) as staging:
+        for block, seconds in drawn:
+            start = time.perf_counter()
+            try:
+                block.write(os.path.join(staging, block.name + ".gds"), os.path.join(staging, block.name + ".spice"))
+            except OSError as error:
+                raise OutputError(f"cannot write cell {block.name} into {out_dir}: {reason(error)}; "
+                                  f"it is left as it was") from error
+            times.append((block.name, seconds + time.perf_counter() - start))
     return times

@@ -3,9 +3,16 @@ import os
 import tomllib
 
 from ..kits.base import ParameterError
-from ..primitives import FAMILIES
+from ..primitives import COLUMN_PITCH_UM, params_of
+from ..primitives.params import number
 
 ROLES = ("comparator input device", "bias mirror output")
+DESCRIPTION_KEYS = ("pitch_um", "height_um", "port", "input", "abutment", "bias_master", "bands", "instance")
+PORT_KEYS = ("name", "direction", "use", "width")
+INSTANCE_KEYS = ("name", "band", "sizes", "role", "nets", "count")
+MASTER_KEYS = ("cell", "sizes", "ports", "nets")
+SIZES_KEYS = ("kit", "bias")  # and a table for each name that the description's sizes give
+BIAS_KEYS = ("iref_ua",)
 
 
 def read_toml(path, what):
@@ -14,6 +21,13 @@ def read_toml(path, what):
             return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ParameterError(f"cannot read the {what} {path}: {error}") from error
+
+
+def refuse_unknown(table, known, what):
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise ParameterError(f"{what} has unknown tables or keys {', '.join(unknown)}; "
+                             f"the known ones are {', '.join(known)}")
 
 
 def ports(description):
@@ -25,19 +39,21 @@ def ports(description):
     return names
 
 
-def params_of(sizes, key, where):
+def sized(sizes, key, where, pitch_um):
     if key not in sizes or not isinstance(sizes[key], dict):
         raise ParameterError(f"{where}: the sizes have no table [{key}]")
-    entry = dict(sizes[key])
-    family = entry.pop("family", None)
-    if family not in FAMILIES:
-        raise ParameterError(f"{where}: family {family!r} of [{key}] is not one of {', '.join(FAMILIES)}")
-    module, params_class = FAMILIES[family]
-    fields = {field.name for field in dataclasses.fields(params_class)}
-    unknown = set(entry) - fields
-    if unknown:
-        raise ParameterError(f"{where}: [{key}] has unknown sizes {', '.join(sorted(unknown))}")
-    return module, params_class(**entry)
+    values = dict(sizes[key])
+    family = values.pop("family", None)
+    return params_of(family, values, f"{where} (sizes [{key}])", pitch_um)
+
+
+def sizes_kit(sizes, sizes_path, kit_name):
+    """Refuse sizes that name no kit, or another kit than the one given."""
+    named = sizes.get("kit")
+    if not isinstance(named, str):
+        raise ParameterError(f"the sizes {sizes_path} name no kit; give kit = \"{kit_name or 'KIT'}\" at the top")
+    if kit_name is not None and named != kit_name:
+        raise ParameterError(f"the sizes {sizes_path} are for the kit {named}, not for {kit_name}")
 
 
 @dataclasses.dataclass
@@ -51,10 +67,24 @@ class Instance:
     band: str = None
 
 
-def read(description_path, sizes_path):
-    """The slice's ports, instances and bias master, with every size from the sizes file."""
+def read(description_path, sizes_path, kit_name=None):
+    """The slice's ports, instances and bias master, with every size from the sizes file.
+    The sizes must name a kit, and that kit must be kit_name where one is given."""
     description = read_toml(description_path, "slice description")
     sizes = read_toml(sizes_path, "slice sizes")
+    sizes_kit(sizes, sizes_path, kit_name)
+
+    # DESCRIPTION
+    refuse_unknown(description, DESCRIPTION_KEYS, f"the slice description {description_path}")
+    for port in description.get("port", []):
+        refuse_unknown(port, PORT_KEYS, f"port {port.get('name')!r} of the slice description")
+    pitch_um = number("pitch_um of the slice description", description.get("pitch_um", COLUMN_PITCH_UM))
+    master = description.get("bias_master")
+    if not isinstance(master, dict):
+        raise ParameterError("the slice description has no [bias_master]")
+    refuse_unknown(master, MASTER_KEYS, "the [bias_master] of the slice description")
+
+    # INSTANCES
     instances = []
     names = set()
     bands = description.get("bands", {}).get("order", [])
@@ -63,7 +93,8 @@ def read(description_path, sizes_path):
         if not isinstance(name, str) or name in names:
             raise ParameterError(f"instance name {name!r} is missing or repeated")
         names.add(name)
-        module, params = params_of(sizes, entry.get("sizes"), f"instance {name}")
+        refuse_unknown(entry, INSTANCE_KEYS, f"instance {name}")
+        module, params = sized(sizes, entry.get("sizes"), f"instance {name}", pitch_um)
         count = entry.get("count", 1)
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise ParameterError(f"instance {name}: count must be a whole number of at least 1")
@@ -78,14 +109,18 @@ def read(description_path, sizes_path):
     for role in ROLES:
         if [instance.role for instance in instances].count(role) != 1:
             raise ParameterError(f"the slice description must name exactly one {role}")
-    master = description.get("bias_master")
-    if not isinstance(master, dict):
-        raise ParameterError("the slice description has no [bias_master]")
-    module, params = params_of(sizes, master.get("sizes"), "bias master")
+
+    # BIAS MASTER
+    module, params = sized(sizes, master.get("sizes"), "bias master", pitch_um)
     bias = Instance(master.get("cell", "column_bias"), module, params, dict(master.get("nets", {})))
     bias_ports = list(master.get("ports", []))
+
+    # SIZES THAT NO INSTANCE TAKES
+    named = [entry.get("sizes") for entry in description.get("instance", [])] + [master.get("sizes")]
+    refuse_unknown(sizes, SIZES_KEYS + tuple(dict.fromkeys(named)), f"the sizes {sizes_path}")
+    refuse_unknown(sizes.get("bias", {}), BIAS_KEYS, f"the [bias] of the sizes {sizes_path}")
     iref = sizes.get("bias", {}).get("iref_ua")
     if isinstance(iref, bool) or not isinstance(iref, (int, float)) or not iref > 0:
         raise ParameterError("the sizes need a positive [bias] iref_ua")
     return dict(ports=ports(description), instances=instances, bias=bias, bias_ports=bias_ports,
-                iref_ua=float(iref), pitch_um=description.get("pitch_um"), name=os.path.basename(description_path))
+                iref_ua=float(iref), pitch_um=pitch_um, name=os.path.basename(description_path))

@@ -1,7 +1,7 @@
 import os
-import tempfile
 
 from ..kits.base import ParameterError
+from ..output import OutputError, reason, staged
 from ..primitives import cap_array
 from . import description as slice_description
 
@@ -34,9 +34,10 @@ def connection(instance, name, index=None):
 def write(kit, description_path, sizes_path, out_dir):
     """Write column_slice.spice and column_bias.spice from the primitives' own subcircuits.
 
-    Each file holds the primitive subcircuits it uses and its own top subcircuit, and
-    is written under a temporary name first, so a refused size writes nothing."""
-    read = slice_description.read(description_path, sizes_path)
+    Each file holds the primitive subcircuits it uses and its own top subcircuit. Both
+    are written to a folder beside out_dir and moved in together, so a refused size or a
+    failed write leaves out_dir as it was."""
+    read = slice_description.read(description_path, sizes_path, kit.name)
     texts = {}
 
     # SLICE
@@ -68,19 +69,12 @@ def write(kit, description_path, sizes_path, out_dir):
                         + f"Xmirror {' '.join(nets)} {cell}\n.ends {bias.name}\n")
 
     # FILES
-    os.makedirs(out_dir, exist_ok=True)
-    written = []
-    try:
+    with staged(out_dir) as staging:
         for name, text in texts.items():
-            handle, temporary = tempfile.mkstemp(dir=out_dir, suffix=".spice")
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            written.append((temporary, os.path.join(out_dir, f"{name}.spice")))
-        for temporary, path in written:
-            os.replace(temporary, path)
-    except Exception:
-        for temporary, _ in written:
-            if os.path.exists(temporary):
-                os.unlink(temporary)
-        raise
+            try:
+                with open(os.path.join(staging, f"{name}.spice"), "w") as stream:
+                    stream.write(text)
+            except OSError as error:
+                raise OutputError(f"cannot write {name}.spice into {out_dir}: {reason(error)}; "
+                                  f"it is left as it was") from error
     return read

@@ -1,4 +1,3 @@
-import dataclasses
 import math
 from collections import namedtuple
 from collections.abc import Mapping
@@ -30,7 +29,7 @@ class GuardRingParams:
 
 def guarded(params):
     """Family name, module and parameters of the primitive that a ring guards."""
-    from . import FAMILIES  # the family table imports this module, so it is looked up late
+    from . import FAMILIES, params_of  # the family table imports this module, so it is looked up late
     families = [name for name in FAMILIES if name != "guard_ring"]
     guards = params.guards
     if guards is None or (isinstance(guards, Mapping) and not guards):
@@ -43,13 +42,8 @@ def guarded(params):
     if family == "guard_ring":
         raise ParameterError(f"guards: a guard ring guards a primitive of another family ({', '.join(families)}), "
                              f"not a ring")
-    if family not in families:
-        raise ParameterError(f"guards: family {family!r} is not one of {', '.join(families)}")
-    module, params_class = FAMILIES[family]
-    unknown = set(values) - {field.name for field in dataclasses.fields(params_class)}
-    if unknown:
-        raise ParameterError(f"guards: unknown parameters {', '.join(sorted(unknown))} of {family}")
-    return family, module, params_class(**values)
+    module, inner_params = params_of(family, values, "guards", families=families)
+    return family, module, inner_params
 
 
 def global_nets(params):

@@ -1,0 +1,2 @@
+[bias]
+iref_ua = 1.25

@@ -1,0 +1,4 @@
+kit = "nokit"
+
+[bias]
+iref_ua = 1.25
