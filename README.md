@@ -28,6 +28,19 @@ designs/sizes/sky130.toml. `make capacitors` runs the capacitor matching study o
 `make rings KIT=sky130` (or `KIT=sg13g2`) checks that every guard ring of a built sweep is closed on its tap,
 contacts and metal and has its kind, and fails naming the cell, the ring and the place of each break.
 
+`python -m ostprim --help`, and `--help` after each of its commands (`primitives`, `check`, `slice`),
+describes every option.
+
+On this 8-core machine `make test` takes about 1.5 minutes (1714 passed and 2 strict xfails), and
+`make demo` about 4 minutes (both sweeps built in about 2 s, then `signoff run` of each). On
+2 cores, as CI runs, the sign-off of the two sweeps takes about 3.5 minutes and the whole of
+`.ci/run`, with the column slice, about 30 minutes.
+
+The suite holds two strict xfails, which are listed misses and do not fail it:
+`tests/test_patterns.py::test_feasible_common_centroid_is_given[A3,B3,C1]` and `[A3,B3,C3]`. Both
+count sets have a common centroid that needs a row that is not mirrored, and `common_centroid`
+draws mirror-symmetric rows only, so it refuses them.
+
 ## Tools
 
 | tool | use |
@@ -47,6 +60,113 @@ Every package named by the specification is served by PyPI, so none is replaced.
 The last line of a `signoff run` is its verdict. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the open list, signoff/pending, which holds
 every unmet figure and every part of the specification not built yet.
+
+## Sweep file
+
+A sweep is a TOML file of `[[cell]]` tables, one a cell, and `[[array]]` tables, each a row of
+abutted copies of a cell. A table or key of any other name is refused.
+
+| key | table | meaning |
+|---|---|---|
+| name | cell, array | the cell's name, a plain identifier that is unique in the sweep (files NAME.gds and NAME.spice) |
+| family | cell | switch, diff_pair, current_mirror, cap_array, logic or guard_ring |
+| parameters | cell | every parameter of the family (table below), each once |
+| of | array | the cell of the sweep to abut |
+| count | array | the number of columns, at least 2 |
+
+Every parameter of the family must be given, except `pitch_um`, which takes the slice's column
+pitch of 10 um. A parameter left out, or one that the family does not have, is refused naming the
+cell. The parameter classes keep the defaults below for use from Python (`SwitchParams()` and so
+on); a sweep or sizes file never takes them.
+
+| family | parameters | defaults in Python |
+|---|---|---|
+| switch | kind, w, l, pitch_um | nmos, 0.84, 0.15, 10 |
+| diff_pair | kind, w, l, fingers, pattern, pitch_um | nmos, 2.3, 0.35, 4, common_centroid, 10 |
+| current_mirror | kind, w, l, input_units, output_units, pitch_um | nmos, 2.0, 0.5, 1, 2, 10 |
+| cap_array | unit_um, counts, pitch_um | 3.5, [4, 4], 10 |
+| logic | kind, wn, wp, l, pitch_um | latch, 0.42, 0.84, 0.15, 10 |
+| guard_ring | kind, guards, pitch_um | ptap, none, 10 |
+
+A guard ring's `guards` is an inline table of the guarded primitive's family and all its
+parameters, for example `guards = { family = "switch", kind = "nmos", w = 0.84, l = 0.15, pitch_um = 5.0 }`.
+Lengths are in um. The sizes file of the slice (designs/sizes/KIT.toml) takes the same tables, one
+per instance, and names its kit at the top (`kit = "sky130"`).
+
+## Signing off a cell of one's own
+
+The files of this example are in tests/cases/own_cell. A sweep of one transmission-gate sample
+switch (sweep.toml):
+
+```toml
+[[cell]]
+name = "sample_tg"
+family = "switch"
+kind = "tg"
+w = 1.2
+l = 0.3
+pitch_um = 10.0
+```
+
+A bench (sample_tg.sp) instantiates the cell by name with the ports in its subcircuit's order
+(A Y GN GP DN DP VDD VSS), feeds it from `{vdd}` and prints its figure as `name = value`:
+
+```
+transmission-gate sample switch, pedestal on a 100 fF hold capacitor
+.param vsample = 0.6
+Vss vss 0 0
+Vdd vdd 0 {vdd}
+Vin a 0 {vsample}
+Vgn gn 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+Vgp gp 0 pwl(0 0 20n 0 21n {vdd})
+Vdn dn 0 pwl(0 0 20n 0 21n {vdd})
+Vdp dp 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+Xswitch a y gn gp dn dp vdd vss sample_tg
+Chold y 0 100f
+.tran 10p 60n
+.meas tran before find v(y) at = 19n
+.meas tran after find v(y) at = 50n
+.meas tran pedestal_mv param = '1000 * abs(after - before)'
+.end
+```
+
+The configuration (sample_tg.toml) names the kit, the corners, the cell's files, the bench and
+the rows:
+
+```toml
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.5
+temp = 27
+# ss and ff corners alike, with res and cap
+
+[library]
+cells = ["sample_tg"]
+layout = "build/own_cell/{cell}.gds"
+schematic = "build/own_cell/{cell}.spice"
+
+[[bench]]
+name = "hold"
+deck = "tests/cases/own_cell/sample_tg.sp"
+
+[[spec]]
+name = "pedestal"
+figure = "hold.pedestal_mv"
+max = 2
+unit = "mV"
+```
+
+```
+python -m ostprim primitives --kit sky130 --sweep tests/cases/own_cell/sweep.toml --out build/own_cell
+signoff run tests/cases/own_cell/sample_tg.toml
+```
+
+The run checks DRC, LVS and extraction of the cell and simulates the bench on the extracted
+netlist at every corner. Its last line is SIGNOFF PASS only when all of it passed.
 
 ## Primitives
 
