@@ -228,10 +228,11 @@ class Sg13g2(Kit):
 
     # MIM UNIT
     # cap_cmim from the cmim PCell: Metal5 plate, MIM, Vmim up to a TopMetal1 top plate.
-    # The PCell's TopMetal1 sits 0.11 um inside the MIM, so a unit under 1.86 um would
-    # draw it under TM1.a.
+    # The PCell sizes its TopMetal1 to the Vmim array (0.42 um past it), not to the MIM, so
+    # the top plate is read from each size it draws. Its inset into the MIM runs from
+    # -0.06 um to 0.565 um over the unit range.
     mim_model = "cap_cmim"
-    least_unit = round(RULES["tm1_width"] + 0.22, 3)
+    least_unit = 1.86  # the range's start; a TM1.a plate would fit inside the MIM from 1.64 um
     mim_layers = dict(plate="met5", top="topmet1", down_via="via4", lane="met4", bus_via="via3", bus="met3",
                       short_via="topvia1")
     down_via_size = RULES["via_size"]
@@ -239,7 +240,7 @@ class Sg13g2(Kit):
     plate_margin = (RULES["m5_mim_enclosure"],) * 4
     plate_gap = RULES["mn_wide_space"]
     plate_via_enclosure = RULES["mn_via_enclosure_one"]
-    top_inset = 0.11
+    top_width = RULES["tm1_width"]
     top_space = RULES["tm1_space"]
     lane_width = RULES["via_size"] + 2 * RULES["mn_via_enclosure"]
     lane_pitch = lane_width + RULES["mn_space"]
@@ -250,38 +251,62 @@ class Sg13g2(Kit):
     short_via_size = RULES["topvia1_size"]
     short_via_space = RULES["m5_mim_enclosure"]  # short via to the dummy's MIM
     short_top_enclosure = RULES["tm1_topvia1_enclosure"]
-    plate_edge = 0.12  # half the wide Metal5 space; the MIM then keeps 0.72 um and TopMetal1 0.83 um
+    plate_edge = 0.12  # half the wide Metal5 space; the MIM then keeps 0.72 um from the cell edge
 
     def capacitor_line(self, name, top, bottom, w, l):
         return f"{name} {top} {bottom} {self.mim_model} w={w:g}u l={l:g}u"
 
-    def mim_unit(self, block, x, y, size):
-        """One cmim PCell unit with its MIM's lower-left corner at (x, y); returns its
-        top-plate box."""
+    def cmim_shapes(self, size):
+        """Boxes of the cmim PCell at one size by layer, relative to the MIM's lower-left
+        corner, drawn once a size."""
         key = ("cmim", size)
-        if key not in self.pcells:
-            params = {"w": f"{size:.4f}u", "l": f"{size:.4f}u"}
-            cell = self.scratch.create_cell("cmim", PCELL_LIBRARY, params)
-            if cell is None:
-                raise KitError(f"sg13g2: the {PCELL_LIBRARY} library has no cmim PCell")
-            shapes = {}
-            for name in ("met5", "mim", "vmim", "topmet1"):
-                index = self.scratch.find_layer(*LAYERS[name])
-                boxes = []
-                if index is not None:
-                    for shape in cell.shapes(index).each():
-                        box = shape.bbox()
-                        boxes.append(tuple(round(v * self.scratch.dbu, 6)
-                                           for v in (box.left, box.bottom, box.right, box.top)))
-                shapes[name] = sorted(set(boxes))
-            self.scratch.delete_cell(cell.cell_index())
-            drawn = shapes["mim"][0] if len(shapes["mim"]) == 1 else None
-            if drawn is None or max(abs(a - b) for a, b in zip(drawn, (0.0, 0.0, size, size))) > 1e-6 \
-                    or not shapes["vmim"]:
-                raise KitError(f"sg13g2: the cmim PCell drew an unexpected unit at {size} um")
-            self.pcells[key] = shapes
+        if key in self.pcells:
+            return self.pcells[key]
+        params = {"w": f"{size:.4f}u", "l": f"{size:.4f}u"}
+        cell = self.scratch.create_cell("cmim", PCELL_LIBRARY, params)
+        if cell is None:
+            raise KitError(f"sg13g2: the {PCELL_LIBRARY} library has no cmim PCell")
+        shapes = {}
+        for name in ("met5", "mim", "vmim", "topmet1"):
+            index = self.scratch.find_layer(*LAYERS[name])
+            boxes = []
+            if index is not None:
+                for shape in cell.shapes(index).each():
+                    box = shape.bbox()
+                    boxes.append(tuple(round(v * self.scratch.dbu, 6)
+                                       for v in (box.left, box.bottom, box.right, box.top)))
+            shapes[name] = sorted(set(boxes))
+        self.scratch.delete_cell(cell.cell_index())
+        drawn = shapes["mim"][0] if len(shapes["mim"]) == 1 else None
+        if drawn is None or max(abs(a - b) for a, b in zip(drawn, (0.0, 0.0, size, size))) > 1e-6 \
+                or not shapes["vmim"] or len(shapes["topmet1"]) != 1:
+            raise KitError(f"sg13g2: the cmim PCell drew an unexpected unit at {size} um")
+        self.pcells[key] = shapes
+        return shapes
+
+    def top_box(self, size):
+        """The TopMetal1 box that the cmim PCell draws at one size, relative to the MIM."""
+        return self.cmim_shapes(size)["topmet1"][0]
+
+    def top_plate(self, size):
+        """Top plate of one unit in the array, relative to the MIM: the PCell's TopMetal1,
+        widened about its centre to TM1.a in each direction where the PCell draws it narrower.
+
+        Under 2.40 um the PCell holds one Vmim and draws its TopMetal1 1.26 um wide, so
+        there the array's mesh sets the plate."""
+        plate = list(self.top_box(size))
+        for low, high in ((0, 2), (1, 3)):
+            if plate[high] - plate[low] < self.top_width - 1e-9:
+                centre = (plate[low] + plate[high]) / 2
+                plate[low] = self.snap(centre - self.top_width / 2)
+                plate[high] = self.snap(plate[low] + self.top_width)
+        return tuple(plate)
+
+    def mim_unit(self, block, x, y, size):
+        """One cmim PCell unit with its MIM's lower-left corner at (x, y); returns the
+        PCell's TopMetal1 box."""
         top = None
-        for name, boxes in self.pcells[key].items():
+        for name, boxes in self.cmim_shapes(size).items():
             for x1, y1, x2, y2 in boxes:
                 drawn = block.box(name, x + x1, y + y1, x + x2, y + y2)
                 if name == "topmet1":

@@ -55,11 +55,31 @@ def check(kit, params):
 
 # GEOMETRY
 
+def top_plate(kit, unit):
+    """Top-plate box of one unit relative to its cap's lower-left corner. A kit that places
+    a PCell reads it from what the PCell draws; one that draws its unit from layers gives
+    the inset of its top plate."""
+    if hasattr(kit, "top_plate"):
+        return kit.top_plate(unit)
+    inset = kit.top_inset
+    return (inset, inset, unit - inset, unit - inset)
+
+
+def reach(kit, unit):
+    """How far the slot of one unit reaches past its cap on the left, bottom, right and
+    top: half the plate gap past the plate, and half the top-metal space past the top
+    plate, whichever is further."""
+    plate = kit.plate_margin
+    top = top_plate(kit, unit)
+    past_top = (-top[0], -top[1], top[2] - unit, top[3] - unit)
+    return tuple(max(margin + kit.plate_gap / 2, beyond + kit.top_space / 2) for margin, beyond in zip(plate, past_top))
+
+
 def slots(kit, unit):
-    """Width and height of the slot of one unit, its plate centred with half the plate gap
-    on every side."""
-    left, bottom, right, top = kit.plate_margin
-    return (kit.snap(unit + left + right + kit.plate_gap), kit.snap(unit + bottom + top + kit.plate_gap))
+    """Width and height of the slot of one unit, so that both the plates and the top plates
+    of neighbouring units keep their spacing."""
+    left, bottom, right, top = reach(kit, unit)
+    return (kit.snap(unit + left + right), kit.snap(unit + bottom + top))
 
 
 def rows(kit, params):
@@ -85,9 +105,9 @@ def build(kit, params, name="cap_array"):
     unit = params.unit_um
     slot_x, slot_y = slots(kit, unit)
     left, bottom, right, top = kit.plate_margin
-    inset = kit.top_inset
-    if slot_x - (unit - 2 * inset) < kit.top_space - 1e-9 or slot_y - (unit - 2 * inset) < kit.top_space - 1e-9:
-        raise KitError(f"{kit.name}: the unit slot leaves the top plates under their spacing")
+    top_left, top_bottom, top_right, top_top = top_plate(kit, unit)
+    if min(unit / 2 - top_left, top_right - unit / 2) < kit.short_via_size / 2 + kit.short_top_enclosure - 1e-9:
+        raise KitError(f"{kit.name}: the top plate of a {unit:g} um unit does not enclose the dummy's short via")
     per_row = len(folded[0])
     block = Block(kit, name)
     nets = NAMES[:len(params.counts)]
@@ -103,7 +123,7 @@ def build(kit, params, name="cap_array"):
 
     # PLACES
     x_start = kit.snap((params.pitch_um - per_row * slot_x) / 2)
-    cap_x = [kit.snap(x_start + c * slot_x + kit.plate_gap / 2 + left) for c in range(per_row)]
+    cap_x = [kit.snap(x_start + c * slot_x + reach(kit, unit)[0]) for c in range(per_row)]
     bus_base = 0.3
     bus_y = [kit.snap(bus_base + kit.bus_height / 2 + i * kit.bus_pitch) for i in range(len(nets))]
     short_extra = kit.short_via_space + kit.short_via_size + kit.short_top_enclosure
@@ -144,23 +164,24 @@ def build(kit, params, name="cap_array"):
         block.port(net, layers["bus"], (EDGE_INSET, low, EDGE_INSET + edge, high))
 
     # SHARED TOP PLATE
-    # A bar over every column and one over every row, so each unit sees the same mesh.
+    # A bar over every column and one over every row, each as wide as the unit's top
+    # plate, so each unit sees the same mesh.
     first, last = cap_y[1], cap_y[len(folded)]
     for x in cap_x:
-        block.box(layers["top"], x + inset, first + inset, x + unit - inset, last + unit - inset)
+        block.box(layers["top"], x + top_left, first + top_bottom, x + top_right, last + top_top)
     for r in range(len(folded)):
         y = cap_y[r + 1]
-        block.box(layers["top"], cap_x[0] + inset, y + inset, cap_x[-1] + unit - inset, y + unit - inset)
-    pin = min(unit - 2 * inset, 1.0)
-    block.port(SHARED, layers["top"], (cap_x[0] + inset, last + unit - inset - pin, cap_x[0] + inset + pin,
-                                       last + unit - inset))
+        block.box(layers["top"], cap_x[0] + top_left, y + top_bottom, cap_x[-1] + top_right, y + top_top)
+    pin = min(top_right - top_left, 1.0)
+    block.port(SHARED, layers["top"], (cap_x[0] + top_left, last + top_top - pin, cap_x[0] + top_left + pin,
+                                       last + top_top))
 
     # DUMMY ROWS
     # Each end row is on VSS, its top plate shorted to its plate on the outer side.
     for j, outward in ((0, -1), (count_rows - 1, 1)):
         y = cap_y[j]
         plate_low, plate_high = y - bottom, y + unit + top
-        top_low, top_high = y + inset, y + unit - inset
+        top_low, top_high = y + top_bottom, y + top_top
         via_low = via_high = None
         if outward < 0:
             via_high = y - kit.short_via_space
@@ -178,7 +199,7 @@ def build(kit, params, name="cap_array"):
             block.box(layers["short_via"], centre - kit.short_via_size / 2, via_low, centre + kit.short_via_size / 2,
                       via_high)
         block.box(layers["plate"], 0, plate_low, params.pitch_um, plate_high)
-        block.box(layers["top"], cap_x[0] + inset, top_low, cap_x[-1] + unit - inset, top_high)
+        block.box(layers["top"], cap_x[0] + top_left, top_low, cap_x[-1] + top_right, top_high)
         pin_high = min(plate_high, plate_low + 1.0)
         block.port("VSS", layers["plate"], (0, plate_low, 2 * kit.bus_height, pin_high))
         block.port("VSS", layers["plate"], (params.pitch_um - 2 * kit.bus_height, plate_low, params.pitch_um,
