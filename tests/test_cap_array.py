@@ -16,10 +16,13 @@ from support import folder_listing, sweep_path
 
 
 def sweep_caps():
+    """Every sweep cell that holds MIM units: the arrays, the rings around them, and their
+    abutted columns."""
     cases = []
     for kit_name in kits.KITS:
         points, arrays = read(str(sweep_path(kit_name)))
-        names = [point["name"] for point in points if point.get("family") == "cap_array"]
+        names = [point["name"] for point in points if point.get("family") == "cap_array"
+                 or (point.get("family") == "guard_ring" and (point.get("guards") or {}).get("family") == "cap_array")]
         names += [array["name"] for array in arrays if array["of"] in names]
         cases += [(kit_name, name) for name in names]
     return cases

@@ -197,6 +197,8 @@ def test_every_ring_of_the_sweep_guards_a_block_of_its_polarity(kit_name, kind):
     assert len(points) >= 4
     for name, params in points:
         family, _, inner = guard_ring.guarded(params)
+        if family == "cap_array":
+            continue  # MIM units have no polarity, so either ring may guard them
         assert family != "guard_ring" and inner.kind == POLARITY[kind], name
     assert guard_ring.PITCH_RANGE[1] in {params.pitch_um for _, params in points}
 

@@ -12,7 +12,7 @@ from readback import (_gate_size, compare, layer_stack, read_gds, read_gds_devic
 from support import read_toml, sweep_names, sweep_path
 from test_cap_array import sweep_caps
 
-# MIM arrays are read back by their own suite, whose reader follows the plates.
+# MIM arrays, alone or in a ring, are read back by their own suite, whose reader follows the plates.
 CAP_CELLS = {(kit_name, name) for kit_name, name in sweep_caps()}
 SWEEP_CELLS = [(kit_name, name) for kit_name in kits.KITS for name in sweep_names(kit_name)
                if (kit_name, name) not in CAP_CELLS]
