@@ -407,8 +407,8 @@ the reference array once, and the reference array has the same counts on both ki
 Hand estimate. On SKY130 the model widens each side by 0.15 um at tt and gives 2 fF/um2, so a unit
 of 3.5 um is 3.65 x 3.65 x 2 = 26.6 fF and a capacitor of four is 106.6 fF. With the 6.32 fF that
 the extraction puts from A to T that is 112.9 fF, and the deck reads 112.90 fF. On SG13G2 the
-model gives 1.5 fF/um2 and 0.04 fF/um of edge, 18.9 fF a unit and 75.7 fF a capacitor, 77.6 fF
-with the 1.81 fF of wiring, against 77.55 fF simulated.
+model gives 1.5 fF/um2 and 0.04 fF/um of edge, 18.9 fF a unit and 75.7 fF a capacitor, 77.4 fF
+with the 1.66 fF of wiring, against 77.40 fF simulated.
 
 The table comes from the ``signoff run`` of each configuration on 2026-12-23.
 
@@ -423,23 +423,23 @@ The table comes from the ``signoff run`` of each configuration on 2026-12-23.
    * - tt
      - 112.899, 112.901 fF
      - 0.0018
-     - 77.555, 77.555 fF
-     - 0.0006
+     - 77.404, 77.405 fF
+     - 0.0004
    * - ss
      - 131.422, 131.425 fF
      - 0.0015
-     - 84.905, 84.905 fF
-     - 0.0005
+     - 84.754, 84.755 fF
+     - 0.0003
    * - ff
      - 96.302, 96.304 fF
      - 0.0021
-     - 70.205, 70.205 fF
-     - 0.0006
+     - 70.054, 70.055 fF
+     - 0.0004
    * - ss_85c
      - 131.422, 131.425 fF
      - 0.0015
-     - 84.923, 84.923 fF
-     - 0.0005
+     - 84.772, 84.773 fF
+     - 0.0003
 
 The limit is 0.2 %. The error of the reference array is a hundred times smaller, because its two
 halves mirror each other. The random mismatch of the units is not in this row, and the capacitor

@@ -79,7 +79,9 @@ installed with the kit. The SG13G2 rules are from the SG13G2 Layout Rules, secti
 (Metal(n), for Metal5), 5.21 (TopVia1), 5.22 (TopMetal1) and 6.11 (MIM). The SKY130 gap keeps
 the met3 plates at capm.2b. The SG13G2 gap keeps the Metal5 plates at Mn.e (plates wider than
 0.39 um), and the TopMetal1 top plates must sit at least 0.10 um inside each MIM to keep TM1.b
-(1.64 um) across the gap.
+(1.64 um) across the gap. The cmim PCell draws its TopMetal1 closer to the MIM edge, or past it,
+for units in five bands (Primitives, section Unit-capacitor array), and there the array widens
+the slot.
 
 The SG13G2 Process Specification, section 2.12, lists a matching coefficient KCMIM in nm, but its
 value field is empty in the copy installed with the kit. The model's 1 % um therefore cannot be
@@ -210,7 +212,10 @@ dummy, so every gap lies between plates of two nets. The band height is the numb
 which leaves half a gap at each end.
 
 ``band.py`` tries every n for which the side is at least the least unit and keeps the least height
-(then the least capacitance). At 85 C both kits take two units across:
+(then the least capacitance). It takes the slot of each side from the project's array and stops
+if the top plate makes it wider than the side and its gap, because such units would not tile the
+pitch. The sides of this table (1.85, 1.89, 3.52, 3.56, 8.52 and 8.56 um) all lie outside the
+SG13G2 bands. At 85 C both kits take two units across:
 
 .. list-table:: Least band at 10 um pitch, ``band.py``
    :header-rows: 1

@@ -90,7 +90,7 @@ First review
        0.153 % on the SKY130 combined library, which the sign-off loads, and to 1.010 % on the
        kit's original library, which is where the 1.08 % came from. SG13G2 gives 0.352 %. The
        systematic ratio of the array is the cap_ratio row, 0.0015 to 0.0021 % on SKY130 and
-       0.0005 to 0.0006 % on SG13G2 in ``signoff run`` of each configuration. The slice takes
+       0.0003 to 0.0004 % on SG13G2 in ``signoff run`` of each configuration. The slice takes
        two capacitors of six units on one array, so the ratio only tilts its line. Its gain error
        is 0.007 to 0.030 % nominal and at most 0.19 % over 40 samples at each corner on the
        SKY130 schematic, against the 1 % stretch row (Offset budget).

@@ -392,7 +392,8 @@ on the outer side of each end row and tied to VSS, which runs on the plate metal
 and joins at the level above.
 
 Each unit sits in a slot that keeps the plates of two nets apart by the kit's rule, half of it to
-every side.
+every side, and the top plates of two units apart by the top metal's spacing, half of it to every
+side. The wider of the two sets the slot.
 
 .. list-table::
    :header-rows: 1
@@ -406,12 +407,36 @@ every side.
    * - plates of two nets
      - 1.2 um, so met3 keeps 1.34 um from unrelated capm (capm.11)
      - 0.24 um (Mn.e)
+   * - top plate
+     - met4, equal to capm
+     - TopMetal1 as the PCell draws it, at least 1.64 um wide (TM1.a)
+   * - top plates of two units
+     - 0.4 um (met4.5b)
+     - 1.64 um (TM1.b)
    * - slot beside the cap
      - 1.48 um across, 1.745 um along the column
-     - 1.44 um both ways
+     - 1.44 um both ways, more in the TopMetal1 bands below
    * - least unit
      - 1 um (capm.1)
-     - 1.86 um, because the PCell's TopMetal1 sits 0.11 um inside the MIM (TM1.a)
+     - 1.86 um
+
+On SG13G2 the cmim PCell sizes its TopMetal1 to its Vmim array, 0.42 um past the outer cuts on a
+1.26 um cut pitch, and not to the MIM. Its inset into the MIM therefore changes with the unit,
+from 0.06 um outside the MIM to 0.565 um inside. The kit reads the TopMetal1 box from the PCell at
+every size, and the array takes it as the unit's top plate:
+
+- Under 2.40 um the PCell places one Vmim and draws TopMetal1 1.26 um wide, under TM1.a. The plate
+  is then widened to 1.64 um about the same centre, which is 0.11 um inside the MIM at the least
+  unit.
+- In five bands of the range the TopMetal1 sits less than 0.1 um inside the MIM or reaches past
+  it, and the plate and 1.64 um, not the Metal5, set the slot. The bands are 2.40 to
+  2.71 um, 3.66 to 3.97 um, 4.92 to 5.23 um, 6.18 to 6.49 um and 7.44 to 7.75 um, 160 of the 615
+  unit sizes. A 2.40 um unit takes a slot of 4.16 um instead of 3.84 um, and one at the end of a
+  band 0.01 um more than its plates need.
+
+The PCell no longer bounds the least unit. A 1.64 um plate fits inside the MIM of a unit down to
+1.64 um, and the plates set the slot down to 1.84 um. The range keeps its least unit of 1.86 um,
+which the sweep signs off.
 
 Routing to the shared node is the same for every unit:
 
@@ -421,12 +446,13 @@ Routing to the shared node is the same for every unit:
   row. The lanes end on one bus a capacitor below the band (met1 or Metal3) with a pin at its
   left end.
 - T is a mesh on the top metal, one bar over every column of active units and one over every
-  active row, so every unit has the same top metal about it. The lanes pass under T only where
-  the column bars cross the gaps between rows, and there every lane crosses alike.
+  active row, so every unit has the same top metal about it. Every bar is as wide as the unit's
+  top plate and lies within it, so the mesh makes no notch at a unit. The lanes pass under T only
+  where the column bars cross the gaps between rows, and there every lane crosses alike.
 
 In the reference array the left half mirrors onto the right half with A and B exchanged, so the
 couplings of A and B to T agree. Extracted (``signoff extract`` on 2026-12-23), A to T is 6.319 fF
-and B to T 6.321 fF on SKY130, and 1.8147 fF and 1.8152 fF on SG13G2. With unequal counts the
+and B to T 6.321 fF on SKY130, and 1.6643 fF and 1.6646 fF on SG13G2. With unequal counts the
 lanes do not scale with the counts (one lane a column per capacitor), so the lane coupling to T
 adds a ratio error that no row of the specification measures. ``cap_array_four`` draws such an
 array.
@@ -436,6 +462,74 @@ The unit runs from the least unit to 8 um on a 0.01 um step, each count from 1 t
 ``pitch_um``, and a unit too narrow for the lanes of its column is refused naming ``unit_um``.
 ``cap_array_ref`` is two capacitors of four 3.5 um units at 10 um, two units a row, 32.5 um tall on
 SKY130 and 33.2 um on SG13G2.
+
+The SG13G2 sweep holds one unit of each TopMetal1 band as an array and inside a guard ring, three
+abutted columns of ``cap_array_band366`` at a pitch of two slots, and two points of a random draw
+of 40 points a kit that drew band units. With the TopMetal1 taken 0.11 um inside the MIM at every size,
+those two points failed TM1.b with 46 and 12 markers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit, counts, pitch
+     - TopMetal1 inset into the MIM
+     - slot
+   * - ``cap_array_band240``
+     - 2.4 um, 4 and 4, 10 um
+     - -0.06 um
+     - 4.16 um
+   * - ``cap_array_band366``
+     - 3.66 um, 2 and 2, 10.84 um
+     - -0.06 um
+     - 5.42 um
+   * - ``cap_array_band523``
+     - 5.23 um, 2, 2 and 2, 20 um
+     - 0.095 um
+     - 6.68 um
+   * - ``cap_array_band633``
+     - 6.33 um, 2 and 2, 15.88 um
+     - 0.015 um
+     - 7.94 um
+   * - ``cap_array_band744``
+     - 7.44 um, 2 and 2, 18.4 um
+     - -0.06 um
+     - 9.2 um
+   * - ``cap_array_random_d``
+     - 3.67 um, 14, 1 and 8, 17.5 um
+     - -0.055 um
+     - 5.42 um
+
+A negative inset is TopMetal1 past the MIM edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - kind and pitch
+     - guards
+   * - ``guard_ring_p_band240``
+     - ptap, 10.76 um
+     - 2.4 um units, 2 and 4, at 9 um
+   * - ``guard_ring_n_band366``
+     - nwell, 13.14 um
+     - 3.66 um units, 2 and 2, at 10 um
+   * - ``guard_ring_p_band523``
+     - ptap, 9.76 um
+     - 5.23 um units, 1 and 2, at 8 um
+   * - ``guard_ring_n_band633``
+     - nwell, 11.14 um
+     - 6.33 um units, 1 and 2, at 8 um
+   * - ``guard_ring_p_band744``
+     - ptap, 12 um
+     - 7.44 um units, 2 and 1, at 10 um
+   * - ``guard_ring_random_e``
+     - ptap, 12.75 um
+     - 2.6 um units, 2 and 4, at 6.68 um
+
+Around an array VSS stays in pieces that the level above joins, the dummy plates at both ends and,
+in a p-tap ring, the ring itself. Every cell of both tables and the abutted columns passed DRC,
+LVS and extraction in ``signoff run signoff/primitives_sg13g2.toml`` on 2026-12-23.
 
 Current mirror
 --------------

@@ -40,5 +40,7 @@ sg13g2:
 	cd $(BUILD)/$@ && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) sg13g2_ratio.sp > ratio.log 2>&1
 	$(PYTHON) matching.py $@ $(BUILD)/$@/ratio.log
 
+# The band table checks each unit's slot against the array's own, so it loads the project
+# and the SG13G2 PCells.
 band:
-	$(PYTHON) band.py
+	PDK_ROOT=$(PDK_ROOT) PYTHONPATH=$(abspath ../../src) $(PYTHON) band.py

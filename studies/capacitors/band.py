@@ -3,6 +3,8 @@ import math
 import sys
 
 from mim import KITS
+from ostprim import kits as product_kits
+from ostprim.primitives import cap_array
 
 BOLTZMANN = 1.380649e-23
 NOISE_LIMIT_V = 400e-6
@@ -49,12 +51,22 @@ def pattern(units_across, rows):
     return grid
 
 
-def candidates(kit, capacitance):
+def check_slot(product, kit, unit):
+    """The array's slot across the column must be the unit and its gap, so that the units
+    tile the pitch. On SG13G2 the PCell's TopMetal1 can set a wider slot."""
+    slot, _ = cap_array.slots(product, unit)
+    if slot > unit + kit.gap_um + 1e-9:
+        raise SystemExit(f"band.py: a {unit:.3f} um unit on {kit.name} takes a slot of {slot:.3f} um in the array, "
+                         f"over the {unit + kit.gap_um:.3f} um of its gap; its top plate sets the slot")
+
+
+def candidates(kit, capacitance, product):
     across = 1
     while True:
         unit = kit.snap_down(PITCH_UM / across - kit.gap_um)
         if unit < kit.least_unit_um:
             return
+        check_slot(product, kit, unit)
         unit_c = kit.capacitance(unit, unit)
         units = math.ceil(capacitance / unit_c - 1e-9)
         while units % 2 or (2 * units) % across:
@@ -74,6 +86,7 @@ def main():
 
     chosen = []
     for kit in KITS.values():
+        product = product_kits.load(kit.name)
         print()
         print(f"{kit.name} {kit.device}: unit gap {kit.gap_um:.2f} um ({kit.gap_rules}), "
               f"least unit {kit.least_unit_um:.2f} um ({kit.least_unit_rules})")
@@ -84,7 +97,7 @@ def main():
         print(f"  {'temp':>5} {'across':>6} {'unit um':>8} {'unit fF':>8} {'units':>6} {'C fF':>7} "
               f"{'rows':>5} {'band um':>8} {'ratio sigma %':>14}")
         for temperature in TEMPERATURES_C:
-            options = list(candidates(kit, least_capacitance(temperature)))
+            options = list(candidates(kit, least_capacitance(temperature), product))
             best = min(options, key=lambda option: (round(option["height"], 6), option["total_c"]))
             for option in options:
                 mark = "  <" if option is best else ""
