@@ -214,8 +214,8 @@ which leaves half a gap at each end.
 ``band.py`` tries every n for which the side is at least the least unit and keeps the least height
 (then the least capacitance). It takes the slot of each side from the project's array and stops
 if the top plate makes it wider than the side and its gap, because such units would not tile the
-pitch. The sides of this table (1.85, 1.89, 3.52, 3.56, 8.52 and 8.56 um) all lie outside the
-SG13G2 bands. At 85 C both kits take two units across:
+pitch. The SG13G2 sides of this table (1.89, 3.56 and 8.56 um) lie outside the bands. At 85 C
+both kits take two units across:
 
 .. list-table:: Least band at 10 um pitch, ``band.py``
    :header-rows: 1
