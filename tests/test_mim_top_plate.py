@@ -149,7 +149,7 @@ def test_unit_without_a_vmim_is_refused(sg13g2):
 
 def test_kit_of_drawn_units_keeps_its_top_inset():
     sky130 = kits.load("sky130")
-    assert cap_array.top_plate(sky130, 3.0) == (0.0, 0.0, 3.0, 3.0)
+    assert sky130.top_plate(3.0) == (0.0, 0.0, 3.0, 3.0)
 
 
 @pytest.mark.parametrize("left, right, refused", [(0.625, 0.63, True), (0.63, 0.625, True), (0.63, 0.63, False)])

@@ -92,6 +92,13 @@ class Kit:
     def device_line(self, name, kind, d, g, s, b, w, l):
         raise NotImplementedError
 
+    # MIM UNIT
+    top_inset = 0.0  # top plate inside the MIM, all round
+
+    def top_plate(self, size):
+        """Top plate of one MIM unit relative to its lower-left corner."""
+        return (self.top_inset, self.top_inset, size - self.top_inset, size - self.top_inset)
+
     # GUARD RING
     ring_band = None  # width of the tap band
     ring_cut_rules = ()  # layer, size, space and tap enclosure of each cut row

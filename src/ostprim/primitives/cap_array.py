@@ -55,22 +55,12 @@ def check(kit, params):
 
 # GEOMETRY
 
-def top_plate(kit, unit):
-    """Top-plate box of one unit relative to its cap's lower-left corner. A kit that places
-    a PCell reads it from what the PCell draws; one that draws its unit from layers gives
-    the inset of its top plate."""
-    if hasattr(kit, "top_plate"):
-        return kit.top_plate(unit)
-    inset = kit.top_inset
-    return (inset, inset, unit - inset, unit - inset)
-
-
 def reach(kit, unit):
     """How far the slot of one unit reaches past its cap on the left, bottom, right and
     top: half the plate gap past the plate, and half the top-metal space past the top
     plate, whichever is further."""
     plate = kit.plate_margin
-    top = top_plate(kit, unit)
+    top = kit.top_plate(unit)
     past_top = (-top[0], -top[1], top[2] - unit, top[3] - unit)
     return tuple(max(margin + kit.plate_gap / 2, beyond + kit.top_space / 2) for margin, beyond in zip(plate, past_top))
 
@@ -105,7 +95,7 @@ def build(kit, params, name="cap_array"):
     unit = params.unit_um
     slot_x, slot_y = slots(kit, unit)
     left, bottom, right, top = kit.plate_margin
-    top_left, top_bottom, top_right, top_top = top_plate(kit, unit)
+    top_left, top_bottom, top_right, top_top = kit.top_plate(unit)
     if min(unit / 2 - top_left, top_right - unit / 2) < kit.short_via_size / 2 + kit.short_top_enclosure - 1e-9:
         raise KitError(f"{kit.name}: the top plate of a {unit:g} um unit does not enclose the dummy's short via")
     per_row = len(folded[0])
