@@ -434,3 +434,105 @@ def side_centroids(devices):
         places.setdefault(device.gate, []).append((device.x, device.y))
     return {gate: (round(sum(x for x, _ in found) / len(found), 4), round(sum(y for _, y in found) / len(found), 4))
             for gate, found in sorted(places.items())}
+
+
+# RISER CROSSINGS
+
+Riser = namedtuple("Riser", "net x bottom crossed")  # crossed: nets of the shapes passed, lowest first
+
+
+def riser_crossings(path, kit, key=None):
+    """Every piece of a labelled net on the kit's riser metal, with the nets of the shapes
+    on another layer (the track metal unless key names one) that it passes over or under."""
+    key = key or kit.track_layer
+    layout, cell, netlist, regions, names = _extract(path, kit)
+    dbu = layout.dbu
+    for name in (kit.riser_layer, key):
+        if name not in regions:
+            raise ValueError(f"the read-back of {kit.name} does not connect {name}")
+    crossed_shapes, risers = [], []
+    for net in netlist.netlist().top_circuit().each_net():
+        labels = sorted(names.get(net.cluster_id, ()))
+        shapes = netlist.shapes_of_net(net, regions[key], True).merged()
+        pieces = netlist.shapes_of_net(net, regions[kit.riser_layer], True).merged()
+        if len(labels) > 1:
+            raise ValueError(f"a net of {path} is labelled {', '.join(labels)}")
+        if not labels:
+            if not shapes.is_empty():
+                raise ValueError(f"{key} at {shapes.bbox()} in {path} is on a net with no label")
+            continue
+        crossed_shapes += [(labels[0], polygon) for polygon in shapes.each()]
+        risers += [(labels[0], polygon) for polygon in pieces.each()]
+    found = []
+    for net, polygon in risers:
+        region = db.Region(polygon)
+        passed = sorted((shape.bbox().center().y, other) for other, shape in crossed_shapes
+                        if other != net and not (region & db.Region(shape)).is_empty())
+        box = polygon.bbox()
+        found.append(Riser(net, round(box.center().x * dbu, 4), round(box.bottom * dbu, 4),
+                           tuple(other for _, other in passed)))
+    return sorted(found, key=lambda riser: (riser.bottom, riser.x, riser.net))
+
+
+def drain_crossing_faults(risers, sides=("A", "B")):
+    """Drain risers that cross gate nets otherwise than the others, empty when every drain
+    riser of every side crosses its own gate and the other side's gates equally often."""
+    gates = {"G" + side for side in sides}
+    kinds, problems = {}, []
+    for riser in risers:
+        if riser.net not in {"D" + side for side in sides}:
+            continue
+        own = "G" + riser.net[1:]
+        kind = (sum(net == own for net in riser.crossed), sum(net in gates - {own} for net in riser.crossed))
+        kinds.setdefault(kind, []).append(riser)
+    for side in sides:
+        if not any(riser.net == "D" + side for found in kinds.values() for riser in found):
+            problems.append(f"no drain riser of {side}")
+    if len(kinds) > 1:
+        for (own, other), found in sorted(kinds.items()):
+            places = ", ".join(f"{riser.net} at x {riser.x:g} y {riser.bottom:g}" for riser in found)
+            problems.append(f"{own} own and {other} other gate crossings: {places}")
+    return problems
+
+
+def least_spaces(path, kit, key, pairs):
+    """Least distance in um between the shapes of two labelled nets on one layer, for each
+    pair of nets; a net without such shapes fails."""
+    layout, cell, netlist, regions, names = _extract(path, kit)
+    if key not in regions:
+        raise ValueError(f"the read-back of {kit.name} does not connect {key}")
+    boxes = {}
+    for net in netlist.netlist().top_circuit().each_net():
+        for label in names.get(net.cluster_id, ()):
+            shapes = netlist.shapes_of_net(net, regions[key], True).merged()
+            boxes[label] = [polygon.bbox() for polygon in shapes.each()]
+    spaces = {}
+    for first, second in pairs:
+        for net in (first, second):
+            if not boxes.get(net):
+                raise ValueError(f"net {net} has no {key} in {path}")
+        spaces[(first, second)] = round(min(_box_distance(a, b) for a in boxes[first] for b in boxes[second])
+                                        * layout.dbu, 4)
+    return spaces
+
+
+def _box_distance(a, b):
+    dx = max(a.left - b.right, b.left - a.right, 0)
+    dy = max(a.bottom - b.top, b.bottom - a.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def track_nets(path, kit):
+    """Net of every track of a cell, lowest first, from the shapes on the track metal."""
+    layout, cell, netlist, regions, names = _extract(path, kit)
+    found = []
+    for net in netlist.netlist().top_circuit().each_net():
+        labels = sorted(names.get(net.cluster_id, ()))
+        shapes = netlist.shapes_of_net(net, regions[kit.track_layer], True).merged()
+        if shapes.is_empty():
+            continue
+        if len(labels) != 1:
+            raise ValueError(f"{kit.track_layer} at {shapes.bbox()} in {path} is on a net labelled "
+                             f"{', '.join(labels) or 'nothing'}")
+        found += [(polygon.bbox().center().y, polygon.bbox().center().x, labels[0]) for polygon in shapes.each()]
+    return [net for _, _, net in sorted(found)]

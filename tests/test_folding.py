@@ -11,7 +11,8 @@ from ostprim.geometry import (PatternError, Probes, centroid_2d, common_centroid
 from ostprim.kits.base import ParameterError
 from ostprim.primitives import diff_pair, switch
 
-from readback import layer_stack, net_area_um2, read_gds_devices, read_spice_devices, side_centroids, side_summary
+from readback import (layer_stack, net_area_um2, read_gds_devices, read_spice_devices, side_centroids, side_summary,
+                      track_nets)
 
 UNEQUAL = [{"A": 2, "B": 4}, {"A": 1, "B": 4, "C": 2}, {"A": 6, "B": 2}]
 
@@ -209,6 +210,18 @@ def test_folded_pair_routes_both_sides_alike(kit, tmp_path, name):
         areas = net_area_um2(gds, kit, key)
         for a, b in (("DA", "DB"), ("GA", "GB")):
             assert areas[a] == pytest.approx(areas[b], rel=0.01), (key, a, areas[a], b, areas[b])
+
+
+@pytest.mark.parametrize("name", ["cc8_two_rows", "cc8_four_rows"])
+def test_upper_tiers_read_back_in_the_exchanged_track_order(kit, tmp_path, name):
+    params = FOLDED_PAIRS[name]
+    gds, spice = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"
+    diff_pair.generate(kit, params, str(gds), str(spice), name)
+    exchange = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA"}
+    lower = diff_pair.tracks(params.kind)
+    upper = [exchange.get(net, net) for net in lower]
+    half = (EXPECTED_ROWS[name] + 1) // 2
+    assert track_nets(gds, kit) == lower * half + upper * (EXPECTED_ROWS[name] - half)
 
 
 def test_routing_check_sees_sides_apart(kit, tmp_path):

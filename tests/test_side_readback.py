@@ -6,9 +6,21 @@ import pytest
 from ostprim import kits
 from ostprim.primitives import diff_pair, switch
 
-from readback import layer_stack, read_gds_devices, read_spice_devices, side_centroids, side_summary
+from readback import (Riser, drain_crossing_faults, layer_stack, least_spaces, read_gds_devices, read_spice_devices,
+                      riser_crossings, side_centroids, side_summary)
 
 PAIR_SIZE = ((2.3, 0.35),)
+PAIRS = {
+    "pair_cc": diff_pair.DiffPairParams(),
+    "pair_id": diff_pair.DiffPairParams(pattern="interdigitated"),
+    "pair_p_cc": diff_pair.DiffPairParams(kind="pmos", w=1.0, l=0.5, fingers=4, pitch_um=12.0),
+    "pair_p_id": diff_pair.DiffPairParams(kind="pmos", w=0.6, l=0.8, fingers=6, pattern="interdigitated", pitch_um=20.0),
+    "folded_n_cc8": diff_pair.DiffPairParams(fingers=8),
+    "folded_n_id8": diff_pair.DiffPairParams(fingers=8, pattern="interdigitated"),
+    "folded_p_cc8": diff_pair.DiffPairParams(kind="pmos", w=1.0, l=0.2, fingers=8, pitch_um=6.5),
+    "folded_p_id8": diff_pair.DiffPairParams(kind="pmos", w=5.0, l=0.15, fingers=8, pattern="interdigitated",
+                                             pitch_um=6.5),
+}
 
 
 @pytest.fixture(scope="module", params=kits.KITS)
@@ -16,11 +28,8 @@ def kit_cells(request, tmp_path_factory):
     """Each kit with its pairs and transmission gate, built once a module."""
     kit = kits.load(request.param)
     folder = tmp_path_factory.mktemp(f"side_readback_{kit.name}")
-    points = {
-        "pair_cc": (diff_pair, diff_pair.DiffPairParams()),
-        "pair_id": (diff_pair, diff_pair.DiffPairParams(pattern="interdigitated")),
-        "switch_tg": (switch, switch.SwitchParams(kind="tg")),
-    }
+    points = {name: (diff_pair, params) for name, params in PAIRS.items()}
+    points["switch_tg"] = (switch, switch.SwitchParams(kind="tg"))
     built = {}
     for name, (module, params) in points.items():
         gds, spice = folder / f"{name}.gds", folder / f"{name}.spice"
@@ -103,6 +112,91 @@ def test_transmission_gate_gate_nets(kit, cells):
     assert polarity == {"GN": "n", "DN": "n", "GP": "p", "DP": "p"}
 
 
+# DRAIN RISERS
+
+OLD_ORDER = ["body", "GA", "DA", "S", "DB", "GB", "body"]  # the order before the gates went below the drains
+SPLIT_ORDER = ["body", "GA", "body", "DA", "S", "DB", "body", "GB", "body"]
+EXPECTED_ROWS = {"pair_cc": 1, "pair_id": 1, "pair_p_cc": 1, "pair_p_id": 1, "folded_n_cc8": 2, "folded_n_id8": 2,
+                 "folded_p_cc8": 4, "folded_p_id8": 4}
+
+
+def drain_tiers(risers):
+    return sorted({riser.bottom for riser in risers if riser.net in ("DA", "DB")})
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_drain_risers_cross_the_same_gate_tracks(kit, cells, name):
+    assert len(diff_pair.rows(kit, PAIRS[name])) == EXPECTED_ROWS[name]
+    risers = riser_crossings(cells[name][0], kit)
+    assert len(drain_tiers(risers)) == EXPECTED_ROWS[name]
+    assert drain_crossing_faults(risers) == []
+
+    # EVERY ROW HOLDS BOTH SIDES, SO EVERY DRAIN RISER CROSSES BOTH GATES
+    for riser in risers:
+        if riser.net in ("DA", "DB"):
+            assert sorted(net for net in riser.crossed if net in ("GA", "GB")) == ["GA", "GB"], riser
+
+
+@pytest.mark.parametrize("order", [OLD_ORDER, SPLIT_ORDER], ids=["old", "split"])
+@pytest.mark.parametrize("name", ["pair_cc", "folded_p_cc8"])
+def test_planted_track_order_is_caught(kit, tmp_path, monkeypatch, order, name):
+    monkeypatch.setattr(diff_pair, "tracks", lambda kind: [diff_pair.body(kind) if net == "body" else net
+                                                            for net in order])
+    gds, spice = tmp_path / "planted.gds", tmp_path / "planted.spice"
+    diff_pair.generate(kit, PAIRS[name], str(gds), str(spice), "planted")
+    problems = drain_crossing_faults(riser_crossings(gds, kit))
+    assert any("0 own and 1 other" in problem for problem in problems), problems
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's row draws each gate strap from its first gate to its riser right "
+                                       "of the row, so the first drain column of a row crosses its own strap alone")
+def test_drain_risers_cross_the_same_gate_straps(kit, cells):
+    risers = riser_crossings(cells["pair_cc"][0], kit, layer_stack(kit)["landing"])
+    assert drain_crossing_faults(risers) == []
+
+
+@pytest.mark.parametrize("name", ["folded_n_cc8", "folded_p_id8"])
+def test_mirrored_tiers_put_each_strap_as_near_the_drains(kit, cells, name):
+    spaces = least_spaces(cells[name][0], kit, layer_stack(kit)["landing"], [("DA", "GB"), ("DB", "GA")])
+    assert spaces[("DA", "GB")] == spaces[("DB", "GA")]
+
+
+@pytest.mark.xfail(strict=True, reason="one row has one strap next to the columns, GA, so the DB columns lie nearer "
+                                       "GA than the DA columns lie to GB; only the mirrored tiers of a folded pair "
+                                       "balance it")
+def test_one_row_puts_each_strap_as_near_the_drains(kit, cells):
+    spaces = least_spaces(cells["pair_cc"][0], kit, layer_stack(kit)["landing"], [("DA", "GB"), ("DB", "GA")])
+    assert spaces[("DA", "GB")] == spaces[("DB", "GA")]
+
+
+def riser(net, *crossed):
+    return Riser(net, 1.0, 2.0, crossed)
+
+
+def test_drain_crossings_equal_on_both_sides_pass():
+    risers = [riser("DA", "VSS", "GA", "GB"), riser("DB", "VSS", "GA", "GB", "DA", "S"), riser("S", "GA")]
+    assert drain_crossing_faults(risers) == []
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["a_first", "b_first"])
+def test_drain_crossing_of_the_other_gate_alone_is_caught(reverse):
+    risers = [riser("DA", "VSS", "GA"), riser("DB", "VSS", "GA", "DA")]
+    problems = drain_crossing_faults(risers[::-1] if reverse else risers)
+    assert problems == ["0 own and 1 other gate crossings: DB at x 1 y 2", "1 own and 0 other gate crossings: DA at x 1 y 2"]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["a_first", "b_first"])
+def test_one_more_gate_crossing_is_caught(reverse):
+    risers = [riser("DA", "GA", "GB"), riser("DB", "GA", "GB", "GA")]
+    problems = drain_crossing_faults(risers[::-1] if reverse else risers)
+    assert problems == ["1 own and 1 other gate crossings: DA at x 1 y 2", "1 own and 2 other gate crossings: DB at x 1 y 2"]
+
+
+def test_pair_without_drain_risers_of_a_side_fails():
+    assert drain_crossing_faults([riser("DA", "GA", "GB"), riser("GB", "GA")]) == ["no drain riser of B"]
+    assert drain_crossing_faults([]) == ["no drain riser of A", "no drain riser of B"]
+
+
 # FAILING INPUTS
 
 def test_missing_gds_raises(kit, tmp_path):
@@ -166,3 +260,33 @@ def test_netlist_without_kit_model_raises(kit, cells, tmp_path):
 def test_missing_netlist_raises(kit, tmp_path):
     with pytest.raises(FileNotFoundError):
         read_spice_devices(tmp_path / "absent.spice", kit)
+
+
+def test_riser_crossings_of_a_missing_layout_fail(kit, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        riser_crossings(tmp_path / "absent.gds", kit)
+
+
+def test_riser_crossings_of_a_garbled_layout_fail(kit, tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(131).randbytes(4096))
+    with pytest.raises(ValueError):
+        riser_crossings(path, kit)
+
+
+def test_unlabelled_track_fails_the_crossings(kit, cells, tmp_path):
+    def remove_labels(layout, cell):
+        shapes = cell.shapes(layer_of(layout, kit, kit.track_layer + "_label"))
+        labels = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "S"]
+        assert labels
+        for shape in labels:
+            shapes.erase(shape)
+
+    path = perturbed(cells["pair_cc"][0], tmp_path / "unlabelled.gds", remove_labels)
+    with pytest.raises(ValueError, match="no label"):
+        riser_crossings(path, kit)
+
+
+def test_least_space_of_a_net_without_shapes_fails(kit, cells):
+    with pytest.raises(ValueError, match="net GN has no"):
+        least_spaces(cells["pair_cc"][0], kit, layer_stack(kit)["landing"], [("DA", "GN")])

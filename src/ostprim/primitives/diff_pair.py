@@ -50,10 +50,11 @@ def ports(kind):
 def tracks(kind):
     """Track order of a tier, bottom to top.
 
-    The order is mirrored about S, with the body at both ends, so that DA and DB have
-    the same neighbours on their own side (GA and GB) and S between them. In port order
-    DB lay beside GA and coupled to it about ten times more than DA to GB."""
-    return [body(kind), "GA", "DA", "S", "DB", "GB", body(kind)]
+    Both gate tracks lie below both drain tracks, so that every drain riser crosses GA
+    and GB once each and no drain riser crosses a gate track that the other side's
+    don't. A body track screens the gates from the drains, and the drains keep S
+    between them with the body on their other side."""
+    return [body(kind), "GA", "GB", body(kind), "DA", "S", "DB", body(kind)]
 
 
 def units(params):
