@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import kits, sweep
+from . import couplings, kits, sweep
 from .column import netlist
 from .checks import CHECKS
 from .kits.base import KitError, ParameterError
@@ -24,7 +24,23 @@ def main(argv=None):
     column.add_argument("--description", required=True)
     column.add_argument("--sizes", required=True)
     column.add_argument("--out", required=True)
+    coupled = commands.add_parser("couplings", help="capacitance between ports of extracted netlists")
+    coupled.add_argument("netlists", nargs="+")
+    coupled.add_argument("--pairs", required=True, help="ports joined by a dash, comma-separated (DA-GB,DB-GA)")
     args = parser.parse_args(argv)
+
+    if args.command == "couplings":
+        try:
+            pairs = couplings.parse_pairs(args.pairs)
+            rows = couplings.table(args.netlists, pairs)
+        except couplings.CouplingError as error:
+            print(f"ostprim: {error}", file=sys.stderr)
+            return 2
+        width = max(len(name) for name, _ in rows)
+        print(f"{'cell':{width}s} " + " ".join(f"{first + '-' + second:>8s}" for first, second in pairs) + "  (fF)")
+        for name, values in rows:
+            print(f"{name:{width}s} " + " ".join(f"{value:8.3f}" for value in values))
+        return 0
 
     if args.command == "check":
         return CHECKS[args.name].run(args.kit, args.sweep, args.build, sys.stdout, sys.stderr)

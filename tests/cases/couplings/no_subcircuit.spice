@@ -1,0 +1,2 @@
+* no subcircuit
+R1 a b 1
