@@ -66,3 +66,11 @@ def test_command_prints_a_row_for_each_netlist(capsys):
 def test_command_fails_on_a_garbled_netlist(capsys):
     assert main(["couplings", str(CASES / "couplings" / "garbled_value.spice"), "--pairs", "DA-GB"]) == 2
     assert "is not a capacitance" in capsys.readouterr().err
+
+
+def test_substrate_node_is_read_only_when_named():
+    path = CASES / "couplings" / "substrate.spice"
+    with pytest.raises(couplings.CouplingError, match="node untied_substrate belongs to no port"):
+        couplings.read(path)
+    _, totals = couplings.read(path, others=["untied_substrate"])
+    assert totals == {("DA", "GB"): pytest.approx(0.02), ("DA", "untied_substrate"): pytest.approx(0.03)}

@@ -27,12 +27,13 @@ def main(argv=None):
     coupled = commands.add_parser("couplings", help="capacitance between ports of extracted netlists")
     coupled.add_argument("netlists", nargs="+")
     coupled.add_argument("--pairs", required=True, help="ports joined by a dash, comma-separated (DA-GB,DB-GA)")
+    coupled.add_argument("--other", action="append", default=[], help="a node that is no port, such as the substrate")
     args = parser.parse_args(argv)
 
     if args.command == "couplings":
         try:
             pairs = couplings.parse_pairs(args.pairs)
-            rows = couplings.table(args.netlists, pairs)
+            rows = couplings.table(args.netlists, pairs, args.other)
         except couplings.CouplingError as error:
             print(f"ostprim: {error}", file=sys.stderr)
             return 2

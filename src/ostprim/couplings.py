@@ -43,12 +43,13 @@ def net_of(node, ports):
     return None
 
 
-def read(path):
+def read(path, others=()):
     """Subcircuit name and the capacitance in fF between every two ports of the one
     subcircuit of an extracted netlist, keyed by the sorted pair of ports.
 
-    Every capacitor must join two ports or their pieces. A capacitor between pieces of
-    one port is not a coupling and is left out."""
+    Every capacitor must join two ports or their pieces, or nodes named in others (such
+    as the substrate of a cell without a ground port). A capacitor between pieces of one
+    port is not a coupling and is left out."""
     if not os.path.isfile(path):
         raise CouplingError(f"the netlist {path} does not exist")
     with open(path) as handle:
@@ -63,7 +64,8 @@ def read(path):
                 raise CouplingError(f"{place}: a second subcircuit")
             if len(tokens) < 3:
                 raise CouplingError(f"{place}: a subcircuit without ports")
-            name, ports, inside = tokens[1], [token for token in tokens[2:] if "=" not in token], True
+            name, inside = tokens[1], True
+            ports = [token for token in tokens[2:] if "=" not in token] + list(others)
             continue
         if keyword == ".ends":
             inside = False
@@ -92,12 +94,12 @@ def coupling(totals, first, second):
     return totals.get(tuple(sorted((first, second))), 0.0)
 
 
-def table(paths, pairs):
+def table(paths, pairs, others=()):
     """One row for each netlist: the cell and its couplings in fF for each pair of ports,
     which every netlist must have."""
     rows = []
     for path in paths:
-        name, totals = read(path)
+        name, totals = read(path, others)
         ports = {port for key in totals for port in key}
         for pair in pairs:
             missing = [port for port in pair if port not in ports]
