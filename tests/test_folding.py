@@ -269,3 +269,47 @@ def test_spines_span_the_whole_stack(kit):
     spans = {(shape.bbox().bottom, shape.bbox().top)
              for shape in block.cell.shapes(block.layer(kit.spine_layer)).each()}
     assert len(spans) == 1
+
+
+def spine_xs(block, kit):
+    return sorted(round((shape.bbox().left + shape.bbox().right) / 2 * block.layout.dbu, 4)
+                  for shape in block.cell.shapes(block.layer(kit.spine_layer)).each())
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["left", "right"])
+def test_spine_centre_moves_to_the_edge_room_and_not_a_grid_step_past(kit, side):
+    groups, nets = spine_groups(3)
+    pitch = 10.0
+    slack = round((pitch - 2 * kit.column_track_inset - (2 * kit.spine_pitch + kit.spine_width)) / 2, 6)
+    centred = Block(kit, "centred")
+    draw_spines(centred, groups, pitch, nets)
+    edge, past = Block(kit, "edge"), Block(kit, "past")
+    draw_spines(edge, groups, pitch, nets, pitch / 2 + side * slack)
+    draw_spines(past, groups, pitch, nets, pitch / 2 + side * (slack + kit.grid))
+    shift = kit.snap(side * slack)
+    assert spine_xs(edge, kit) == [round(x + shift, 4) for x in spine_xs(centred, kit)]
+    assert spine_xs(past, kit) == spine_xs(edge, kit)
+    half = kit.spine_width / 2
+    xs = spine_xs(past, kit)
+    assert xs[0] - half >= kit.column_track_inset - 1e-9 and xs[-1] + half <= pitch - kit.column_track_inset + 1e-9
+
+
+@pytest.mark.parametrize("name", ["cc8_two_rows", "cc8_four_rows"])
+def test_pair_spines_are_centred_on_the_middle_column(kit, name):
+    params = FOLDED_PAIRS[name]
+    block = diff_pair.build(kit, params, name)
+    xs = spine_xs(block, kit)
+    assert len(xs) == 7
+    assert [round(a + b - 2 * xs[3], 4) for a, b in zip(xs, xs[::-1])] == [0.0] * 7
+    assert xs[3] == pytest.approx(row_centre(block), abs=kit.grid / 2)
+    assert xs[3] != pytest.approx(params.pitch_um / 2, abs=kit.grid / 2)
+
+
+def row_centre(block):
+    """Mean gate centre of the lowest row, which is its middle source column."""
+    poly = db.Region(block.cell.shapes(block.layer("poly")))
+    diff = db.Region(block.cell.shapes(block.layer("diff"))).merged()
+    boxes = [polygon.bbox() for polygon in (poly & diff).merged().each()]
+    bottom = min(box.bottom for box in boxes)
+    gates = [box.center().x for box in boxes if box.bottom == bottom]
+    return round(sum(gates) / len(gates) * block.layout.dbu, 4)

@@ -1,3 +1,4 @@
+import math
 from collections import Counter
 
 from .block import Block
@@ -205,9 +206,10 @@ def draw_tracks(block, groups, pitch_um, height, global_nets, internal=()):
                         block.port(net, kit.track_layer, (inset, low, inset + edge, high))
 
 
-def draw_spines(block, groups, pitch_um, order):
+def draw_spines(block, groups, pitch_um, order, centre=None):
     """Spine for every net on tracks of two or more groups, with a via on each of its
-    tracks, centred across the cell in the given order (a net may appear twice).
+    tracks, in the given order (a net may appear twice), centred across the cell or on
+    centre as nearly as the room between the column track insets allows.
 
     Every spine runs from the lowest track of the stack to the highest, so that nets
     placed alike in mirrored tiers get spines of the same length."""
@@ -228,22 +230,28 @@ def draw_spines(block, groups, pitch_um, order):
     if need > room + 1e-9:
         raise ParameterError(f"{len(spines)} spines need {need:.3f} um, over the {room:.3f} um "
                              f"that the pitch_um of {pitch_um} leaves")
+    offset = 0.0
+    if centre is not None:
+        slack = math.floor(round((room - need) / 2 / kit.grid, 6)) * kit.grid
+        offset = max(-slack, min(slack, kit.snap(centre - pitch_um / 2)))
     via, half = kit.spine_via_size / 2, kit.spine_width / 2
     low = min(min(centres) for centres in present.values())
     high = max(max(centres) for centres in present.values())
     for index, net in enumerate(spines):
-        x = kit.snap(pitch_um / 2 + (index - (len(spines) - 1) / 2) * kit.spine_pitch)
+        x = kit.snap(pitch_um / 2 + offset + (index - (len(spines) - 1) / 2) * kit.spine_pitch)
         block.box(kit.spine_layer, x - half, low - kit.spine_end, x + half, high + kit.spine_end)
         for y in present[net]:
             block.box(kit.spine_via, x - via, y - via, x + via, y + via)
 
 
-def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), probes=None, internal=()):
+def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), probes=None, internal=(),
+                spine_centre=None):
     """Stack tiers of rows along the column, each with its own track group above it.
 
     tiers: (row specs, track nets) per tier, bottom first. A single tier keeps the
     plain track pitch; a stack uses tracks that hold a spine via and joins each net's
-    tracks across groups with a spine. Returns the rows of each tier."""
+    tracks across groups with a spine. spine_centre: a function of the placed rows
+    that gives the x to centre the spines on. Returns the rows of each tier."""
     kit = block.kit
     probes = probes or Probes(kit)
     for specs, _ in tiers:
@@ -274,6 +282,6 @@ def place_stack(block, tiers, pitch_um, margin, global_nets, spine_order=(), pro
         well_top = max(wells) if wells else None
         bottom = top + kit.tier_gap
     draw_tracks(block, groups, pitch_um, height, global_nets, internal)
-    draw_spines(block, groups, pitch_um, spine_order)
+    draw_spines(block, groups, pitch_um, spine_order, spine_centre(placed) if spine_centre else None)
     block.box("boundary", 0, 0, pitch_um, top + margin)
     return placed

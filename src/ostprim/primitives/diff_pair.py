@@ -110,6 +110,14 @@ def rows(kit, params, probes=None):
                          f"over the pitch_um of {params.pitch_um}")
 
 
+def column_centre(placed):
+    """Middle of the source and drain columns, where the spines are centred. The gate
+    risers right of each row put it left of the pitch's middle, and spines centred on
+    the pitch lay nearer the DA columns of the upper tiers than the DB columns."""
+    columns = placed[0][0].columns
+    return sum((column.box[0] + column.box[2]) / 2 for column in (columns[0], columns[-1])) / 2
+
+
 def build(kit, params, name="diff_pair"):
     check(kit, params)
     tie = body(params.kind)
@@ -130,7 +138,7 @@ def build(kit, params, name="diff_pair"):
         tiers.append(([spec], [net for net in order if net in nets]))
     block = Block(kit, name)
     place_stack(block, tiers, params.pitch_um, kit.edge_margin, GLOBAL_NETS,
-                spine_order=[tie, "GA", "DA", "S", "DB", "GB", tie], probes=probes)
+                spine_order=[tie, "GA", "DA", "S", "DB", "GB", tie], probes=probes, spine_centre=column_centre)
     for spec in specs:
         for k, gate in enumerate(spec["gates"]):
             block.device(spec["kind"], spec["columns"][k + 1], gate, spec["columns"][k], tie, params.w, params.l)
