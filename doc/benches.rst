@@ -160,6 +160,119 @@ to 100 mV in 20 uV steps. The offset is the differential input at which the two 
 equal. ``vos_abs_uv`` is its magnitude in uV, and ``offset_mv`` its signed value in mV, which the
 mismatch row reads over its samples.
 
+Track order and couplings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair's tracks run the body, GA, GB, the body, DA, S, DB and the body from the bottom, so every
+drain riser crosses GA and GB once each (Primitives, section Diff pair). In the order before (the
+body, GA, DA, S, DB, GB and the body) the DB risers crossed the GA track and the DA risers crossed
+no gate track of B. A drain coupling to the other side's gate is a differential error of the
+comparator's input pair, so both couplings should be equal.
+
+The couplings below come from one ``signoff extract`` run for each kit on 2026-12-23, with wire
+resistance (``parasitics = "rc"``). A scratch configuration lists the sweep's cells as they were
+before the change and as they are now, under the names ``diff_pair_ref_before``,
+``diff_pair_ref_after``, ``diff_pair_n_cc8_before`` and ``diff_pair_n_cc8_after``.
+``python -m ostprim couplings NETLIST... --pairs DA-GB,DB-GA,DA-GA,DB-GB`` sums the capacitors
+between the nets of the extracted netlists. ``vos_abs_uv`` is the deck's figure at tt from
+``signoff sim CONFIG diff_pair`` on the same day, with each cell built under the name
+``diff_pair_ref`` in a configuration of its own. For ``diff_pair_ref`` after the change it equals
+the figure of the sign-off run in section Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - layout
+     - DA to GB
+     - DB to GA
+     - DA to GA
+     - DB to GB
+     - vos_abs_uv at tt
+   * - SKY130
+     - diff_pair_ref
+     - before
+     - 0.072 fF
+     - 0.141 fF
+     - 1.446 fF
+     - 1.421 fF
+     - 7.16
+   * - SKY130
+     - diff_pair_ref
+     - after
+     - 0.096 fF
+     - 0.141 fF
+     - 0.385 fF
+     - 0.370 fF
+     - 7.23
+   * - SG13G2
+     - diff_pair_ref
+     - before
+     - 0.033 fF
+     - 0.142 fF
+     - 2.382 fF
+     - 2.297 fF
+     - 3.11
+   * - SG13G2
+     - diff_pair_ref
+     - after
+     - 0.045 fF
+     - 0.141 fF
+     - 0.319 fF
+     - 0.238 fF
+     - 3.17
+   * - SKY130
+     - diff_pair_n_cc8
+     - before
+     - 0.360 fF
+     - 0.333 fF
+     - 4.155 fF
+     - 4.133 fF
+     - 0.375
+   * - SKY130
+     - diff_pair_n_cc8
+     - after
+     - 0.351 fF
+     - 0.350 fF
+     - 2.110 fF
+     - 2.111 fF
+     - 0.347
+   * - SG13G2
+     - diff_pair_n_cc8
+     - before
+     - 0.216 fF
+     - 0.218 fF
+     - 7.181 fF
+     - 7.170 fF
+     - 0.407
+   * - SG13G2
+     - diff_pair_n_cc8
+     - after
+     - 0.237 fF
+     - 0.237 fF
+     - 3.259 fF
+     - 3.259 fF
+     - 0.376
+
+- The folded pair now couples DA to GB and DB to GA within 0.001 fF on both kits, and DA to GA
+  and DB to GB as closely. Its spines are now centred on the middle column of its rows as well
+  (Primitives, section Folding). With the new tracks and the spines still centred on the
+  pitch, a probe extraction of the same day read 0.386 fF from DA to GB against 0.359 fF from DB
+  to GA on SKY130, the same difference as before the change.
+- Each drain couples to its own gate about a quarter as much as before on SKY130 and a seventh to
+  a tenth as much on SG13G2, because a body track lies between the gate tracks and the drain tracks.
+- In one row, DA to GB rose towards DB to GA, but DB to GA still leads by 0.045 fF on SKY130 and
+  0.096 fF on SG13G2. That part comes from the row's gate straps, which the tracks do not reach.
+  The GA strap lies below the GB strap, next to the top of every column, and each strap begins at
+  its own first gate, so the first drain column passes under the GA strap alone. Probe layouts of
+  the same day that ran the GB strap on to the left end of the row raised DA to GB by 0.030 fF on
+  SKY130 and 0.016 fF on SG13G2, which leaves 0.014 and 0.080 fF to the lower strap. Both are drawn
+  by the kit's row and stay open. The tests hold them as listed misses.
+- ``vos_abs_uv`` of the reference pair rose by 0.07 uV on SKY130 and 0.06 uV on SG13G2. The S track
+  now lies two tracks higher, so the source risers are longer. The offset still comes from the
+  source wiring (section Hand estimate).
+
 Hand estimate
 ~~~~~~~~~~~~~
 
@@ -194,7 +307,9 @@ port.
      - 24.5 uV
 
 The rises include 2.4 to 3.6 uV along the S track itself. The A sources average 18.5 uV and the
-B sources 24.4 uV. Side A sits 5.9 uV lower and conducts more.
+B sources 24.4 uV. Side A sits 5.9 uV lower and conducts more. The resistances are those of the
+layout before the gate tracks went below the drains. The S track now lies two tracks higher, and
+the offset moved by 0.07 uV (section Track order and couplings).
 
 ::
 
@@ -228,12 +343,11 @@ Three figures are gated by the specification. The others are printed for the sli
      - ``diff_pair.offset_mv``, sigma of 40 fixed-seed samples at tt
      - at most 5 mV
 
-The switch columns below come from ``signoff sim signoff/primitives_sky130.toml switch`` and the
-``vos_abs_uv`` column from ``signoff sim signoff/primitives_sky130.toml diff_pair``, both run on
-2026-12-23 on the extracted cells of ``make primitives`` from the same day, after the rows were
-centred in the pitch, the tap rails ran to the tap ends and the pair's tracks took their mirrored
-order (Primitives, section Diff pair). The ``signoff run`` of that day printed
-the same ratios and offsets.
+The columns below come from ``signoff run signoff/primitives_sky130.toml`` on 2026-12-23, which
+ended in SIGNOFF PASS, on the cells of ``make primitives`` from the same day. That run followed
+the change that put the pair's gate tracks below its drains and centred its spines on its columns
+(Primitives, section Diff pair). The switch figures are the same as before it, because the switch
+did not change.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +369,7 @@ the same ratios and offsets.
      - 0.143
      - -3.00
      - -0.009
-     - 7.16
+     - 7.23
    * - ss
      - +1.56
      - -14.19
@@ -264,7 +378,7 @@ the same ratios and offsets.
      - 0.119
      - -3.00
      - -0.002
-     - 7.17
+     - 7.24
    * - ff
      - +2.05
      - -14.79
@@ -273,7 +387,7 @@ the same ratios and offsets.
      - 0.162
      - -3.01
      - -0.055
-     - 7.15
+     - 7.22
    * - ss_85c
      - +1.58
      - -14.40
@@ -282,11 +396,10 @@ the same ratios and offsets.
      - 0.122
      - -2.99
      - -0.43
-     - 7.16
+     - 7.23
 
-The offset sigma over the 40 mismatch samples at tt is 3.86 mV, from the last
-``signoff run signoff/primitives_sky130.toml`` on 2026-12-23. The ``signoff sim`` of the pair on
-the same day printed the same sigma.
+The offset sigma over the 40 mismatch samples at tt is 3.86 mV, from the same run. It equals the
+sigma before the change, because mismatch comes from the devices, which did not change.
 
 Results on SG13G2
 -----------------
@@ -294,9 +407,8 @@ Results on SG13G2
 The same decks run on the SG13G2 sweep at 1.1 V. ``switch_ref`` there is an NMOS switch of W
 0.6 um and L 0.13 um with its dummy of 0.3 um, and ``diff_pair_ref`` has the SKY130 sizes (W 2.3 um,
 L 0.35 um, 4 fingers a side, common centroid), which fit one row at 10 um. The columns come from
-``signoff sim signoff/primitives_sg13g2.toml switch`` and ``... diff_pair``, run on 2026-12-23 on
-the extracted cells of ``make primitives KIT=sg13g2`` from the same day. The ``signoff run`` of
-that day printed the same ratios and offsets.
+``signoff run signoff/primitives_sg13g2.toml`` on 2026-12-23, which ended in SIGNOFF PASS, on the
+cells of ``make primitives KIT=sg13g2`` from the same day, after the same change of the pair.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +430,7 @@ that day printed the same ratios and offsets.
      - 0.070
      - -2.80
      - -1.28
-     - 3.11
+     - 3.17
    * - ss
      - +0.95
      - -14.17
@@ -327,7 +439,7 @@ that day printed the same ratios and offsets.
      - 0.068
      - -2.80
      - -0.06
-     - 3.10
+     - 3.17
    * - ff
      - +0.99
      - -14.49
@@ -336,7 +448,7 @@ that day printed the same ratios and offsets.
      - 0.076
      - -2.81
      - -9.24
-     - 3.10
+     - 3.17
    * - ss_85c
      - +0.95
      - -14.15
@@ -345,7 +457,7 @@ that day printed the same ratios and offsets.
      - 0.069
      - -2.80
      - -1.53
-     - 3.13
+     - 3.19
 
 The offset sigma over the 40 mismatch samples at tt is 2.42 mV. The fault run of the same
 ``signoff run`` deleted the dummy and read a ratio of 1 at every corner, so ``switch_dummy`` catches
@@ -362,9 +474,10 @@ Folded pair
 
 We ran the diff pair deck outside CI on a folded pair, the sweep's ``diff_pair_n_cc8`` (NMOS, W
 2.3 um, L 0.35 um, 8 fingers a side, common centroid), built under the name ``diff_pair_ref`` in a
-configuration of its own with wire resistance, and ran
-``signoff sim CONFIG diff_pair`` on 2026-12-23, after the pair's tracks took their mirrored order. At 10 um the pair folds into two rows, ``ABAB``
-over ``BABA`` in units of two fingers.
+configuration of its own with wire resistance. ``signoff sim CONFIG diff_pair`` ran on 2026-12-23
+at every corner, and with ``--corner tt --samples 40`` for the sigma, on the pair as it was before
+its gate tracks went below its drains and as it is now. At 10 um the pair folds into two rows,
+``ABAB`` over ``BABA`` in units of two fingers.
 
 .. list-table::
    :header-rows: 1
@@ -377,19 +490,29 @@ over ``BABA`` in units of two fingers.
    * - diff_pair_ref
      - 4
      - 1
-     - 7.15 to 7.17
+     - 7.22 to 7.24
      - 3.86 mV
-   * - diff_pair_n_cc8, folded
+   * - diff_pair_n_cc8, folded, before
      - 8
      - 2
      - 0.375
      - 2.79 mV
+   * - diff_pair_n_cc8, folded, now
+     - 8
+     - 2
+     - 0.347 to 0.348
+     - 2.37 mV
 
 The gate area doubles, so mismatch should fall by the square root of two, to 3.86 / 1.414 =
-2.73 mV, against the simulated 2.79 mV. Over 40 samples a sigma is known to about 11 %. The systematic offset of the reference pair comes from the
-two A fingers on the end source columns (section Diff pair, Hand estimate). In the folded pair each row has
-one A finger and one B finger on its end columns (``AABBAABB`` over ``BBAABBAA``), so the end
-columns no longer favour a side, and the rest is 0.37 uV.
+2.73 mV. Over 40 samples a sigma is known to about 11 %. The two folded sigmas differ by more
+than the layout can explain, because the extracted netlists list the devices in a different order
+(Magic numbers them by their place), so the fixed seeds draw a different set of samples for each.
+The present 2.37 mV lies 13 % below the estimate, a little more than the spread of a 40-sample
+sigma. The systematic offset of the
+reference pair comes from the two A fingers on the end source columns (section Diff pair, Hand
+estimate). In the folded pair each row has one A finger and one B finger on its end columns
+(``AABBAABB`` over ``BBAABBAA``), so the end columns no longer favour a side, and the rest is
+0.35 uV.
 
 One ngspice run of the switch deck takes 0.6 to 0.9 s. A run of the diff pair deck takes 5.9 to
 7.1 s, and 6.0 s on average for a mismatch sample, with the runs sharing 8 cores.

@@ -132,9 +132,10 @@ where a p row's well would come within the well spacing of the well below.
 - In a stack every track is 0.28 um tall at a pitch of 0.42 um, so that a via2 sits inside it
   (via2.4). A single tier keeps the 0.26 um track at 0.40 um.
 - A net with tracks in two or more groups is joined by a vertical met3 spine, 0.33 um wide at a
-  pitch of 0.63 um, with a via2 on each of its tracks. The spines are centred in the pitch in an
-  order the primitive gives, and every spine spans the whole stack, so that spines of nets placed
-  alike in mirrored tiers have the same length.
+  pitch of 0.63 um, with a via2 on each of its tracks. The spines are centred in the pitch, or on
+  a place the primitive gives as far as the column track insets allow, in an order the primitive
+  gives. Every spine spans the whole stack, so that spines of nets placed alike in mirrored tiers
+  have the same length.
 - A global net keeps its pins on both side edges at every track it has. A column net has one pin,
   on its highest track.
 
@@ -145,10 +146,16 @@ sequence is a palindrome, so the unit at row r and place c is the unit at row R-
 k-1-c. A and B then share one centroid in both directions, and with two rows the second row is the
 first one mirrored (``ABAB`` over ``BABA`` for 8 fingers a side). Every row has its own end dummies
 and tap. Rows in the upper half of the stack take their A and B straps and tracks in swapped
-order (the body, GB, DB, S, DA, GA and the body), so that both sides rise the same lengths and pass
-under the same tracks. The spines run body, GA, DA, S, DB, GB, body from the left, so the A and B spines
-mirror each other about the centre. An interdigitated pair folds serpentine, every second row
-reversed, which with an even number of rows puts A and B on one centroid across the row.
+order (the body, GB, GA, the body, DB, S, DA and the body), so that both sides rise the same
+lengths and pass under the same tracks. The spines run body, GA, DA, S, DB, GB, body from the
+left, so the A and B spines mirror each other about the middle spine. The spines are centred on
+the middle column of the rows, not on the pitch, because the gate risers right of each row
+put that column left of the pitch's middle. Spines centred on the pitch lay nearer the DA columns
+of the upper rows than the DB columns, and coupled DA to GB 0.027 fF more than DB to GA on the
+8-finger pair of SKY130. Where the spines fill the room between the column track insets, they
+stay as near that column as the room allows. An interdigitated pair folds serpentine, every
+second row reversed, which with an even number of rows puts A and B on one centroid across the
+row.
 
 A transmission gate that does not fit in one tier folds into its n unit with the tracks A VSS Y VSS
 GN DN and its p unit above with A VDD Y VDD GP DP VSS. A and Y cross on spines with a VSS spine
@@ -156,8 +163,8 @@ between them, and Y keeps its supply shields in both groups. An nmos or pmos swi
 and does not fold.
 
 Extracted couplings of two folded cells on SKY130, from ``signoff extract`` on 2026-12-23, against
-the same devices in one tier (the pair's rows are after its change of track order, section Diff
-pair):
+the same devices in one tier. The pair's rows come from the extraction in Primitive testbenches,
+section Diff pair, with the gate tracks below the drains and the spines on the middle column.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +184,15 @@ pair):
    * - pair, W 2.3 um, L 0.35 um, 8 fingers a side, at 10 um
      - DA to GA and DB to GB
      -
-     - 4.16 and 4.13 fF
+     - 2.11 and 2.11 fF
+   * - the same
+     - DA to GB and DB to GA
+     -
+     - 0.351 and 0.350 fF
    * - the same
      - DA to S and DB to S
      -
-     - 7.15 and 7.17 fF
+     - 7.69 and 7.69 fF
 
 Only a single unit with its dummies that is wider than the pitch is refused, naming ``pitch_um``.
 The least L that is refused on SKY130, for the largest W (the width does not depend on W):
@@ -312,12 +323,20 @@ and ``fingers`` counts the fingers of one side (2 to 8, even).
      - AABBBBAA
      - S DA S DB S DB S DA S
 
-The tracks of a tier run the body, GA, DA, S, DB, GB and the body again from the bottom. The order
-is mirrored about S, so DA and DB each lie between their own gate and the tail. The first pair ran
-its tracks in port order (DA DB GA GB S and the body), where DB lay beside GA. The reference pair
-then coupled DB to GA with 1.17 fF on SKY130 and 2.19 fF on SG13G2, and DA to GB with 0.12 and
-0.06 fF, a one-sided path from an output to the other input. Extracted couplings of the reference
-pair (``signoff extract`` on 2026-12-23, with wire resistance) in the mirrored order:
+The tracks of a tier run the body, GA, GB, the body, DA, S, DB and the body again from the bottom.
+Both gate tracks lie below both drain tracks, so every drain riser crosses GA and GB once each, and
+none crosses a gate track that the drain risers of the other side miss. A body track lies between
+the gates and the drains. DA and DB keep S between them and the body on their other side, so both
+have like neighbours.
+
+Two earlier orders coupled each output to the other input unequally. The first pair ran its tracks
+in port order (DA DB GA GB S and the body), where DB lay beside GA, and the reference pair coupled
+DB to GA with 1.17 fF on SKY130 and 2.19 fF on SG13G2, against 0.12 and 0.06 fF from DA to GB. The
+next order (the body, GA, DA, S, DB, GB and the body) mirrored the tracks about S, but the DB
+risers still crossed the GA track on their way up, while the DA risers crossed no gate track of B.
+
+Extracted couplings of the reference pair in the present order, with wire resistance, from the
+extraction of 2026-12-23 in Primitive testbenches, section Diff pair:
 
 .. list-table::
    :header-rows: 1
@@ -326,24 +345,41 @@ pair (``signoff extract`` on 2026-12-23, with wire resistance) in the mirrored o
      - SKY130
      - SG13G2
    * - DA to GA, DB to GB
-     - 1.45, 1.42 fF
-     - 2.38, 2.30 fF
+     - 0.385, 0.370 fF
+     - 0.319, 0.238 fF
    * - DA to GB, DB to GA
-     - 0.07, 0.14 fF
-     - 0.03, 0.14 fF
+     - 0.096, 0.141 fF
+     - 0.045, 0.141 fF
    * - DA to S, DB to S
-     - 2.92, 2.91 fF
-     - 4.17, 4.26 fF
+     - 3.15, 3.14 fF
+     - 4.44, 4.52 fF
    * - DA to the body, DB to the body
-     - 0.29, 0.36 fF
-     - 0.19, 0.24 fF
+     - 1.44, 1.52 fF
+     - 2.30, 2.36 fF
+   * - GA to S, GB to S
+     - 0.84, 0.61 fF
+     - 0.93, 0.36 fF
+   * - GA to GB
+     - 1.86 fF
+     - 3.67 fF
    * - DA to DB
-     - 0.06 fF
-     - 0.03 fF
+     - 0.062 fF
+     - 0.025 fF
 
-Each drain now couples to its own gate more than before (1.45 fF against 0.40 fF on SKY130), which
-the two sides share alike. On the 8-finger folded pair of SG13G2 the same couplings agree within
-1 % (DA to GA 7.18 fF and DB to GB 7.17 fF, DA to S 10.93 fF and DB to S 10.91 fF).
+Each drain couples to its own gate about a quarter as much as in the mirrored order on SKY130 (0.385
+fF against 1.45 fF) and a seventh to a tenth as much on SG13G2. It couples to the body more, because
+the body track lies beside both drain tracks. GA and GB now lie side by side, which raises their
+coupling from 0.79 fF to 1.86 fF on SKY130. That capacitance is one element across the inputs, so it
+loads both sides alike. A probe layout with a second body track between GA and GB (extracted with
+``signoff extract`` on 2026-12-23) kept it at 0.80 fF, at the cost of one more track a tier, and
+left the drain-to-gate couplings as they are.
+
+In one row DB still couples to GA more than DA to GB, and GA to S more than GB to S. The cause now
+lies in the row's gate straps, not in the tracks. The GA strap lies below the GB strap, next to the
+top of every column, and each strap begins at its own first gate, so the first drain column of the
+row (DA in both patterns) passes under the GA strap alone. Both are drawn by the kit's row. A folded
+pair swaps the straps in its upper tiers, and there DA to GB and DB to GA agree within 0.001 fF. The
+tests hold the one-row case as two listed misses.
 
 Columns alternate source and drain, with sources at both ends of the row, so two fingers of one
 device share every drain column. DA and DB have the same number of drain columns, so the pair's
