@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import kits, sweep
+from . import couplings, kits, sweep
 from .column import netlist
 from .checks import CHECKS
 from .kits.base import KitError, ParameterError
@@ -40,11 +40,31 @@ def command_line():
                         help="sizes of every instance for one kit (designs/sizes/KIT.toml)")
     column.add_argument("--out", required=True, metavar="FOLDER",
                         help="folder for the two netlists; both are replaced together or not at all")
+
+    coupled = commands.add_parser("couplings", help="capacitance between ports of extracted netlists",
+                                  description="Sum the extracted capacitors between pairs of ports of each netlist.")
+    coupled.add_argument("netlists", nargs="+", metavar="NETLIST", help="extracted netlists, one subcircuit each")
+    coupled.add_argument("--pairs", required=True, help="ports joined by a dash, comma-separated (DA-GB,DB-GA)")
+    coupled.add_argument("--other", action="append", default=[], metavar="NODE",
+                         help="a node that is no port, such as the substrate")
     return parser
 
 
 def main(argv=None):
     args = command_line().parse_args(argv)
+
+    if args.command == "couplings":
+        try:
+            pairs = couplings.parse_pairs(args.pairs)
+            rows = couplings.table(args.netlists, pairs, args.other)
+        except couplings.CouplingError as error:
+            print(f"ostprim: {error}", file=sys.stderr)
+            return 2
+        width = max(len(name) for name, _ in rows)
+        print(f"{'cell':{width}s} " + " ".join(f"{first + '-' + second:>8s}" for first, second in pairs) + "  (fF)")
+        for name, values in rows:
+            print(f"{name:{width}s} " + " ".join(f"{value:8.3f}" for value in values))
+        return 0
 
     if args.command == "check":
         return CHECKS[args.name].run(args.kit, args.sweep, args.build, sys.stdout, sys.stderr)

@@ -50,10 +50,11 @@ def ports(kind):
 def tracks(kind):
     """Track order of a tier, bottom to top.
 
-    The order is mirrored about S, with the body at both ends, so that DA and DB have
-    the same neighbours on their own side (GA and GB) and S between them. In port order
-    DB lay beside GA and coupled to it about ten times more than DA to GB."""
-    return [body(kind), "GA", "DA", "S", "DB", "GB", body(kind)]
+    Both gate tracks lie below both drain tracks, so that every drain riser crosses GA
+    and GB once each and no drain riser crosses a gate track that the other side's
+    don't. A body track screens the gates from the drains, and the drains keep S
+    between them with the body on their other side."""
+    return [body(kind), "GA", "GB", body(kind), "DA", "S", "DB", body(kind)]
 
 
 def units(params):
@@ -109,6 +110,14 @@ def rows(kit, params, probes=None):
                          f"over the pitch_um of {params.pitch_um}")
 
 
+def column_centre(placed):
+    """Middle of the source and drain columns, where the spines are centred. The gate
+    risers right of each row put it left of the pitch's middle, and spines centred on
+    the pitch lay nearer the DA columns of the upper tiers than the DB columns."""
+    columns = placed[0][0].columns
+    return sum((column.box[0] + column.box[2]) / 2 for column in (columns[0], columns[-1])) / 2
+
+
 def build(kit, params, name="diff_pair"):
     check(kit, params)
     tie = body(params.kind)
@@ -129,7 +138,7 @@ def build(kit, params, name="diff_pair"):
         tiers.append(([spec], [net for net in order if net in nets]))
     block = Block(kit, name)
     place_stack(block, tiers, params.pitch_um, kit.edge_margin, GLOBAL_NETS,
-                spine_order=[tie, "GA", "DA", "S", "DB", "GB", tie], probes=probes)
+                spine_order=[tie, "GA", "DA", "S", "DB", "GB", tie], probes=probes, spine_centre=column_centre)
     for spec in specs:
         for k, gate in enumerate(spec["gates"]):
             block.device(spec["kind"], spec["columns"][k + 1], gate, spec["columns"][k], tie, params.w, params.l)
