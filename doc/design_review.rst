@@ -570,3 +570,92 @@ input over the top of the ramp reads 1023, that only Cin over Cr sets the gain (
 balance point adds about 66 uV on G, and that the doubled-mirror fault is caught with margin.
 Against the offset row the design is about twice as strong as needed, and the noise stretch row
 is where it is weak.
+
+Review of the landed primitives
+-------------------------------
+
+A random draw of 40 points a kit inside the README's ranges, every family included, and a new
+user's trial of the command line on a fresh clone found the cases below. A second reading of the
+change before it found shared code kept twice and tests bounded by seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The SG13G2 kit took the cmim PCell's TopMetal1 as 0.11 um inside the MIM, but the PCell
+       sizes it to its Vmim array. At 160 of the 615 unit sizes (five bands from 2.40 to
+       7.75 um) units on adjacent rows came under TM1.b, and the mesh bars left notches. A cap
+       array of 3.67 um units and a ring around one of 2.6 um units failed DRC.
+     - high
+     - The kit reads the TopMetal1 box that the PCell draws at each size. The mesh bars take that
+       box, widened to TM1.a where the PCell draws it narrower, and the slot keeps TM1.b between
+       the top plates of neighbouring units (Primitives, section Capacitor array).
+     - A test draws an array at all 615 sizes and reads back TM1.a, TM1.b and the mesh; it flags
+       the old box at exactly the 160 band sizes. The two failing points and one unit of each
+       band, as arrays and in rings, are in the SG13G2 sweep and pass DRC, LVS and extraction in
+       ``signoff run signoff/primitives_sg13g2.toml``. A new draw of 40 points a kit (seed
+       20261224, half of them cap arrays and a quarter rings around them) passed DRC, LVS and
+       extraction on both kits (``make -C studies/random_draw``, 2026-12-23).
+   * - L2
+     - ``--out`` naming a file ended in a traceback with exit 1.
+     - medium
+     - One line naming the path, exit 2, for ``primitives`` and ``slice``.
+     - tests/test_command_line.py.
+   * - L3
+     - A write that failed part-way through a sweep left the build folder with cells of two
+       sweeps.
+     - medium
+     - Every file is written to a temporary folder beside the build folder and moved in only
+       once all are written. A failed sweep leaves the earlier folder as it was.
+     - tests/test_command_line.py, with the write failing at the first, middle and last cell.
+   * - L4
+     - A top-level table spelled ``[[cells]]`` was ignored, and the build passed with nothing
+       built from it.
+     - medium
+     - An unknown table or key of a sweep, the slice description or the sizes file is refused
+       naming it.
+     - tests/test_command_line.py.
+   * - L5
+     - A parameter left out of a cell took a default that no document named.
+     - medium
+     - Every parameter must be given, except ``pitch_um`` (10 um). The README gives the format
+       and the Python defaults.
+     - tests/test_command_line.py, for a sweep cell, a ring's ``guards`` and a sizes table.
+   * - L6
+     - The slice writer built an SG13G2 netlist from the SKY130 sizes.
+     - medium
+     - A sizes file names its kit, and one of another kit or of none is refused.
+     - tests/test_command_line.py.
+   * - L7
+     - SPICE files were written with mode 0600, and two builds gave different GDS bytes (time
+       stamps).
+     - low
+     - GDS without time stamps, files with the mode that the umask gives.
+     - tests/test_output.py builds each sweep twice and finds every file byte-identical.
+   * - L8
+     - The kit modules kept ``tap_ring``, the contact stack and ``gate_centre`` twice, the family
+       lookup was kept three times and the shape copy twice. Seven tests bounded a subprocess by
+       seconds.
+     - low
+     - One copy of each in base.Kit, ``primitives.params_of`` and ``block.copy_shapes``. The
+       time-outs are gone.
+     - Every cell of both sweeps had the same geometry and netlist before and after (LayoutDiff
+       over 124 cells), and tests/test_shared_drawing.py.
+   * - L9
+     - In the diff pair the DB risers crossed the GA track while the DA risers crossed no gate
+       track of B (0.141 fF against 0.072 fF extracted on SKY130).
+     - medium
+     - Both gate tracks lie below the drains, behind a body track, so every drain riser crosses
+       GA and GB once, and the spines of a folded pair are centred on its rows (Primitives,
+       section Diff pair).
+     - The crossing read-back in tests/test_side_readback.py, with the old order planted. The
+       couplings before and after are in Primitive testbenches, section Diff pair. A one-row
+       pair stays unequal (0.096 against 0.141 fF on SKY130, 0.045 against 0.141 fF on SG13G2),
+       because the GA strap of the row lies next to the columns. This is open and held by two
+       strict xfails. The mirrored tiers of a folded pair balance it to 0.001 fF.

@@ -24,6 +24,9 @@ test`, the build and `signoff run` of every configuration in signoff/, and the o
 `make column_slice KIT=sky130` writes the column slice and its bias master at schematic level
 (build/column_sky130) from the slice's one description, designs/column_slice.toml, and its sizes,
 designs/sizes/sky130.toml. `make capacitors` runs the capacitor matching study outside CI.
+`make -C studies/random_draw KIT=sg13g2` (or `KIT=sky130`, with `SEED` and `COUNT`) draws points at random
+inside the ranges below, half of them capacitor arrays, builds them and runs `signoff run --only drc,lvs,pex`
+on them, outside CI.
 
 `make rings KIT=sky130` (or `KIT=sg13g2`) checks that every guard ring of a built sweep is closed on its tap,
 contacts and metal and has its kind, and fails naming the cell, the ring and the place of each break.
@@ -36,10 +39,13 @@ On this 8-core machine `make test` takes about 1.5 minutes (1714 passed and 2 st
 2 cores, as CI runs, the sign-off of the two sweeps takes about 3.5 minutes and the whole of
 `.ci/run`, with the column slice, about 30 minutes.
 
-The suite holds two strict xfails, which are listed misses and do not fail it:
-`tests/test_patterns.py::test_feasible_common_centroid_is_given[A3,B3,C1]` and `[A3,B3,C3]`. Both
-count sets have a common centroid that needs a row that is not mirrored, and `common_centroid`
-draws mirror-symmetric rows only, so it refuses them.
+The suite holds six strict xfails, which are listed misses and do not fail it:
+
+| test | why it fails |
+|---|---|
+| `tests/test_patterns.py::test_feasible_common_centroid_is_given[A3,B3,C1]` and `[A3,B3,C3]` | both count sets have a common centroid that needs a row that is not mirrored, and `common_centroid` draws mirror-symmetric rows only, so it refuses them |
+| `tests/test_side_readback.py::test_drain_risers_cross_the_same_gate_straps[sky130]` and `[sg13g2]` | each gate strap of a row runs from its own first gate to its riser, so the first drain column of a one-row pair passes under its own strap alone |
+| `tests/test_side_readback.py::test_one_row_puts_each_strap_as_near_the_drains[sky130]` and `[sg13g2]` | in one row the GA strap lies next to the columns and GB above it, so DB lies nearer GA than DA lies to GB; only the mirrored tiers of a folded pair balance this |
 
 ## Tools
 
@@ -223,6 +229,7 @@ both kits.
 | designs/column_slice.toml, designs/sizes | the slice's one description (ports, phases, bands, instances, fault roles) and its sizes per kit |
 | src/ostprim/column | the slice description reader and the netlist writer from the primitives' own subcircuits |
 | studies/capacitors | the capacitor matching study and the band-height table, run outside CI |
+| studies/random_draw | random points of every family through DRC, LVS and extraction, run outside CI |
 | benches | ngspice testbenches shared by both kits |
 | signoff | configurations, the locked limits and the open list |
 | doc | design notes and the review table |
