@@ -1,10 +1,8 @@
-# Random points inside the documented ranges, built and taken through DRC, LVS and extraction.
 ROOT := $(abspath ../..)
 KIT ?= sg13g2
 SEED ?= 20261224
 COUNT ?= 40
 PYTHON ?= $(ROOT)/.venv/bin/python
-
 OUT := $(ROOT)/build/draw_$(KIT)
 
 .PHONY: draw
