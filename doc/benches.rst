@@ -269,6 +269,10 @@ the figure of the sign-off run in section Results.
   the same day that ran the GB strap on to the left end of the row raised DA to GB by 0.030 fF on
   SKY130 and 0.016 fF on SG13G2, which leaves 0.014 and 0.080 fF to the lower strap. Both are drawn
   by the kit's row and stay open. The tests hold them as listed misses.
+- The summed capacitors were checked once against a second simulation. An ngspice AC run of the
+  extracted SKY130 reference pair on 2026-12-23 (1 V at 1 MHz on one gate, every other port held,
+  the current into the other side's drain) gave 0.0964 fF from DA to GB and 0.1406 fF from DB to
+  GA after the change, and 0.0725 and 0.1415 fF before it, each within 0.001 fF of the table.
 - ``vos_abs_uv`` of the reference pair rose by 0.07 uV on SKY130 and 0.06 uV on SG13G2. The S track
   now lies two tracks higher, so the source risers are longer. The offset still comes from the
   source wiring (section Hand estimate).
