@@ -31,13 +31,14 @@ on them, outside CI.
 `make rings KIT=sky130` (or `KIT=sg13g2`) checks that every guard ring of a built sweep is closed on its tap,
 contacts and metal and has its kind, and fails naming the cell, the ring and the place of each break.
 
-`python -m ostprim --help`, and `--help` after each of its commands (`primitives`, `check`, `slice`),
+`python -m ostprim --help`, and `--help` after each of its commands (`primitives`, `check`, `slice`, `couplings`),
 describes every option.
 
-On this 8-core machine `make test` takes about 1.5 minutes (1714 passed and 2 strict xfails), and
-`make demo` about 4 minutes (both sweeps built in about 2 s, then `signoff run` of each). On
-2 cores, as CI runs, the sign-off of the two sweeps takes about 3.5 minutes and the whole of
-`.ci/run`, with the column slice, about 30 minutes.
+`make test` takes about 75 s on 2 cores (1856 passed and 6 strict xfails, in the CI run of
+2026-12-23), and `make demo` about 80 s on 6 cores (both sweeps built in about 2 s, then
+`signoff run` of each, both SIGNOFF PASS on 2026-12-23). On 2 cores, as CI runs, the sign-off of
+the two sweeps takes about 4 minutes and the whole of `.ci/run`, with the column slice, about
+30 minutes.
 
 The suite holds six strict xfails, which are listed misses and do not fail it:
 
