@@ -568,10 +568,9 @@ The table comes from the ``signoff run`` of each configuration on 2026-12-23.
      - 84.772, 84.773 fF
      - 0.0003
 
-The limit is 0.2 %. The error of the reference array is about a hundred times smaller on SKY130 and five hundred
-times smaller on SG13G2, because its two
-halves mirror each other. The random mismatch of the units is not in this row, and the capacitor
-study gives it.
+The limit is 0.2 %. The error of the reference array is about a hundred times smaller on SKY130
+and five hundred times smaller on SG13G2, because its two halves mirror each other. The random
+mismatch of the units is not in this row, and the capacitor study gives it.
 
 Current mirror
 --------------
