@@ -75,6 +75,23 @@ def perturbed(source, target, change):
     return target
 
 
+def without_labels(kit, net):
+    """A change for perturbed that erases every track label of one net."""
+    def erase(layout, cell):
+        shapes = cell.shapes(layer_of(layout, kit, kit.track_layer + "_label"))
+        labels = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == net]
+        assert labels
+        for shape in labels:
+            shapes.erase(shape)
+    return erase
+
+
+def garbled(folder, seed):
+    path = folder / "garbled.gds"
+    path.write_bytes(random.Random(seed).randbytes(4096))
+    return path
+
+
 # PER-SIDE READBACK
 
 def test_common_centroid_pair_reads_back_per_side(kit, cells):
@@ -205,21 +222,12 @@ def test_missing_gds_raises(kit, tmp_path):
 
 
 def test_garbled_gds_raises(kit, tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(130).randbytes(4096))
     with pytest.raises(ValueError):
-        read_gds_devices(path, kit)
+        read_gds_devices(garbled(tmp_path, 130), kit)
 
 
 def test_removed_strap_label_raises(kit, cells, tmp_path):
-    def remove_label(layout, cell):
-        shapes = cell.shapes(layer_of(layout, kit, kit.track_layer + "_label"))
-        labels = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "GA"]
-        assert labels
-        for shape in labels:
-            shapes.erase(shape)
-
-    path = perturbed(cells["pair_cc"][0], tmp_path / "unlabelled.gds", remove_label)
+    path = perturbed(cells["pair_cc"][0], tmp_path / "unlabelled.gds", without_labels(kit, "GA"))
     with pytest.raises(ValueError, match="no label"):
         read_gds_devices(path, kit)
 
@@ -268,21 +276,12 @@ def test_riser_crossings_of_a_missing_layout_fail(kit, tmp_path):
 
 
 def test_riser_crossings_of_a_garbled_layout_fail(kit, tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(131).randbytes(4096))
     with pytest.raises(ValueError):
-        riser_crossings(path, kit)
+        riser_crossings(garbled(tmp_path, 131), kit)
 
 
 def test_unlabelled_track_fails_the_crossings(kit, cells, tmp_path):
-    def remove_labels(layout, cell):
-        shapes = cell.shapes(layer_of(layout, kit, kit.track_layer + "_label"))
-        labels = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "S"]
-        assert labels
-        for shape in labels:
-            shapes.erase(shape)
-
-    path = perturbed(cells["pair_cc"][0], tmp_path / "unlabelled.gds", remove_labels)
+    path = perturbed(cells["pair_cc"][0], tmp_path / "unlabelled.gds", without_labels(kit, "S"))
     with pytest.raises(ValueError, match="no label"):
         riser_crossings(path, kit)
 

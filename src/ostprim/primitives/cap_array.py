@@ -112,8 +112,8 @@ def build(kit, params, name="cap_array"):
                              f"the pair of ends needs {offsets[-1] - offsets[0] + kit.down_via_size:.3f} um")
 
     # PLACES
-    x_start = kit.snap((params.pitch_um - per_row * slot_x) / 2)
-    cap_x = [kit.snap(x_start + c * slot_x + reach(kit, unit)[0]) for c in range(per_row)]
+    x_start = kit.snap((params.pitch_um - per_row * slot_x) / 2) + reach(kit, unit)[0]
+    cap_x = [kit.snap(x_start + c * slot_x) for c in range(per_row)]
     bus_base = 0.3
     bus_y = [kit.snap(bus_base + kit.bus_height / 2 + i * kit.bus_pitch) for i in range(len(nets))]
     short_extra = kit.short_via_space + kit.short_via_size + kit.short_top_enclosure
