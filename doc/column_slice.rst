@@ -36,7 +36,8 @@ Ports
      - auto-zero, high while VIN holds its reset level
    * - HOLD
      - input
-     - high from auto-zero until the ramp starts
+     - high from auto-zero until the ramp starts. It holds the comparator undecided while VIN
+       moves, and its rise releases the keeper.
    * - RAMP
      - input
      - high while the ramp runs, rising at least 100 ns after HOLD falls
@@ -61,10 +62,43 @@ stages.
   nmos pair on VBN (W 1 um, L 0.8 um, four fingers a side) sinks 1.25 uA from X and from Y.
 - The auto-zero switch, a transmission gate with its half-size dummy on G, closes G onto X while
   AZ is high, so the input device stores the gate voltage at which it carries the sink's current.
-- The other side of the pmos pair takes X and drives Y. A pmos reset switch holds Y at VDD while
-  HOLD is high, so the output inverter draws no crowbar current while the comparator sits at its
-  trip point (R2).
-- An inverter turns Y into COMP.
+- The other side of the pmos pair takes X and drives Y.
+- The third stage is a pmos on Y (W 0.84 um, L 0.15 um) over a sink of its own on VBN (two
+  fingers of W 0.42 um, L 0.8 um, about 0.26 uA), and drives COMP. No level of Y can draw more
+  than that sink's current through it, where the inverter it replaces drew up to 2.6 uA of
+  crowbar current with Y at its trip point.
+- The X clamp, a pmos switch, holds X at VDD from the end of auto-zero until HOLD falls, so the
+  second stage is off and Y low while VIN moves to its signal level.
+- The keeper, a pmos switch on Y, turns on once COMP is low while HOLD is low and stays on until
+  HOLD rises, so the comparator latches at its first decision.
+
+While AZ is high VIN holds its reset level and VRAMP 0 V. AZ falls and G floats. VIN then falls by
+the input, and G falls by the input times Cin over the total of G. As the ramp rises, G returns to
+its stored level when VRAMP equals the input times Cin over Cr, and COMP falls. No capacitor
+ratio but Cin over Cr enters the gain, and the two come from one common-centroid array. The same
+transistor sees the reset level and the ramp, so its mismatch is auto-zeroed. What remains is the
+auto-zero switch's charge, the second stage's offset over the first stage's gain, and the drift
+of G over the conversion (Offset budget).
+
+Trip point and the bias line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A dark input leaves the comparator at its trip point from the end of auto-zero on, and an input
+at the top of the ramp leaves it there while the ramp holds its top. There X integrates any
+change of the sink's current, and the sinks' gate-drain capacitance couples every move of X and
+Y into VBN. With Y in its linear range this loop grows. Without the keeper the comparator ran
+away, X relaxed back through the stage's output conductance, and Y swung from rail to rail with
+a period of about 230 ns at tt on the bare bias node. The keeper ends the loop at the first fall
+of COMP, and the third stage bounds the current at any level of Y before that, so the slice
+needs no decoupling of VBN. Under a flat field all columns decide within one count and the line
+steps by about one column's kick however many columns share it, so the benches carry one
+column's share of the line (the bias master's node bare).
+
+X is clamped high rather than Y, because a Y clamp to VSS leaves the second stage's pmos on with
+X below its balance (a dark input with a negative offset), and that current is not bounded. The
+clamp moves X away from its auto-zero level while G floats, but the charge of the input device
+returns with X, so at the decision, where X and G are back at their auto-zero levels, it leaves
+no error on G.
 
 While AZ is high VIN holds its reset level and VRAMP 0 V. AZ falls and G floats. VIN then falls by
 the input, and G falls by the input times Cin over the total of G. As the ramp rises, G returns to
@@ -77,8 +111,9 @@ of G over the conversion (Offset budget).
 The auto-zero switch takes its phases from a local chain of four inverters on AZ (its n gate on
 AZD, its p gate on AZE), so the charge it leaves on G does not follow the fall time of the AZ line
 across the array. Each switch dummy takes its phase after the buffer of its switch's phase (AZE
-and AZF for the auto-zero switch, HOLDB and HOLDD for the reset switch), so the dummy turns on
-after the switch turns off.
+and AZF for the auto-zero switch, XCLB and XCLD for the X clamp, KEEPB and KEEPD for the
+keeper), so the dummy turns on after the switch turns off. The X clamp's phase is a NOR of HOLDB
+and AZF, so the clamp turns on only after the auto-zero switch is off.
 
 Decided flag
 ~~~~~~~~~~~~
@@ -87,7 +122,8 @@ A NOR latch of two NOR gates is reset by AZ and set by a third NOR gate of COMP 
 sets once COMP is low while the ramp runs. A zero input sets it as soon as the ramp starts. The
 count latches are open while NOR of the flag and RAMPB is high, so they close at the decision or
 at the end of the ramp, whichever comes first, and stay closed until the next auto-zero (R4). RAMP
-rises after HOLD has released the comparator, so COMP is already high when the flag is armed.
+rises after HOLD has released the comparator, so COMP is already high when the flag is armed,
+unless the comparator has already decided at its trip point (a dark input).
 
 Bias master
 ~~~~~~~~~~~
