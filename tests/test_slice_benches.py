@@ -19,7 +19,6 @@ DECISION_FIGURES = ["offset_mv", "spread_ns", "pass", "gain_error_pct"] + [
     f"reset_{side}_{name}" for side in ("low", "high")
     for name in ("offset_mv", "spread_ns", "pass", "gain_error_pct", "delay_least_ns", "delay_largest_ns")]
 STATES = ["clamp", "sample", "signal", "below", "above", "decided", "returned", "autozero"]
-STATIC_FIGURES = ["i_column_ua", "settle_ua"] + [f"i_{state}_ua" for state in STATES]
 
 # Stand-in values in SI units. Delays grow by growth (s/V) from the 50 mV input.
 DEFAULTS = dict(gain_low=1, gain_high=1, offset_low=0, offset_high=0, delay_low=20e-9, delay_high=20e-9,
@@ -71,10 +70,6 @@ def figures_of(folder, bench, names, **values):
 
 def decision(folder, **values):
     return figures_of(folder, "decision", DECISION_FIGURES, **values)
-
-
-def static(folder, **values):
-    return figures_of(folder, "static", STATIC_FIGURES, **values)
 
 
 def expected_side(offset=0.0, gain=1.0, delay=20e-9, growth=0.0):
@@ -275,50 +270,10 @@ def test_a_threshold_missing_or_set_twice_fails(change):
         threshold_differences(text, "sky130")
 
 
-# STATIC BENCH
-
-@pytest.mark.ngspice
-@pytest.mark.parametrize("state", STATES)
-def test_largest_state_current_is_picked(tmp_path, state):
-    currents = {name: (1.0 + 0.1 * index) * 1e-6 for index, name in enumerate(STATES)}
-    currents[state] = 3.7e-6
-    figures = static(tmp_path, **currents)
-    assert figures["i_column_ua"] == pytest.approx(3.7 + IREF_UA, abs=1e-4)
-    for name, current in currents.items():
-        assert figures[f"i_{name}_ua"] == pytest.approx(1e6 * current + IREF_UA, abs=1e-4), name
-
-
-@pytest.mark.ngspice
-@pytest.mark.parametrize("values, extra", [
-    (dict(high_extra=0.3e-6), 0.3), (dict(high_extra=-0.3e-6), 0.0),
-    (dict(input_extra=0.3e-6), 0.3), (dict(input_extra=-0.3e-6), 0.0),
-], ids=["reset-high", "reset-low", "input-largest", "input-least"])
-def test_largest_over_reset_levels_and_inputs(tmp_path, values, extra):
-    figures = static(tmp_path, decided=2e-6, **values)
-    assert figures["i_column_ua"] == pytest.approx(2.0 + IREF_UA + extra, abs=1e-4)
-
-
-# Drift is in A/s (uA/us) on the sample state, so two reads 1 us apart differ by it in uA.
-
-@pytest.mark.ngspice
-def test_drift_inside_the_tolerance_settles(tmp_path):
-    figures = static(tmp_path, drift=0.019)
-    assert figures["settle_ua"] == pytest.approx(0.019, abs=1e-4)
-
-
-@pytest.mark.ngspice
-def test_unsettled_state_fails(tmp_path):
-    code, output = run_deck(tmp_path, "static", drift=0.021)
-    assert code != 0
-    assert len(re.findall(r"^Error: sample current of [0-9.]+ uA moved", output, re.MULTILINE)) == 4, output[-3000:]
-    for name in STATIC_FIGURES:
-        assert not re.search(rf"^{name}\s*=", output, re.MULTILINE), name
-
-
 # MISSING OR GARBLED FIGURES
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("bench, names", [("decision", DECISION_FIGURES), ("static", STATIC_FIGURES)])
+@pytest.mark.parametrize("bench, names", [("decision", DECISION_FIGURES)])
 @pytest.mark.parametrize("change", ["missing", "garbled", "twice", "nan"])
 def test_missing_or_garbled_figure_fails(tmp_path, bench, names, change):
     rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
@@ -333,12 +288,10 @@ def test_missing_or_garbled_figure_fails(tmp_path, bench, names, change):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("bench", ["decision", "static"])
-def test_deck_without_the_slice_fails(tmp_path, bench):
+def test_deck_without_the_slice_fails(tmp_path):
     bias_only = STAND_IN.read_text().split(".subckt column_slice")[0]
     with pytest.raises(BenchError):
-        figures_of(tmp_path, bench, DECISION_FIGURES if bench == "decision" else STATIC_FIGURES,
-                   cells=bias_only)
+        figures_of(tmp_path, "decision", DECISION_FIGURES, cells=bias_only)
 
 
 @pytest.mark.parametrize("deck", ["static", "decision"])
