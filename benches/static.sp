@@ -5,9 +5,9 @@ column slice settled supply current over every phase
 * counts as settled when that mean lies within settle_tolerance_ua of the mean over the
 * same window lag earlier, and when Y moves by no more than swing_bound_mv from the start
 * of the earlier window to the end of the reading. Every unsettled state is named, and then
-* no figure is printed. At the trip point Y still drifts by up to 20 mV over that window as
-* the comparator settles, and it swings by 150 mV to the full supply while it rings or
-* oscillates, so the bound lies between the two.
+* no figure is printed. Where the comparator settled at its trip point, Y moved by up to
+* 50 mV over that window, and where it rang or oscillated by 150 mV to the full supply, so
+* the bound lies between the two.
 .param hold = 2u
 .param t_power = 0.5u
 .param read = 0.2u

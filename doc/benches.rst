@@ -769,8 +769,8 @@ ideal source and hold the count bus at 0 V (Design review, section First review,
 current that counts is that of the one ``{vdd}`` source, which feeds the slice, the bias master
 and the reference current. The converted input is the reset level of VIN less its signal level,
 and both decks run at the two ends of the SKY130 reset range, 0.9 V and 1.1 V. Each deck runs all
-its cases in one ngspice process with ``alterparam`` and ``reset``, so the models load once, and
-it prints its figures only when every case has run.
+its cases in one ngspice process, so the models load once, and it prints its figures only when
+every case has run.
 
 The slice takes three phases. AZ auto-zeroes the comparator on the reset level, HOLD keeps its
 output still from auto-zero until the ramp starts, and RAMP is high while the ramp runs. Both
@@ -781,63 +781,167 @@ Static current
 ~~~~~~~~~~~~~~
 
 The static deck takes the slice through one conversion and into the auto-zero of the next row.
-Each state is held for 2 us and read as the mean supply current over its last 0.2 us. Between
-holds the ramp moves at its nominal slope of 512 mV per 10.24 us, and it returns to 0 V in 0.1 us.
+The supply rises from 0 V in 0.5 us at the start of every run. Each state is held for 2 us and
+read as the mean supply current over its last 0.2 us. Between holds the ramp moves at its nominal
+slope of 512 mV per 10.24 us, and it returns to 0 V in 0.1 us. RAMP rises 0.2 us after the ramp
+leaves 0 V and falls as the ramp returns.
+
+Four runs are made at each reset level, one for each input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - states read
+   * - 0 mV (dark)
+     - clamp, sample, dark waiting, dark returned, auto-zero
+   * - 50 mV and 450 mV
+     - clamp, sample, signal, below, above, decided, returned, auto-zero
+   * - 512 mV (full scale)
+     - clamp, sample, signal, full scale, returned, auto-zero
 
 .. list-table::
    :header-rows: 1
 
    * - state
      - AZ
+     - HOLD
      - VIN
      - VRAMP
    * - clamp
-     - high, from the operating point
+     - high, from the power-up
+     - high
      - reset level
      - 0 V
    * - sample
      - low
+     - high
      - reset level
      - 0 V
    * - signal
      - low
+     - high
      - signal level
      - 0 V
+   * - dark waiting
+     - low
+     - low
+     - reset level
+     - 0 V, before the ramp starts
    * - below
+     - low
      - low
      - signal level
      - input less 5 mV
    * - above
      - low
+     - low
      - signal level
      - input plus 5 mV
    * - decided
      - low
+     - low
      - signal level
      - 512 mV
+   * - full scale
+     - low
+     - low
+     - signal level
+     - 512 mV, the input
    * - returned
+     - low
      - low
      - signal level
      - 0 V, after the decision
+   * - dark returned
+     - low
+     - low
+     - reset level
+     - 0 V, after the ramp
    * - auto-zero
-     - high again, after the decision
+     - high again, after the ramp
+     - high
      - reset level
      - 0 V
+
+RAMP is high in the below, above, decided and full-scale states. The dark input and the
+full-scale input with the ramp at its top leave the comparator at its trip point. The dark run
+therefore drops HOLD 2 us before the ramp starts and holds 2 us after the ramp has returned, which
+the ports allow, and its ramp returns from the top without a hold. VBN is left bare, as in every
+deck of the slice, because a deck carries one column's share of the bias line.
 
 The two holds near the input lie 5 mV either side of it, so a decision level within the 2 mV pass
 limit of the offset lies between them, and the comparator is read once short of its decision and
 once past it. Holds of 2 mV left the below state unsettled at ss_85c on the fault of the doubled
-bias mirror, because the held node drifts at 85 C. A state counts
-as settled when its reading lies within 0.02 uA of the mean over the same window 1 us earlier. An
-unsettled state is named in an error line and the deck then prints no figure, so that the row
-fails rather than take a current that is still moving. The first draft of the slice released its
-output as AZ fell, sat at its trip point while VIN held the reset level, and failed that check in
-the sample state. HOLD now keeps the output high until the ramp starts.
+bias mirror, because the held node drifts at 85 C.
 
-The sequence runs at both reset levels with inputs of 50 mV and 450 mV, and ``i_column_ua`` is
-the largest reading of the four runs. The deck also prints the largest reading of each state
-(``i_clamp_ua`` to ``i_autozero_ua``) and ``settle_ua``, the largest change that the settling
-check saw.
+A state counts as settled when both of these hold:
+
+- Its reading lies within 0.02 uA of the mean over the same window 1 us earlier.
+- Y, the output of the second stage, moves by at most 100 mV from the start of that earlier
+  window to the end of the reading (1.2 us).
+
+The second test catches an oscillation that the means alone can miss, for example one whose
+period divides the 1 us lag. Where the comparator settled at its trip point, Y moved by up to
+50 mV over the window, and where it rang or oscillated by 150 mV to the full supply. The bound
+lies between the two. An unsettled state is named in an error line with its reading and the
+swing of Y, and the deck then prints no figure, so that the row fails rather than take a current
+that is still moving or the mean of an oscillation. The first draft of the slice released its
+output as AZ fell, sat at its trip point while VIN held the reset level, and failed the first
+test in the sample state. HOLD now keeps the output high until the ramp starts.
+
+``i_column_ua`` is the largest reading of the eight runs. The deck also prints the largest reading
+of each state (``i_clamp_ua`` to ``i_autozero_ua``, with ``i_dark_waiting_ua``,
+``i_full_scale_ua`` and ``i_dark_returned_ua``), ``settle_ua``, the largest change that the first
+test saw, and ``swing_<state>_mv``, the largest swing of Y in each state.
+
+The deck sets the phases, VIN and the ramp of each run with ``alter`` of its sources, so the
+slice is built once and the timing of every run is computed in the control block. At tt the
+eight earlier states read the same currents as in the deck before, which used ``alterparam`` and
+``reset``, to every printed digit.
+
+The suite runs the deck on a stand-in of its own from the tests' own cases. The stand-in tells
+the states apart from the phases, the held reset level and the ramp, draws a set current in each
+state, and toggles Y by a set swing in any state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stand-in
+     - read
+   * - largest current in each of the eleven states in turn
+     - that state's current plus the reference current
+   * - a dark state 0.3 uA over another state, then under it
+     - the larger of the two
+   * - a dark state 0.01 uA over and under 5 uA, reference current included
+     - ``i_column_ua`` of 5.01 and 4.99
+   * - a dark or full-scale state that toggles Y by 1.4 V, with a current ripple that averages
+       out over 1 us
+     - an error line for that state at each reset level and no figure
+   * - a swing of 99 mV and of 101 mV
+     - ``swing_dark_returned_mv`` of 99, then an error line and no figure
+   * - a larger swing at one reset level, then at the other
+     - the larger swing
+   * - a current drifting by 0.019 and by 0.021 uA/us
+     - ``settle_ua`` of 0.019, then an error line and no figure
+   * - no node Y in the slice
+     - an error line and no figure
+   * - no slice
+     - the run fails
+   * - a figure missing, garbled, printed twice or not a number
+     - the reader fails
+
+On the schematic of 2026-12-23, ``signoff sim signoff/column_slice_sky130.toml static
+--schematic`` failed at all four corners, so the row has no figure. The comparator oscillated in
+the dark waiting state at every corner and at both reset levels, with Y swinging by 587 mV at ff
+and by 1.39 to 1.42 V at the other corners. It also oscillated in the dark returned state at tt,
+ss and ss_85c (1.36 to 1.40 V), and it was still ringing in the full-scale state at ss (150 mV).
+A run with time steps and tolerances ten times tighter failed the dark waiting state at every
+corner as well. In that run the dark returned and full-scale states settled at some corners where
+the plain run rang and rang at others where it settled, because the comparator sits at the edge of
+ringing there. A verdict on those two states therefore needs both runs to agree. One run of the
+deck takes about 13 s on one core on this schematic, against 7.4 s for the four runs of the deck
+before the dark and full-scale states, and about 100 s with the tighter steps and tolerances.
 
 Decision levels and delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -893,9 +997,9 @@ every 4 ns from 100 ns ahead of the expected decision to 200 ns after it. The ex
 is the line's time plus the delay of the previous input, and a decision outside the window is
 run again with the window about it.
 
-The suite runs both decks on a stand-in of ideal elements from the tests' own cases. It holds the
-reset level when AZ falls, lets COMP fall a set delay after the ramp passes a set level, and draws
-a set current in each state. Offset, gain and delay may differ between the two reset levels.
+The suite runs the deck on a stand-in of ideal elements from the tests' own cases. It holds the
+reset level when AZ falls and lets COMP fall a set delay after the ramp passes a set level.
+Offset, gain and delay may differ between the two reset levels.
 
 .. list-table::
    :header-rows: 1
@@ -916,8 +1020,6 @@ a set current in each state. Offset, gain and delay may differ between the two r
      - the worse level's figures
    * - COMP never falls, falls 2 us late, or is low as the ramp starts
      - an error line and no figure
-   * - largest current in each of the eight states in turn
-     - that state's current plus the reference current
    * - a figure missing, garbled, printed twice or not a number
      - the reader fails
 
@@ -925,7 +1027,8 @@ Results on the SKY130 schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From ``signoff run signoff/column_slice_sky130.toml`` on 2026-12-23, the nominal runs, with the
-auto-zero switch on its local phase chain (the 40-sample figures are in Offset budget).
+auto-zero switch on its local phase chain (the 40-sample figures are in Offset budget). The
+``i_column_ua`` column was read before the static deck held the dark and full-scale states.
 
 .. list-table::
    :header-rows: 1
