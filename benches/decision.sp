@@ -1,4 +1,9 @@
 column slice decision levels, offset, gain and delay spread at both reset ends
+* Short form for CI. The models and cells load once: each run sets its sources with alter
+* (no alterparam, no reset), and each transient stops once COMP has fallen past a quarter of
+* the supply after the ramp starts. Every run keeps the full nominal ramp from sampling to its
+* decision. benches/decision_full.sp is the full form, and
+* studies/decision_bench/bench.py compare shows the two equal.
 
 * PASS LIMITS
 .param offset_pass_mv = 2
@@ -43,11 +48,12 @@ column slice decision levels, offset, gain and delay spread at both reset ends
 .param fine_before = 100n
 .param fine_after = 200n
 
-* SET BY THE CONTROL BLOCK
+* START VALUES; EACH RUN SETS ITS SOURCES WITH ALTER
 .param reset_level = 0.9
 .param input_level = 0.05
 .param slow_level = 1
 .param fine_start = 1
+.param fine_pulses = {floor((fine_before + fine_after) / (4 * fine_step))}
 
 * SUPPLIES, BIAS AND PHASE
 Vdd vdd 0 {vdd}
@@ -62,8 +68,7 @@ Vin vin 0 pwl(0 {reset_level} {tsignal} {reset_level} {tsignal + tsettle} {reset
 Vramp vramp 0 pwl(0 0 {tramp} 0 {tramp + slow_level / nominal_slope} {slow_level}
 + {tramp + slow_level / nominal_slope + 1} {slow_level + slow_slope})
 Vcount count 0 0
-Vfine fine 0 pulse(0 1 {fine_start} {fine_step} {fine_step} {fine_step} {4 * fine_step}
-+ {floor((fine_before + fine_after) / (4 * fine_step))})
+Vfine fine 0 pulse(0 1 {fine_start} {fine_step} {fine_step} {fine_step} {4 * fine_step} {fine_pulses})
 Rfine fine 0 1meg
 
 Xbias vbn vdd vss column_bias
@@ -83,6 +88,10 @@ Xslice vdd vss vin vramp vbn az hold ramp count count count count count count co
 .csparam reset_low = {reset_low}
 .csparam reset_high = {reset_high}
 .csparam tramp = {tramp}
+.csparam tsignal = {tsignal}
+.csparam tsettle = {tsettle}
+.csparam fine_step = {fine_step}
+.csparam fine_pulses = {fine_pulses}
 .csparam time_step = {time_step}
 .csparam approach = {approach}
 .csparam lead_in = {lead_in}
@@ -96,6 +105,27 @@ Xslice vdd vss vin vramp vbn az hold ramp count count count count count count co
 * destroy can free each run's plot. Measures write to /dev/null, so that the log holds
 * only the figures.
 let half = supply / 2
+let quarter = supply / 4
+let last_comp = 0
+* Source shapes, set in place by alter before each transient: VIN holds the reset level and
+* moves to the signal level; VRAMP rises at the nominal slope to slow and then at the slow
+* slope; VFINE puts the fine breakpoints from fine_begin on.
+let vin_shape = 0 * vector(6)
+let vramp_shape = 0 * vector(8)
+let vfine_shape = 0 * vector(8)
+let vfine_shape[1] = 1
+let vfine_shape[3] = fine_step
+let vfine_shape[4] = fine_step
+let vfine_shape[5] = fine_step
+let vfine_shape[6] = 4 * fine_step
+let vfine_shape[7] = fine_pulses
+let vramp_shape[2] = tramp
+let vin_shape[2] = tsignal
+let vin_shape[4] = tsignal + tsettle
+* A transient stops at the first point past the ramp's start with COMP below a quarter of the
+* supply. That point lies past the decision at half the supply, and the steps up to it are
+* those of a run to the end, so every figure reads as in a run to the end.
+stop when time > $&tramp when v(comp) < $&quarter
 let side = 0
 let reset = 0
 let input = 0
@@ -150,7 +180,8 @@ while side lt 2
   else
     let reset = reset_high
   end
-  alterparam reset_level = $&reset
+  let vin_shape[1] = reset
+  let vin_shape[3] = reset
 
   * STATIC LEVELS AT THE LEAST AND LARGEST INPUT
   let input = input_least
@@ -165,13 +196,19 @@ while side lt 2
       end
       let slow = input - width
       let stop = tramp + slow / nominal_slope + 2 * width / slow_slope
-      alterparam input_level = $&input
-      alterparam slow_level = $&slow
-      alterparam fine_start = $&far
-      reset
-      tran $&time_step $&stop
+      let vin_shape[5] = reset - input
+      let vramp_shape[4] = tramp + slow / nominal_slope
+      let vramp_shape[5] = slow
+      let vramp_shape[6] = vramp_shape[4] + 1
+      let vramp_shape[7] = slow + slow_slope
+      let vfine_shape[2] = far
+      alter @vin[pwl] = vin_shape
+      alter @vramp[pwl] = vramp_shape
+      alter @vfine[pulse] = vfine_shape
+      tran $&time_step $&stop 0 $&time_step
       let reached = time[length(time) - 1]
-      if reached lt stop * (1 - 1e-5)
+      let last_comp = v(comp)[length(time) - 1]
+      if (reached lt stop * (1 - 1e-5)) and (last_comp ge quarter)
         echo Error: transient stopped at $&reached s of $&stop s
         quit 1
       end
@@ -228,13 +265,19 @@ while side lt 2
         quit 1
       end
       let fine_begin = expected - fine_before
-      alterparam input_level = $&input
-      alterparam slow_level = $&slow
-      alterparam fine_start = $&fine_begin
-      reset
-      tran $&time_step $&stop
+      let vin_shape[5] = reset - input
+      let vramp_shape[4] = tramp + slow / nominal_slope
+      let vramp_shape[5] = slow
+      let vramp_shape[6] = vramp_shape[4] + 1
+      let vramp_shape[7] = slow + slow_slope
+      let vfine_shape[2] = fine_begin
+      alter @vin[pwl] = vin_shape
+      alter @vramp[pwl] = vramp_shape
+      alter @vfine[pulse] = vfine_shape
+      tran $&time_step $&stop 0 $&time_step
       let reached = time[length(time) - 1]
-      if reached lt stop * (1 - 1e-5)
+      let last_comp = v(comp)[length(time) - 1]
+      if (reached lt stop * (1 - 1e-5)) and (last_comp ge quarter)
         echo Error: transient stopped at $&reached s of $&stop s
         quit 1
       end

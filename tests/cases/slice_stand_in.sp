@@ -15,18 +15,25 @@ Binput input vss v = v(held) - v(vin)
 Bside side vss v = v(held) > 1 ? 1 : 0
 
 * DECISION LEVEL AND DELAY
-* The level dips by the dip between 200 and 300 mV of input. A matched line delays the
-* ramp by the delay for the bench's reset and input parameters. COMP falls through half
-* supply when the delayed ramp passes the level, and it is linear in the delayed ramp for
-* 10 mV each side, so that the crossing falls between time points of that line.
+* The level dips by the dip between 200 and 300 mV of input. COMP falls through half supply
+* when the ramp, delayed by the delay of the held reset level and the input that VIN has
+* moved by, passes the level. The bench sets its sources with alter, so the stand-in reads
+* its run from its nodes and not from the bench's parameters. The delayed ramp is the ramp
+* less the delay times its slope (the current of a capacitor on it), exact on a straight
+* stretch that began a delay or more earlier, as at every crossing here. (A transmission line
+* would delay it exactly, but ngspice 45 reads freed memory in such a line over transients
+* without a reset.) COMP is
+* linear in the delayed ramp for 10 mV each side, so that the crossing falls between time
+* points of that line.
 Blevel level vss v = v(input) * (v(side) > 0.5 ? {stand_gain_high} : {stand_gain_low})
 + + (v(side) > 0.5 ? {stand_offset_high} : {stand_offset_low})
 + - (v(input) > 0.2 ? (v(input) < 0.3 ? {stand_dip} : 0) : 0)
-Bsend send vss v = v(vramp)
-Rsend send sent 1k
-Tramp sent vss far vss z0=1k td={reset_level > 1 ? stand_delay_high + stand_growth_high * (input_level - 0.05)
-+ : stand_delay_low + stand_growth_low * (input_level - 0.05)}
-Rfar far vss 1k
+Blag lag vss v = v(side) > 0.5 ? {stand_delay_high} + {stand_growth_high} * (v(input) - 0.05)
++ : {stand_delay_low} + {stand_growth_low} * (v(input) - 0.05)
+Bcopy copy vss v = v(vramp)
+Cslope copy slope 1n
+Vslope slope vss 0
+Bfar far vss v = 0.5 * (v(vramp) - v(lag) * i(Vslope) / 1n)
 Bcomp comp vss v = (1 - v(azhigh)) * {vdd} * (1 - {stand_falls} * min(max(0.5 + (2 * v(far) - v(level)) / 20m, 0), 1))
 
 * DECIDED ONCE, UNTIL THE END OF THE RUN
