@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := $(CURDIR)/src
 VENV := .venv/.installed
 
-.PHONY: demo test primitives signoff capacitors rings column_slice clean
+.PHONY: demo test primitives signoff capacitors rings column_slice decision_full decision_compare decision_converge clean
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
@@ -20,6 +20,20 @@ signoff: primitives
 
 column_slice: $(VENV)
 	$(PYTHON) -m ostprim slice --kit $(KIT) --description designs/column_slice.toml --sizes designs/sizes/$(KIT).toml --out build/column_$(KIT)
+
+# The decision bench outside CI (doc/benches.rst, section Decision levels and delay). Each
+# writes the slice's netlist anew, so it reruns on whatever circuit the tree holds.
+JOBS ?= 2
+DECISION_BENCH = $(PYTHON) studies/decision_bench/bench.py
+
+decision_full: column_slice
+	$(DECISION_BENCH) full --kit $(KIT) -j $(JOBS)
+
+decision_compare: column_slice
+	$(DECISION_BENCH) compare --kit $(KIT) -j $(JOBS)
+
+decision_converge: column_slice
+	$(DECISION_BENCH) converge --kit $(KIT) -j $(JOBS)
 
 rings: $(VENV)
 	$(PYTHON) -m ostprim check rings --kit $(KIT) --sweep designs/primitives_$(KIT).toml --build build/$(KIT)
