@@ -769,8 +769,10 @@ ideal source and hold the count bus at 0 V (Design review, section First review,
 current that counts is that of the one ``{vdd}`` source, which feeds the slice, the bias master
 and the reference current. The converted input is the reset level of VIN less its signal level,
 and both decks run at the two ends of the SKY130 reset range, 0.9 V and 1.1 V. Each deck runs all
-its cases in one ngspice process with ``alterparam`` and ``reset``, so the models load once, and
-it prints its figures only when every case has run.
+its cases in one ngspice process, so the models load once, and it prints its figures only when
+every case has run. The static deck and the full form of the decision deck
+(``benches/decision_full.sp``) set each case with ``alterparam`` and ``reset``; the decision deck
+of CI (``benches/decision.sp``) sets its sources with ``alter`` (section Short form).
 
 The slice takes three phases. AZ auto-zeroes the comparator on the reset level, HOLD keeps its
 output still from auto-zero until the ramp starts, and RAMP is high while the ramp runs. Both
@@ -921,6 +923,371 @@ a set current in each state. Offset, gain and delay may differ between the two r
    * - a figure missing, garbled, printed twice or not a number
      - the reader fails
 
+Short form
+~~~~~~~~~~
+
+CI runs the decision bench 164 times (nominal at four corners and 40 samples at each of tt, ss,
+ff and ss_85c). ``benches/decision.sp`` is a short form of the method above, with the same
+name, figures and error lines. ``benches/decision_full.sp`` keeps the full form outside CI;
+``make decision_full KIT=sky130`` runs it with ``signoff sim`` on a configuration that
+``studies/decision_bench/bench.py`` writes under ``build/decision_bench/`` from the sign-off
+configuration (its limits, library and ``[spice]`` section), so both forms run under the same
+settings. The short form differs in two ways.
+
+- Each run sets VIN, VRAMP and the fine pulse train with ``alter`` of the sources (their full
+  shapes as vectors, so no value is rounded), in place of ``alterparam`` and ``reset``. The
+  circuit is parsed once rather than 22 times.
+- Each transient stops (``stop when``) at the first point after the ramp's start where COMP is below
+  a quarter of the supply, which is past the decision at half the supply. The steps up to that
+  point are those of a run to the end, so the figures are unchanged. Every delay run keeps the
+  whole nominal ramp from sampling to its decision. Both forms pass the largest step to ``tran``
+  explicitly, so a shorter stop time cannot shrink it.
+
+The stand-in of the tests reads its run from its nodes (held reset level, input), because
+``alter`` leaves the bench's parameters as they are. It delays the ramp by the delay times the
+ramp's slope, which it takes from the current of a capacitor on the ramp. The earlier
+transmission line made ngspice 45 read and write freed memory (valgrind) once transients ran
+without ``reset``, and the decks then crashed or lost vectors. On the slice, which has no such
+line, valgrind finds nothing. Tests show that the stop leaves the stand-in's figures as the
+full form reads them, and that 18 transients of a plain run stop.
+
+``make decision_compare KIT=sky130`` (``bench.py compare``) writes the netlist anew and runs
+both forms at tt, ss, ff and ss_85c, nominal and three samples each. It prints offset, spread
+and gain error of both forms and their differences, and exits 1 when an offset (the worse one or
+either reset level's) differs by more than 0.02 mV, a spread by more than 0.2 ns, or a run of
+either form has no clean figures. The run of 2026-12-23 on today's netlist, at the settings of
+the sign-off configuration (ngspice defaults, 20 ns largest step, 4 ns fine step), passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - offset_mv full
+     - offset_mv short
+     - difference
+     - spread_ns full
+     - spread_ns short
+     - difference
+     - gain_error_pct full
+     - gain_error_pct short
+     - difference
+   * - tt
+     - -0.365
+     - -0.365
+     - +0.000
+     - 1.960
+     - 1.963
+     - +0.003
+     - 0.0300
+     - 0.0300
+     - +0.0000
+   * - tt_sample_1
+     - -1.168
+     - -1.168
+     - +0.000
+     - 2.380
+     - 2.380
+     - +0.000
+     - 0.0168
+     - 0.0168
+     - +0.0000
+   * - tt_sample_2
+     - -0.300
+     - -0.300
+     - +0.000
+     - 2.110
+     - 2.103
+     - -0.007
+     - 0.1600
+     - 0.1600
+     - +0.0000
+   * - tt_sample_3
+     - -0.454
+     - -0.454
+     - +0.000
+     - 1.986
+     - 1.986
+     - +0.000
+     - 0.0546
+     - 0.0546
+     - +0.0000
+   * - ss
+     - -0.348
+     - -0.349
+     - -0.001
+     - 2.356
+     - 2.366
+     - +0.009
+     - 0.0072
+     - 0.0072
+     - +0.0000
+   * - ss_sample_1
+     - -1.040
+     - -1.040
+     - +0.000
+     - 2.876
+     - 2.874
+     - -0.001
+     - 0.0069
+     - 0.0069
+     - +0.0000
+   * - ss_sample_2
+     - -0.105
+     - -0.105
+     - +0.000
+     - 1.683
+     - 1.680
+     - -0.003
+     - 0.1500
+     - 0.1500
+     - +0.0000
+   * - ss_sample_3
+     - -0.377
+     - -0.377
+     - +0.000
+     - 1.305
+     - 1.305
+     - +0.000
+     - 0.0450
+     - 0.0450
+     - +0.0000
+   * - ff
+     - -0.625
+     - -0.625
+     - +0.000
+     - 2.425
+     - 2.426
+     - +0.001
+     - 0.0299
+     - 0.0299
+     - +0.0000
+   * - ff_sample_1
+     - -1.320
+     - -1.320
+     - +0.000
+     - 2.151
+     - 2.153
+     - +0.002
+     - 0.0002
+     - 0.0002
+     - +0.0000
+   * - ff_sample_2
+     - -0.555
+     - -0.555
+     - +0.000
+     - 3.037
+     - 3.038
+     - +0.001
+     - 0.1609
+     - 0.1609
+     - +0.0000
+   * - ff_sample_3
+     - -0.671
+     - -0.671
+     - +0.000
+     - 1.926
+     - 1.929
+     - +0.003
+     - 0.0551
+     - 0.0551
+     - +0.0000
+   * - ss_85c
+     - -0.410
+     - -0.410
+     - +0.000
+     - 2.274
+     - 2.275
+     - +0.001
+     - 0.0196
+     - 0.0196
+     - +0.0000
+   * - ss_85c_sample_1
+     - -1.112
+     - -1.112
+     - +0.000
+     - 2.461
+     - 2.460
+     - -0.001
+     - 0.0249
+     - 0.0249
+     - +0.0000
+   * - ss_85c_sample_2
+     - -0.288
+     - -0.288
+     - +0.000
+     - 3.102
+     - 3.103
+     - +0.001
+     - 0.1449
+     - 0.1449
+     - +0.0000
+   * - ss_85c_sample_3
+     - -0.441
+     - -0.441
+     - +0.000
+     - 1.696
+     - 1.693
+     - -0.003
+     - 0.0398
+     - 0.0398
+     - +0.0000
+
+The differences are the fine window's start, which the full form rounds to six digits through
+``alterparam`` and the short form does not.
+
+Convergence
+~~~~~~~~~~~
+
+``make decision_converge KIT=sky130`` (``bench.py converge``) runs the short form at tt, nominal and
+three samples, under the sign-off configuration's settings and under ten times tighter ones
+(reltol, abstol, vntol and chgtol, and the deck's ``time_step`` and ``fine_step``, all divided by
+ten), with the same pass test. ``--set NAME=VALUE`` tries other settings in place of the
+configuration's. On 2026-12-23 the settings of CI (reltol 1e-3 and the other defaults, 20 ns, 4 ns)
+failed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - offset_mv settings
+     - offset_mv tighter
+     - difference
+     - spread_ns settings
+     - spread_ns tighter
+     - difference
+     - gain_error_pct settings
+     - gain_error_pct tighter
+     - difference
+   * - tt
+     - -0.365
+     - -0.414
+     - -0.049
+     - 1.963
+     - 0.342
+     - -1.621
+     - 0.0300
+     - 0.0050
+     - -0.0250
+   * - tt_sample_1
+     - -1.168
+     - -1.157
+     - +0.011
+     - 2.380
+     - 0.319
+     - -2.061
+     - 0.0168
+     - 0.0250
+     - +0.0082
+   * - tt_sample_2
+     - -0.300
+     - -0.380
+     - -0.080
+     - 2.103
+     - 0.443
+     - -1.659
+     - 0.1600
+     - 0.1327
+     - -0.0274
+   * - tt_sample_3
+     - -0.454
+     - -0.454
+     - +0.000
+     - 1.986
+     - 0.357
+     - -1.629
+     - 0.0546
+     - 0.0311
+     - -0.0235
+
+The spread of CI is nearly all numerical: about 0.15 ns where CI reads 2 ns. To find settings that
+converge, a reference run (reltol 1e-6, abstol 1e-15, vntol 1e-7, chgtol 1e-17, 2 ns, 0.4 ns) was
+set against candidates with ``bench.py run`` and ``bench.py table``. The candidate reltol 1e-5,
+abstol 1e-14, vntol 1e-7, chgtol 1e-16, 20 ns largest step and 1 ns fine step agreed (candidate
+first):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - offset_mv candidate
+     - offset_mv reference
+     - difference
+     - spread_ns candidate
+     - spread_ns reference
+     - difference
+     - gain_error_pct candidate
+     - gain_error_pct reference
+     - difference
+   * - tt
+     - -0.391
+     - -0.390
+     - +0.000
+     - 0.118
+     - 0.152
+     - +0.035
+     - 0.0272
+     - 0.0287
+     - +0.0016
+   * - tt_sample_1
+     - -1.169
+     - -1.170
+     - -0.001
+     - 0.110
+     - 0.138
+     - +0.029
+     - 0.0034
+     - 0.0019
+     - -0.0016
+   * - tt_sample_2
+     - -0.360
+     - -0.360
+     - +0.000
+     - 0.237
+     - 0.204
+     - -0.032
+     - 0.1564
+     - 0.1565
+     - +0.0001
+   * - tt_sample_3
+     - -0.439
+     - -0.439
+     - -0.000
+     - 0.125
+     - 0.159
+     - +0.034
+     - 0.0525
+     - 0.0540
+     - +0.0015
+
+The same with reltol 1e-4 read offsets within 0.008 mV but a spread 0.52 ns off on sample 1.
+At reltol 1e-5 with the defaults of the other tolerances and the 4 ns fine step the offsets agreed
+within 0.02 mV but spreads were up to 0.42 ns off. Not done yet: the reference is ten times
+tighter than the candidate in tolerances and largest step, but 2.5 times in the fine step, and
+the candidate's own run against 0.1 ns has not been made. The candidate takes about 65 s a run
+at tt, against 13 s for CI's settings, so it is not in the sign-off configuration: 164 runs would
+take about 90 minutes on two cores. The choice between converged figures and the CI budget is
+open.
+
+Cost
+~~~~
+
+On one core, on 2026-12-23, the short form took 13.3 s at tt, 17.0 s at ss, 14.1 s at ff and
+12.8 s at ss_85c a run (14.3 s on average), against about 16 s at tt for the full form. A run
+is 22 transients and at tt 10,108 time points, against 14,758 for the full form. The static bench
+takes 7.6 s a run. ``taskset -c 2,3 signoff run signoff/column_slice_sky130.toml`` took 1244 s
+and ended SIGNOFF OPEN, its failures all on the pending list, the fault entry
+``bias_mirror_double_w`` passing. That is 172 runs: 164 decision runs, four static runs and the
+fault's four static runs. The aim of a third of 1500 s is not met: it needs about 6 s a decision
+run, and the short form saves a quarter of the time.
+
+After extraction, at the plan's estimate of 5 s a decision run, the same 172 runs of each kit
+(SG13G2's limits hold the same rows and corners) come to about 164 x 5 s + 8 x 7.6 s = 881 s,
+441 s on two cores a kit, and 882 s for both kits. Converged settings would multiply the
+decision runs' part by about five.
+
+The lead reruns both tables (``make decision_compare`` and ``make decision_converge``, with
+``--set`` as above) on the repaired comparator; the figures here are of today's netlist.
+
 Results on the SKY130 schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -957,6 +1324,4 @@ auto-zero switch on its local phase chain (the 40-sample figures are in Offset b
      - 0.020
 
 Outside CI the decision bench at ff and 85 C read an offset of -0.50 mV, a spread of 1.50 ns and
-a gain error of 0.015 %. One run of the decision bench on the slice takes about 20 s (3.8 s of
-model loading and about 0.75 s a transient), so its 160 samples take about 27 minutes on two
-cores.
+a gain error of 0.015 %. For the time of a run, see section Cost.
