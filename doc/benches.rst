@@ -947,8 +947,9 @@ The stand-in of the tests reads its run from its nodes (held reset level, input)
 ``alter`` leaves the bench's parameters as they are. It delays the ramp by the delay times the
 ramp's slope, which it takes from the current of a capacitor on the ramp. The earlier
 transmission line made ngspice 45 read and write freed memory (valgrind) once transients ran
-without ``reset``, and the decks then crashed or lost vectors. On the slice, which has no such
-line, valgrind finds nothing. Tests show that the stop leaves the stand-in's figures as the
+without ``reset``, and the decks then crashed or lost vectors. With the line replaced, valgrind
+finds nothing in the stand-in's runs; the slice has no such line, and it was not run under
+valgrind. Tests show that the stop leaves the stand-in's figures as the
 full form reads them, and that 18 transients of a plain run stop.
 
 ``make decision_compare KIT=sky130`` (``bench.py compare``) writes the netlist anew and runs
@@ -1285,8 +1286,8 @@ After extraction, at the plan's estimate of 5 s a decision run, the same 172 run
 441 s on two cores a kit, and 882 s for both kits. Converged settings would multiply the
 decision runs' part by about five.
 
-The lead reruns both tables (``make decision_compare`` and ``make decision_converge``, with
-``--set`` as above) on the repaired comparator; the figures here are of today's netlist.
+The lead reruns both tables (``make decision_compare`` and ``make decision_converge``; candidates with
+``bench.py converge --set NAME=VALUE``) on the repaired comparator; the figures here are of today's netlist.
 
 Results on the SKY130 schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
