@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := $(CURDIR)/src
 VENV := .venv/.installed
 
-.PHONY: demo test primitives signoff capacitors rings column_slice decision_full decision_compare decision_converge clean
+.PHONY: demo test primitives signoff capacitors rings column_slice decision_full decision_compare decision_converge vbn_kick clean
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
@@ -47,6 +47,10 @@ capacitors: $(VENV)
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
+
+# The kick on the bias line at a decision, at every corner, outside CI.
+vbn_kick: column_slice
+	signoff sim studies/vbn_kick/kick.toml vbn_kick --schematic
 
 clean:
 	rm -rf build spec

@@ -502,7 +502,7 @@ with small netlists of its own (ideal capacitors, no junction areas), which we t
      - high
      - Park Y whenever the ramp is not running without arming the flag early, or pull the output
        stage from VBN, and add a dark-input state to the static bench.
-     - Open. On the open list with the static_current row of the slice.
+     - Fixed on the schematic (section Repairs of the slice's figures, F1).
    * - S2
      - The auto-zero switch's n gate was the global AZ line, so the charge left on G followed the
        line's fall time: +0.09 mV on G for a 50 ps fall and -0.69 mV for 20 ns by the reviewer's
@@ -659,3 +659,95 @@ change before it found shared code kept twice and tests bounded by seconds.
        pair stays unequal (0.096 against 0.141 fF on SKY130, 0.045 against 0.141 fF on SG13G2),
        because the GA strap of the row lies next to the columns. This is open and held by two
        strict xfails. The mirrored tiers of a folded pair balance it to 0.001 fF.
+
+Repairs of the slice's figures
+------------------------------
+
+Probes of the landed slice found that the comparator sat at its trip point in states that no
+bench held, and that part of its offset and most of its delay spread were numerical. The plan's
+review names two of the causes (R11, no decoupling of VBN fits in the slice, and R13, the CI
+budget). Each finding has its case in a bench or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - A dark input with HOLD low, before the ramp leaves 0 V or after it returns, left the
+       comparator at its trip point. With VBN held by 10 pF the slice drew 6.35, 4.56, 10.04 and
+       6.23 uA at tt, ss, ff and ss_85c (crowbar current of the output inverter), and with VBN
+       bare it oscillated with a period of about 230 ns, Y from rail to rail. The static bench
+       held no dark input.
+     - The output inverter is replaced by a pmos on Y over a sink of its own on VBN, so no level of
+       Y draws more than that sink's 0.26 uA. A keeper latches Y high at the first fall of COMP
+       after HOLD, and an X clamp holds the second stage off while HOLD is high (Column slice,
+       section Circuit). The static bench holds the dark input at both reset levels before and
+       after the ramp and the 512 mV input with the ramp held at its top, and fails a state in
+       which Y moves by more than 100 mV.
+     - The static bench in ``signoff run signoff/column_slice_sky130.toml`` at every corner
+       (Primitive testbenches, section Static current). On the circuit before the repair it
+       failed the dark states at every corner. Outside CI, 40 samples a corner
+       (``signoff sim ... static --schematic --corner C --samples 40``, reltol 1e-5, 2026-12-23):
+       no state oscillates and no sample draws more than 4.46 uA (40 of 40 read at tt, 39 of 40
+       at ss, ff and ss_85c). In the one sample left at each of those three corners the 512 mV
+       input with the ramp held at its top is still drifting through the
+       comparator's linear range when it is read (F7).
+   * - F2
+     - The offset was partly numerical. At 1 mV/us the comparator chattered through its trip point
+       as the kick moved VBN, and at the default tolerances the floating G lost charge: sigma 0.303
+       mV as the bench was, 0.238 mV with VBN held and reltol 1e-5.
+     - The keeper ends the chatter at the first fall of COMP. The sign-off configuration sets the
+       simulator's tolerances (reltol 3e-5, abstol 1e-14, vntol 1e-7, chgtol 1e-16, trtol 50).
+     - ``make decision_converge KIT=sky130`` (Primitive testbenches, section Convergence). The
+       budget of the repaired slice sets one-group Monte Carlo runs against the full one (Offset
+       budget).
+   * - F3
+     - The delay depended on the time steps of its last 100 ns (1.72 ns converged against the
+       bench's 1.96 ns at tt), and at the default tolerances the spread was nearly all numerical.
+     - The same tolerances, with the 4 ns breakpoints about the decision.
+     - ``make decision_converge KIT=sky130``.
+   * - F4
+     - Six of 40 samples read offsets up to 0.35 mV apart at the two reset levels, though VIN
+       drives only MIM plates.
+     - Numerical, the same cause as F2.
+     - At the sign-off settings the two levels of every run of ``make decision_compare`` agree
+       within 0.002 mV in offset.
+   * - F5
+     - The KLU solver moved one ss sample's spread by 48 %.
+     - Numerical at the default tolerances. At the sign-off settings KLU and the default solver
+       read the same offset and spreads 0.001 ns apart at tt, nominal and sample 2 (a scratch
+       run of the short form at trtol 7, 2026-12-23), so the configuration takes KLU, which is
+       about a tenth faster.
+     - The convergence run, which uses KLU in both its runs.
+   * - F6
+     - A decision run took 22 transients, 158 us simulated and 16.5 s, and the slice's sign-off
+       1500 s of the CI on 2 cores.
+     - The CI form sets its sources with ``alter`` and stops each transient once COMP has passed a
+       quarter of the supply. It reads the same figures as the full form at every corner.
+     - ``make decision_compare KIT=sky130``. The converged tolerances cost about twice the time
+       that the short form saves, so the aim of a third of 1500 s is not met (R13 below).
+   * - F7
+     - Before its first decision the comparator has no hysteresis. An input whose decision level
+       lies within about 0.1 mV of the held top of the ramp sits in the linear range of Y, and
+       the leakage of G carries it through that range in about 1 to 3 us, drawing a current
+       that moves by up to 0.18 uA/us (largest 4.04 uA).
+     - Open. It draws within the limit and does not oscillate, but the static bench, rightly,
+       does not read it as settled.
+     - Open, the 40-sample static runs of F1 (one sample each at ss, ff and ss_85c).
+   * - R11
+     - No decoupling of VBN fits in the slice, and a bench load hides the array's coherent kick.
+     - The comparator does not oscillate or chatter on the kick of the bare line, and every deck
+       carries one column's share of the line (the master's node bare).
+     - The static and decision benches, and ``make vbn_kick KIT=sky130``, which reads the kick on
+       VBN at a decision and the comparator after it (Primitive testbenches, section Kick on the
+       bias line).
+   * - R13
+     - The CI budget does not close as written.
+     - The cost of a run is stated on the schematic, and the CI for both kits after extraction
+       is projected from it, every fault's runs counted (Primitive testbenches, section Cost).
+     - Open. The converged settings take about 26 s a decision run on the schematic.
+

@@ -1,6 +1,7 @@
 """The decision bench's comparison script on made-up run folders, and the short form's stop."""
 import importlib.util
 import re
+import tomllib
 
 import pytest
 
@@ -85,7 +86,7 @@ def test_expected_runs_that_never_ran_fail():
 def test_tighter_divides_every_tolerance_and_step():
     options, params = bench.tighter({"reltol": "1e-4", "gmin": "1e-15"}, {"time_step": "20n", "fine_step": "4n"}, 10)
     assert {name: float(value) for name, value in options.items() if name in bench.TOLERANCES} == pytest.approx(
-        dict(reltol=1e-5, abstol=1e-13, vntol=1e-7, chgtol=1e-15))
+        dict(reltol=1e-5, abstol=1e-13, vntol=1e-7, chgtol=1e-15, trtol=0.7))
     assert options["gmin"] == "1e-15"
     assert {name: float(value) for name, value in params.items()} == pytest.approx(dict(time_step=2e-9, fine_step=4e-10))
 
@@ -106,7 +107,7 @@ def full_form_body():
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("values", [dict(), dict(offset_low=1.2e-3, offset_high=-0.8e-3, growth_low=6e-9 / 0.4,
-                                                  growth_high=-4e-9 / 0.4, gain_low=1.01)],
+                                                  growth_high=6e-9 / 0.4, gain_low=1.01)],
                          ids=["plain", "uneven"])
 def test_stop_leaves_the_figures_of_the_full_form(tmp_path, values):
     short = decision(tmp_path, **values)
@@ -121,7 +122,13 @@ def test_stop_leaves_the_figures_of_the_full_form(tmp_path, values):
 def test_short_form_stops_each_delay_run_after_its_decision(tmp_path):
     code, output = run_deck(tmp_path, "decision")
     assert code == 0
-    assert output.count("condition met: stop") == 18
+    assert output.count("condition met: stop") == 9
     code, output = run_deck(tmp_path, "decision", body=full_form_body())
     assert code == 0
     assert "condition met" not in output
+
+
+def test_kick_study_runs_at_the_sign_off_settings():
+    study = tomllib.loads((ROOT / "studies" / "vbn_kick" / "kick.toml").read_text())
+    sign_off = tomllib.loads((ROOT / "signoff" / "column_slice_sky130.toml").read_text())
+    assert study["spice"]["options"] == sign_off["spice"]["options"]

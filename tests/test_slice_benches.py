@@ -161,7 +161,7 @@ WORSE = {
 @pytest.mark.parametrize("worse", ["low", "high"])
 def test_worse_reset_level_is_printed(tmp_path, worse):
     values = WORSE[worse]
-    figures = decision(tmp_path, **values)
+    figures = figures_of(tmp_path, "decision_full", DECISION_FIGURES, **values)
     sides = {side: expected_side(offset=values[f"offset_{side}"], gain=values[f"gain_{side}"],
                                  growth=values[f"growth_{side}"]) for side in ("low", "high")}
     for side, expected in sides.items():
@@ -172,6 +172,19 @@ def test_worse_reset_level_is_printed(tmp_path, worse):
     assert figures["gain_error_pct"] == pytest.approx(sides[worse]["gain_error_pct"], abs=2e-3)
     assert figures["spread_ns"] == pytest.approx(sides[worse]["spread_ns"], abs=0.02)
     assert figures["pass"] == 1
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_ci_form_takes_the_low_ends_delays(tmp_path, worse):
+    values = WORSE[worse]
+    figures = decision(tmp_path, **values)
+    low = expected_side(offset=values["offset_low"], gain=values["gain_low"], growth=values["growth_low"])
+    for side in ("low", "high"):
+        side_values = expected_side(offset=values[f"offset_{side}"], gain=values[f"gain_{side}"])
+        assert figures[f"reset_{side}_offset_mv"] == pytest.approx(side_values["offset_mv"], abs=2e-3)
+        assert figures[f"reset_{side}_spread_ns"] == pytest.approx(low["spread_ns"], abs=0.02)
+    assert figures["spread_ns"] == pytest.approx(low["spread_ns"], abs=0.02)
 
 
 @pytest.mark.ngspice
@@ -206,9 +219,9 @@ def test_decision_without_a_crossing_fails(tmp_path, values, message):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("values, transients", [
-    (dict(), 22),
-    (dict(delay_low=350e-9, delay_high=350e-9), 24),
-    (dict(offset_low=-2.5e-3, offset_high=-2.5e-3), 26),  # both static inputs of both levels
+    (dict(), 13),
+    (dict(delay_low=350e-9, delay_high=350e-9), 14),
+    (dict(offset_low=-2.5e-3, offset_high=-2.5e-3), 17),  # both static inputs of both levels
 ], ids=["plain", "outside-the-fine-window", "near-the-slow-start"])
 def test_decision_runs_by_count(tmp_path, values, transients):
     code, output = run_deck(tmp_path, "decision", **values)

@@ -1,23 +1,3 @@
-"""Decision bench: the short form against the full form, and the settings against ten times tighter.
-
-Every comparison runs ``signoff sim`` on configurations written into build/decision_bench/ from
-the slice's sign-off configuration (its limits, library and [spice] section), so it reruns on
-whatever netlist ``make column_slice`` left in build/column_<kit>. Nothing here is a
-configuration that CI signs off: the written files live under build/.
-
-    bench.py compare   [--corners tt,ss,ff,ss_85c] [--samples 3]   full form against short form
-    bench.py converge  [--corners tt] [--samples 3] [--set NAME=VALUE ...]
-                       the settings (the configuration's, or the --set ones) against ten times
-                       tighter tolerances and time steps, both on the short form
-    bench.py full      [--corners ...] [--samples 0]               the full form alone
-    bench.py run       [--set NAME=VALUE ...] --label NAME          one set of settings alone, short form
-    bench.py table FIRST SECOND                                    compare two finished run folders
-
-Each prints a table of offset, spread and gain error, both forms and their differences, and
-exits 1 when an offset differs by more than 0.02 mV, a spread by more than 0.2 ns, or a run of
-either side has no clean figures. Run from the project's root; pass -j for the cores.
-"""
-
 import argparse
 import datetime
 import json
@@ -45,7 +25,7 @@ for _side in SIDES:
     CHECKED[f"reset_{_side}_spread_ns"] = SPREAD_TOLERANCE_NS
 
 # ngspice's defaults, for tolerances that the configuration leaves out.
-TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14}
+TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14, "trtol": 7}
 # Deck parameters that are time steps: a tighter run divides them as it divides the tolerances.
 # The fine window (fine_before, fine_after) is a span, not a step, and stays.
 STEPS = ("time_step", "fine_step")
@@ -299,7 +279,7 @@ def ci_variant(base, label, deck):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="The slice's decision bench outside CI: the full form against the CI form (compare), the settings against ten times tighter ones (converge), the full form alone (full), one set of settings (run) and two finished run folders (table). Each exits 1 when an offset differs by more than 0.02 mV or a spread by more than 0.2 ns.")
     parser.add_argument("command", choices=["compare", "converge", "full", "run", "table"])
     parser.add_argument("folders", nargs="*", help="for table: two run folders (.../spec/decision)")
     parser.add_argument("--kit", default="sky130")

@@ -1,0 +1,127 @@
+import argparse
+import importlib.util
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+OUT = ROOT / "build" / "offset_groups"
+SPEC = importlib.util.spec_from_file_location("decision_bench", ROOT / "studies" / "decision_bench" / "bench.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+# GROUPS
+# Subcircuits of the slice's netlist whose devices keep their mismatch in a group's run. Every
+# other device gets mult=1e12. The kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1 use mult only in
+# the mismatch term, so the device itself is unchanged.
+GROUPS = {
+    "auto-zero switch": ["column_slice_az_switch"],
+    "pmos pair": ["column_slice_input_pair"],
+    "nmos sinks": ["column_slice_sinks"],
+    "bias master": ["column_bias_mirror"],
+    "capacitors": ["column_slice_caps"],
+    "third stage": ["column_slice_output_pullup", "column_slice_output_sink"],
+    "clamp and keeper": ["column_slice_x_clamp", "column_slice_keeper"],
+}
+LOGIC = "logic"  # every other subcircuit
+DEVICE = re.compile(r"^X[MC]\d+ .*\bsky130_fd_pr__\w+ ")
+WITHOUT_MISMATCH = " mult=1e12"
+
+
+def subcircuits(text):
+    return re.findall(r"^\.subckt (\S+)", text, re.MULTILINE)
+
+
+def members(group, names):
+    if group == "all":
+        return set(names)
+    if group == LOGIC:
+        listed = {name for cells in GROUPS.values() for name in cells}
+        return {name for name in names if name not in listed and name not in ("column_slice", "column_bias")}
+    if group not in GROUPS:
+        raise ValueError(f"unknown group {group!r}")
+    return set(GROUPS[group])
+
+
+def keep_mismatch(text, kept):
+    """The netlist with mult=1e12 on every kit device outside the subcircuits in kept."""
+    lines, current, devices = [], None, 0
+    for line in text.splitlines():
+        found = re.match(r"^\.subckt (\S+)", line)
+        if found:
+            current = found.group(1)
+        elif line.startswith(".ends"):
+            current = None
+        elif DEVICE.match(line):
+            devices += 1
+            if current not in kept:
+                line += WITHOUT_MISMATCH
+        lines.append(line)
+    if devices == 0:
+        raise ValueError("the netlist holds no kit device")
+    return "\n".join(lines) + "\n"
+
+
+def sigma_of(folder, samples):
+    offsets = []
+    for index in range(1, samples + 1):
+        log = folder / f"tt_sample_{index}" / "run.log"
+        if not log.is_file():
+            raise bench.ResultError(f"{log} is missing")
+        offsets.append(bench.read_figures(log.read_text(errors="replace"))["offset_mv"])
+    return statistics.mean(offsets), statistics.stdev(offsets)
+
+
+def run(group, kit, samples, jobs):
+    label = re.sub(r"\W+", "_", group)
+    netlists = OUT / label / "netlists"
+    netlists.mkdir(parents=True, exist_ok=True)
+    source = ROOT / "build" / f"column_{kit}"
+    texts = {cell: (source / f"{cell}.spice").read_text() for cell in ("column_slice", "column_bias")}
+    kept = members(group, [name for text in texts.values() for name in subcircuits(text)])
+    for cell, text in texts.items():
+        (netlists / f"{cell}.spice").write_text(keep_mismatch(text, kept))
+
+    base = tomllib.loads((ROOT / "signoff" / f"column_slice_{kit}.toml").read_text())
+    base["library"] = {**base["library"], "schematic": f"{netlists.relative_to(ROOT)}/{{cell}}.spice"}
+    deck = bench.write_deck(OUT / label / "offset.sp", ROOT / "benches" / "decision.sp", {})
+    text = bench.set_deck_parameter(deck.read_text(), "input_step", "1")  # one delay run a level
+    deck.write_text(text)
+    config = bench.write_config(OUT / f"{label}.toml", base, deck,
+                                bench.parse_options(base.get("spice", {}).get("options", "")))
+    folder = OUT / label / "runs"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "decision", "--schematic", "--corner", "tt",
+               "--samples", str(samples), "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
+    print("$ " + " ".join(command), flush=True)
+    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return sigma_of(folder / "spec" / "decision", samples)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset of the slice with mismatch on one group of devices at a time, at tt.")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--groups", default=None, help="comma-separated; default all, each group and logic")
+    args = parser.parse_args(argv)
+    groups = args.groups.split(",") if args.groups else ["all", *GROUPS, LOGIC]
+
+    rows = []
+    for group in groups:
+        mean, sigma = run(group, args.kit, args.samples, args.jobs)
+        rows.append((group, mean, sigma))
+        print(f"{group:18s} mean {mean:+.3f} mV  sigma {sigma:.3f} mV", flush=True)
+    parts = [sigma for group, mean, sigma in rows if group != "all"]
+    if "all" in groups and len(parts) == len(GROUPS) + 1:
+        total = dict((group, sigma) for group, mean, sigma in rows)["all"]
+        summed = math.sqrt(sum(sigma ** 2 for sigma in parts))
+        print(f"{'groups together':18s} sigma {summed:.3f} mV, {100 * (summed / total - 1):+.0f} % of all")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,6 +28,13 @@ designs/sizes/sky130.toml. `make capacitors` runs the capacitor matching study o
 inside the ranges below, half of them capacitor arrays, builds them and runs `signoff run --only drc,lvs,pex`
 on them, outside CI.
 
+Outside CI, `make decision_full KIT=sky130` runs the full form of the slice's decision bench,
+`make decision_compare KIT=sky130` runs the full and the CI form side by side at every corner,
+`make decision_converge KIT=sky130` runs the CI form against settings ten times tighter, and
+`make vbn_kick KIT=sky130` reads the kick on the bias line at a decision. Each exits 1 on a
+failure. `studies/offset_groups/groups.py` runs the 40-sample offset with mismatch on one group
+of the slice's devices at a time (about 15 minutes on 6 cores).
+
 `make rings KIT=sky130` (or `KIT=sg13g2`) checks that every guard ring of a built sweep is closed on its tap,
 contacts and metal and has its kind, and fails naming the cell, the ring and the place of each break.
 
