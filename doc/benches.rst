@@ -775,8 +775,8 @@ every case has run. The static deck and the CI form of the decision deck
 (``benches/decision_full.sp``) sets each case with ``alterparam`` and ``reset`` (section Short
 form).
 
-The slice takes three phases. AZ auto-zeroes the comparator on the reset level, HOLD keeps its
-output still from auto-zero until the ramp starts, and RAMP is high while the ramp runs. Both
+The slice takes three phases. AZ auto-zeroes the comparator on the reset level, HOLD holds the
+comparator undecided from auto-zero until the ramp starts, and RAMP is high while the ramp runs. Both
 decks drop HOLD before the ramp leaves 0 V and raise RAMP as it does (200 ns after HOLD in the
 decision deck).
 
@@ -891,7 +891,7 @@ lies between the two. An unsettled state is named in an error line with its read
 swing of Y, and the deck then prints no figure, so that the row fails rather than take a current
 that is still moving or the mean of an oscillation. The first draft of the slice released its
 output as AZ fell, sat at its trip point while VIN held the reset level, and failed the first
-test in the sample state. HOLD now keeps the output high until the ramp starts.
+test in the sample state. The X clamp now holds the second stage off until HOLD falls.
 
 ``i_column_ua`` is the largest reading of the eight runs. The deck also prints the largest reading
 of each state (``i_clamp_ua`` to ``i_autozero_ua``, with ``i_dark_waiting_ua``,
@@ -934,8 +934,9 @@ state, and toggles Y by a set swing in any state.
    * - a figure missing, garbled, printed twice or not a number
      - the reader fails
 
-On the schematic of 2026-12-23, ``signoff sim signoff/column_slice_sky130.toml static
---schematic`` failed at all four corners, so the row has no figure. The comparator oscillated in
+Before the repair of the comparator (Column slice, section Trip point and the bias line), on the
+schematic of 2026-12-23, ``signoff sim signoff/column_slice_sky130.toml static --schematic``
+failed at all four corners, so the row had no figure. The comparator oscillated in
 the dark waiting state at every corner and at both reset levels, with Y swinging by 587 mV at ff
 and by 1.39 to 1.42 V at the other corners. It also oscillated in the dark returned state at tt,
 ss and ss_85c (1.36 to 1.40 V), and it was still ringing in the full-scale state at ss (150 mV).
@@ -943,8 +944,43 @@ A run with time steps and tolerances ten times tighter failed the dark waiting s
 corner as well. In that run the dark returned and full-scale states settled at some corners where
 the plain run rang and rang at others where it settled, because the comparator sits at the edge of
 ringing there. A verdict on those two states therefore needs both runs to agree. One run of the
-deck takes about 13 s on one core on this schematic, against 7.4 s for the four runs of the deck
+deck took about 13 s on one core on that schematic, against 7.4 s for the four runs of the deck
 before the dark and full-scale states, and about 100 s with the tighter steps and tolerances.
+
+The repaired slice passes every state at every corner (section Results on the SKY130
+schematic). Outside CI the same deck ran 40 samples at each corner
+(``signoff sim ... static --schematic --corner C --samples 40`` on a scratch configuration at
+reltol 1e-5, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples read
+     - largest i_column_ua
+     - largest swing of Y
+   * - tt
+     - 40 of 40
+     - 4.43 uA
+     - 1.4 mV
+   * - ss
+     - 39 of 40
+     - 4.42 uA
+     - 1.3 mV
+   * - ff
+     - 39 of 40
+     - 4.46 uA
+     - 1.3 mV
+   * - ss_85c
+     - 39 of 40
+     - 4.38 uA
+     - 10.9 mV
+
+No sample oscillates in any state. Sample 5 fails the full-scale state at ss, ff and ss_85c at
+the low reset level: its decision level lies within about 0.1 mV of the held top of the ramp,
+and the leakage of G carries Y through its linear range (0.21 to 1.46 V of swing over the 1.2 us
+window), with the current moving by 0.025 to 0.18 uA over 1 us and at most 4.04 uA. It is not
+read as settled, and it is open (Design review, section Repairs of the slice's figures, F7).
 
 Decision levels and delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -967,7 +1003,8 @@ first fall of COMP through half the supply after the ramp starts.
   are the deck's ``offset_pass_mv`` and ``spread_pass_ns``, and a test holds them to the locked
   limits.
 
-A plain run takes 22 transients, two static and nine delay runs at each reset level. A run fails
+A plain run of the full form takes 22 transients, two static and nine delay runs at each reset
+level. A run fails
 with an error line and no figure when COMP is low as the ramp starts, when it does not fall
 within 0.5 us of the line, or when a transient stops early.
 
@@ -993,7 +1030,7 @@ high. The line carries that shift at every input, and each delay then reads 2 % 
 over the nominal 50 mV/us).
 
 The largest time step is 20 ns, which is 0.02 mV of level on the slow slope. The output
-inverter's edge is too fast for the step control of ngspice, and at a plain 20 ns step a delay
+stage's edge is too fast for the step control of ngspice, and at a plain 20 ns step a delay
 lands anywhere within a step. On a draft of the slice at tt a plain run read a spread of 14.8 ns
 where a 0.5 ns step read 4.8 ns. A pulse train on a spare source therefore puts a breakpoint
 every 4 ns from 100 ns ahead of the expected decision to 200 ns after it. The expected decision
@@ -1031,36 +1068,43 @@ Short form
 
 CI runs the decision bench 164 times (nominal at four corners and 40 samples at each of tt, ss,
 ff and ss_85c). ``benches/decision.sp`` is a short form of the method above, with the same
-name, figures and error lines. ``benches/decision_full.sp`` keeps the full form outside CI;
+name, figures and error lines. ``benches/decision_full.sp`` keeps the full form outside CI.
 ``make decision_full KIT=sky130`` runs it with ``signoff sim`` on a configuration that
 ``studies/decision_bench/bench.py`` writes under ``build/decision_bench/`` from the sign-off
 configuration (its limits, library and ``[spice]`` section), so both forms run under the same
-settings. The short form differs in two ways.
+settings. The short form differs in three ways.
 
 - Each run sets VIN, VRAMP and the fine pulse train with ``alter`` of the sources (their full
   shapes as vectors, so no value is rounded), in place of ``alterparam`` and ``reset``. The
   circuit is parsed once rather than 22 times.
-- Each transient stops (``stop when``) at the first point after the ramp's start where COMP is below
-  a quarter of the supply, which is past the decision at half the supply. The steps up to that
-  point are those of a run to the end, so the figures are unchanged. Every delay run keeps the
-  whole nominal ramp from sampling to its decision. Both forms pass the largest step to ``tran``
-  explicitly, so a shorter stop time cannot shrink it.
+- Each transient stops (``stop when``) at the first point after the ramp's start where COMP is
+  below a quarter of the supply, which is past the decision at half the supply. The steps up to
+  that point are those of a run to the end. Every delay run keeps the whole nominal ramp from
+  sampling to its decision, and both forms pass the largest step to ``tran`` explicitly, so a
+  shorter stop time cannot shrink it.
+- The static levels are read at both reset levels, and the nine delay runs at the low one only
+  (``delay_levels``). The high level takes the low level's delays against its own line. VIN
+  drives only MIM plates, and the full form reads the two levels' spreads within 0.07 ns and
+  their offsets within 0.002 mV at every corner of the comparison below. A run is then 13
+  transients instead of 22.
 
 The stand-in of the tests reads its run from its nodes (held reset level, input), because
 ``alter`` leaves the bench's parameters as they are. It delays the ramp by the delay times the
-ramp's slope, which it takes from the current of a capacitor on the ramp. The earlier
-transmission line made ngspice 45 read and write freed memory (valgrind) once transients ran
-without ``reset``, and the decks then crashed or lost vectors. With the line replaced, valgrind
-finds nothing in the stand-in's runs; the slice has no such line, and it was not run under
-valgrind. Tests show that the stop leaves the stand-in's figures as the
-full form reads them, and that 18 transients of a plain run stop.
+ramp's slope, which it takes from the current of a capacitor on the ramp. An earlier
+transmission line in the stand-in made ngspice 45 read and write freed memory (valgrind) once
+transients ran without ``reset``. With the line replaced, valgrind finds nothing in the
+stand-in's runs. The slice has no such line, and it was not run under valgrind. Tests show that
+the stop leaves the stand-in's figures as the full form reads them, that a plain run takes 13
+transients of which nine stop, and that the short form prints the low level's spread for both
+levels where the stand-in's delays differ between them (the full form then prints each level's
+own, and the worse).
 
 ``make decision_compare KIT=sky130`` (``bench.py compare``) writes the netlist anew and runs
 both forms at tt, ss, ff and ss_85c, nominal and three samples each. It prints offset, spread
 and gain error of both forms and their differences, and exits 1 when an offset (the worse one or
 either reset level's) differs by more than 0.02 mV, a spread by more than 0.2 ns, or a run of
-either form has no clean figures. The run of 2026-12-23 on today's netlist, at the settings of
-the sign-off configuration (ngspice defaults, 20 ns largest step, 4 ns fine step), passed:
+either form has no clean figures. The run of 2026-12-23 on the repaired slice, at the settings of
+the sign-off configuration, passed:
 
 .. list-table::
    :header-rows: 1
@@ -1076,178 +1120,181 @@ the sign-off configuration (ngspice defaults, 20 ns largest step, 4 ns fine step
      - gain_error_pct short
      - difference
    * - tt
-     - -0.365
-     - -0.365
+     - -0.396
+     - -0.396
      - +0.000
-     - 1.960
-     - 1.963
-     - +0.003
-     - 0.0300
-     - 0.0300
+     - 0.145
+     - 0.146
+     - +0.001
+     - 0.0262
+     - 0.0262
      - +0.0000
    * - tt_sample_1
-     - -1.168
-     - -1.168
+     - -0.644
+     - -0.644
      - +0.000
-     - 2.380
-     - 2.380
+     - 0.126
+     - 0.126
      - +0.000
-     - 0.0168
-     - 0.0168
+     - 0.0047
+     - 0.0047
      - +0.0000
    * - tt_sample_2
-     - -0.300
-     - -0.300
+     - -0.673
+     - -0.673
      - +0.000
-     - 2.110
-     - 2.103
-     - -0.007
-     - 0.1600
-     - 0.1600
+     - 0.185
+     - 0.185
+     - +0.000
+     - 0.1547
+     - 0.1547
      - +0.0000
    * - tt_sample_3
-     - -0.454
-     - -0.454
+     - -0.819
+     - -0.819
      - +0.000
-     - 1.986
-     - 1.986
+     - 0.177
+     - 0.177
      - +0.000
-     - 0.0546
-     - 0.0546
+     - 0.0519
+     - 0.0519
      - +0.0000
    * - ss
-     - -0.348
-     - -0.349
-     - -0.001
-     - 2.356
-     - 2.366
-     - +0.009
-     - 0.0072
-     - 0.0072
+     - -0.400
+     - -0.400
+     - +0.000
+     - 0.134
+     - 0.134
+     - -0.000
+     - 0.0235
+     - 0.0235
      - +0.0000
    * - ss_sample_1
-     - -1.040
-     - -1.040
+     - -0.579
+     - -0.579
      - +0.000
-     - 2.876
-     - 2.874
+     - 0.131
+     - 0.130
      - -0.001
-     - 0.0069
-     - 0.0069
+     - 0.0071
+     - 0.0071
      - +0.0000
    * - ss_sample_2
-     - -0.105
-     - -0.105
+     - -0.451
+     - -0.451
      - +0.000
-     - 1.683
-     - 1.680
-     - -0.003
-     - 0.1500
-     - 0.1500
+     - 0.176
+     - 0.177
+     - +0.001
+     - 0.1488
+     - 0.1488
      - +0.0000
    * - ss_sample_3
-     - -0.377
-     - -0.377
+     - -0.645
+     - -0.645
      - +0.000
-     - 1.305
-     - 1.305
-     - +0.000
-     - 0.0450
-     - 0.0450
+     - 0.208
+     - 0.207
+     - -0.001
+     - 0.0507
+     - 0.0507
      - +0.0000
    * - ff
-     - -0.625
-     - -0.625
+     - -0.591
+     - -0.591
      - +0.000
-     - 2.425
-     - 2.426
-     - +0.001
-     - 0.0299
-     - 0.0299
+     - 0.159
+     - 0.159
+     - +0.000
+     - 0.0301
+     - 0.0301
      - +0.0000
    * - ff_sample_1
-     - -1.320
-     - -1.320
+     - -0.929
+     - -0.929
      - +0.000
-     - 2.151
-     - 2.153
-     - +0.002
-     - 0.0002
-     - 0.0002
+     - 0.168
+     - 0.168
+     - +0.000
+     - 0.0006
+     - 0.0006
      - +0.0000
    * - ff_sample_2
-     - -0.555
-     - -0.555
+     - -0.761
+     - -0.761
      - +0.000
-     - 3.037
-     - 3.038
-     - +0.001
-     - 0.1609
-     - 0.1609
+     - 0.320
+     - 0.322
+     - +0.002
+     - 0.1640
+     - 0.1640
      - +0.0000
    * - ff_sample_3
-     - -0.671
-     - -0.671
+     - -0.881
+     - -0.881
      - +0.000
-     - 1.926
-     - 1.929
-     - +0.003
-     - 0.0551
-     - 0.0551
+     - 0.281
+     - 0.281
+     - +0.000
+     - 0.0588
+     - 0.0588
      - +0.0000
    * - ss_85c
-     - -0.410
-     - -0.410
+     - -0.463
+     - -0.463
      - +0.000
-     - 2.274
-     - 2.275
-     - +0.001
-     - 0.0196
-     - 0.0196
+     - 0.138
+     - 0.138
+     - +0.000
+     - 0.0170
+     - 0.0170
      - +0.0000
    * - ss_85c_sample_1
-     - -1.112
-     - -1.112
+     - -0.623
+     - -0.623
      - +0.000
-     - 2.461
-     - 2.460
-     - -0.001
-     - 0.0249
-     - 0.0249
+     - 0.181
+     - 0.125
+     - -0.057
+     - 0.0135
+     - 0.0135
      - +0.0000
    * - ss_85c_sample_2
-     - -0.288
-     - -0.288
+     - -0.524
+     - -0.524
      - +0.000
-     - 3.102
-     - 3.103
-     - +0.001
-     - 0.1449
-     - 0.1449
+     - 0.280
+     - 0.207
+     - -0.073
+     - 0.1450
+     - 0.1450
      - +0.0000
    * - ss_85c_sample_3
-     - -0.441
-     - -0.441
+     - -0.716
+     - -0.716
      - +0.000
-     - 1.696
-     - 1.693
-     - -0.003
-     - 0.0398
-     - 0.0398
+     - 0.141
+     - 0.142
+     - +0.001
+     - 0.0422
+     - 0.0422
      - +0.0000
 
-The differences are the fine window's start, which the full form rounds to six digits through
-``alterparam`` and the short form does not.
+The spreads of the high level differ most, because the short form reads them at the low level.
 
 Convergence
 ~~~~~~~~~~~
 
-``make decision_converge KIT=sky130`` (``bench.py converge``) runs the short form at tt, nominal and
-three samples, under the sign-off configuration's settings and under ten times tighter ones
-(reltol, abstol, vntol and chgtol, and the deck's ``time_step`` and ``fine_step``, all divided by
-ten), with the same pass test. ``--set NAME=VALUE`` tries other settings in place of the
-configuration's. On 2026-12-23 the settings of CI (reltol 1e-3 and the other defaults, 20 ns, 4 ns)
-failed:
+The held node G floats from auto-zero to the decision, so both the offset and the delay need
+tolerances far tighter than the simulator's defaults. The sign-off configuration sets them
+(``[spice]``): reltol 3e-5, abstol 1e-14, vntol 1e-7, chgtol 1e-16, trtol 20, with the KLU
+solver. The deck keeps its 20 ns largest step and its 4 ns steps about the decision.
+
+``make decision_converge KIT=sky130`` (``bench.py converge``) runs the short form at tt, nominal
+and three samples, under the sign-off configuration's settings and under ten times tighter ones
+(reltol, abstol, vntol, chgtol and trtol, and the deck's ``time_step`` and ``fine_step``, all
+divided by ten), with the same pass test. ``--set NAME=VALUE`` tries other settings in place of
+the configuration's. The run of 2026-12-23 on the repaired slice passed:
 
 .. list-table::
    :header-rows: 1
@@ -1263,170 +1310,184 @@ failed:
      - gain_error_pct tighter
      - difference
    * - tt
-     - -0.365
-     - -0.414
-     - -0.049
-     - 1.963
-     - 0.342
-     - -1.621
-     - 0.0300
-     - 0.0050
-     - -0.0250
+     - -0.396
+     - -0.399
+     - -0.003
+     - 0.146
+     - 0.148
+     - +0.002
+     - 0.0262
+     - 0.0288
+     - +0.0025
    * - tt_sample_1
-     - -1.168
-     - -1.157
-     - +0.011
-     - 2.380
-     - 0.319
-     - -2.061
-     - 0.0168
-     - 0.0250
-     - +0.0082
+     - -0.644
+     - -0.650
+     - -0.006
+     - 0.126
+     - 0.148
+     - +0.023
+     - 0.0047
+     - 0.0030
+     - -0.0017
    * - tt_sample_2
-     - -0.300
-     - -0.380
-     - -0.080
-     - 2.103
-     - 0.443
-     - -1.659
-     - 0.1600
-     - 0.1327
-     - -0.0274
+     - -0.673
+     - -0.676
+     - -0.004
+     - 0.185
+     - 0.205
+     - +0.020
+     - 0.1547
+     - 0.1568
+     - +0.0021
    * - tt_sample_3
-     - -0.454
-     - -0.454
-     - +0.000
-     - 1.986
-     - 0.357
-     - -1.629
-     - 0.0546
-     - 0.0311
-     - -0.0235
+     - -0.819
+     - -0.832
+     - -0.013
+     - 0.177
+     - 0.146
+     - -0.031
+     - 0.0519
+     - 0.0544
+     - +0.0025
 
-The spread of CI is nearly all numerical: about 0.15 ns where CI reads 2 ns. To find settings that
-converge, a reference run (reltol 1e-6, abstol 1e-15, vntol 1e-7, chgtol 1e-17, 2 ns, 0.4 ns) was
-set against candidates with ``bench.py run`` and ``bench.py table``. The candidate reltol 1e-5,
-abstol 1e-14, vntol 1e-7, chgtol 1e-16, 20 ns largest step and 1 ns fine step agreed (candidate
-first):
+Looser settings failed on the repaired slice (2026-12-23). The first row is a scratch run of the
+short form at tt, three samples, against a reference at reltol 1e-6, abstol 1e-15, vntol 1e-8,
+chgtol 1e-17, 2 ns and 0.4 ns. The other two are ``bench.py converge --set``.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - offset_mv candidate
-     - offset_mv reference
-     - difference
-     - spread_ns candidate
-     - spread_ns reference
-     - difference
-     - gain_error_pct candidate
-     - gain_error_pct reference
-     - difference
-   * - tt
-     - -0.391
-     - -0.390
-     - +0.000
-     - 0.118
-     - 0.152
-     - +0.035
-     - 0.0272
-     - 0.0287
-     - +0.0016
-   * - tt_sample_1
-     - -1.169
-     - -1.170
-     - -0.001
-     - 0.110
-     - 0.138
-     - +0.029
-     - 0.0034
-     - 0.0019
-     - -0.0016
-   * - tt_sample_2
-     - -0.360
-     - -0.360
-     - +0.000
-     - 0.237
-     - 0.204
-     - -0.032
-     - 0.1564
-     - 0.1565
-     - +0.0001
-   * - tt_sample_3
-     - -0.439
-     - -0.439
-     - -0.000
-     - 0.125
-     - 0.159
-     - +0.034
-     - 0.0525
-     - 0.0540
-     - +0.0015
+   * - settings
+     - worst offset difference
+     - worst spread difference
+   * - defaults (reltol 1e-3), 4 ns
+     - 0.21 mV
+     - 0.81 ns
+   * - reltol 1e-4, abstol 1e-14, vntol 1e-7, chgtol 1e-16, trtol 7
+     - 0.009 mV
+     - 0.21 ns
+   * - as signed off, with trtol 50
+     - 0.036 mV
+     - 0.04 ns
 
-The same with reltol 1e-4 read offsets within 0.008 mV but a spread 0.52 ns off on sample 1.
-At reltol 1e-5 with the defaults of the other tolerances and the 4 ns fine step the offsets agreed
-within 0.02 mV but spreads were up to 0.42 ns off. Not done yet: the reference is ten times
-tighter than the candidate in tolerances and largest step, but 2.5 times in the fine step, and
-the candidate's own run against 0.1 ns has not been made. The candidate takes about 65 s a run
-at tt, against 13 s for CI's settings, so it is not in the sign-off configuration: 164 runs would
-take about 90 minutes on two cores. The choice between converged figures and the CI budget is
-open.
+On the circuit before the repair, at the defaults, the CI form read spreads of 1.96 to 2.38 ns
+at tt where the tighter run read 0.32 to 0.44 ns, and offsets up to 0.08 mV apart, so nearly all
+of the spread that CI signed off then was numerical. Under the signed-off settings KLU and the
+default solver read the same offset, and spreads 0.001 ns apart, at tt nominal and at one sample
+(a scratch run at trtol 7).
 
 Cost
 ~~~~
 
-On one core, on 2026-12-23, the short form took 13.3 s at tt, 17.0 s at ss, 14.1 s at ff and
-12.8 s at ss_85c a run (14.3 s on average), against about 16 s at tt for the full form. A run
-is 22 transients and at tt 10,108 time points, against 14,758 for the full form. The static bench
-takes 7.6 s a run. ``taskset -c 2,3 signoff run signoff/column_slice_sky130.toml`` took 1244 s
-and ended SIGNOFF OPEN, its failures all on the pending list, the fault entry
-``bias_mirror_double_w`` passing. That is 172 runs: 164 decision runs, four static runs and the
-fault's four static runs. The aim of a third of 1500 s is not met: it needs about 6 s a decision
-run, and the short form saves a quarter of the time.
+Under the signed-off settings a run of the short form takes about 17 s on one core at tt (13
+transients), against about 32 s for the same settings with delay runs at both reset levels and
+35 to 45 s for the full form. A run at the defaults took 16.5 s before this repair (22
+transients). The static bench takes about 23 s a run at tt under the signed-off settings. The stage
+times of the slice's sign-off on 2 cores are in section Results on the SKY130 schematic.
 
-After extraction, at the plan's estimate of 5 s a decision run, the same 172 runs of each kit
-(SG13G2's limits hold the same rows and corners) come to about 164 x 5 s + 8 x 7.6 s = 881 s,
-441 s on two cores a kit, and 882 s for both kits. Converged settings would multiply the
-decision runs' part by about five.
+The tighter tolerances cost about twice what the short form saves, so the aim of a third of
+1500 s for the slice's sign-off on 2 cores is not met. After extraction, at the plan's estimate
+of 5 s a decision run at the defaults, the same settings would take about 10 s a run (twice the
+estimate, as on the schematic). Each kit then runs 164 decision runs, four static runs and the
+fault's four static runs, about 164 x 10 s + 8 x 23 s = 1820 s, or 910 s on two cores a kit and
+about 30 minutes for both kits, before the conversion bench and the extraction of a patched
+layout for the capacitor fault.
 
-The lead reruns both tables (``make decision_compare`` and ``make decision_converge``; candidates with
-``bench.py converge --set NAME=VALUE``) on the repaired comparator; the figures here are of today's netlist.
+Kick on the bias line
+~~~~~~~~~~~~~~~~~~~~~
 
-Results on the SKY130 schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-From ``signoff run signoff/column_slice_sky130.toml`` on 2026-12-23, the nominal runs, with the
-auto-zero switch on its local phase chain (the 40-sample figures are in Offset budget). The
-``i_column_ua`` column was read before the static deck held the dark and full-scale states.
+``benches/vbn_kick.sp`` converts one 250 mV input on the nominal ramp with VBN bare and reads
+VBN within 300 ns of the first fall of COMP, and Y and COMP from 20 ns after it. ``make vbn_kick
+KIT=sky130`` runs it at every corner under the sign-off settings (``studies/vbn_kick/kick.toml``,
+whose options a test holds to the sign-off configuration's). On 2026-12-23:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - VBN up
+     - VBN down
+     - least Y after the fall
+     - largest COMP after the fall
+   * - tt
+     - 4.48 mV
+     - 1.80 mV
+     - 1.431 V
+     - 0.05 mV
+   * - ss
+     - 4.23 mV
+     - 1.73 mV
+     - 1.429 V
+     - 0.14 mV
+   * - ff
+     - 4.75 mV
+     - 1.93 mV
+     - 1.432 V
+     - 0.16 mV
+   * - ss_85c
+     - 4.38 mV
+     - 1.96 mV
+     - 1.425 V
+     - 0.31 mV
+
+The line rises as Y rises through the sinks' gate-drain capacitance and dips as COMP falls, and
+it is back within 20 ns. The rise pulls X further down, in the sense of the decision, and the
+dip lifts X by about 5 mV for a few nanoseconds (tt, a scratch run that recorded X). By then the keeper holds Y high, so COMP stays
+low and the comparator does not chatter. Under a flat field every column of an array kicks at
+once and the line steps by about one column's kick, which is this figure.
+
+Results on the SKY130 schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/column_slice_sky130.toml`` in the CI run of 2026-12-23 (clean clone, 2
+cores), the nominal runs of the repaired slice at the sign-off settings, with the figures of the
+CI run before the repair beside them (the default tolerances, and no dark or full-scale state in
+the static deck). The 40-sample figures are in Offset budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - i_column_ua before
      - i_column_ua
+     - offset_mv before
      - offset_mv
+     - spread_ns before
      - spread_ns
      - gain_error_pct
    * - tt
      - 4.10
+     - 4.10
      - -0.37
+     - -0.40
      - 1.96
-     - 0.030
+     - 0.146
+     - 0.026
    * - ss
      - 4.09
+     - 4.09
      - -0.35
+     - -0.40
      - 2.36
-     - 0.007
+     - 0.134
+     - 0.024
    * - ff
      - 4.12
+     - 4.12
      - -0.63
+     - -0.59
      - 2.43
+     - 0.159
      - 0.030
    * - ss_85c
      - 4.08
+     - 4.08
      - -0.41
+     - -0.46
      - 2.27
-     - 0.020
+     - 0.138
+     - 0.017
 
-Outside CI the decision bench at ff and 85 C read an offset of -0.50 mV, a spread of 1.50 ns and
-a gain error of 0.015 %. For the time of a run, see section Cost.
+The static currents before the repair held no dark state, so they are not the same figure. In
+that run the comparator oscillated in the dark states (section Static current). The slice's
+sign-off took 1660 s of this CI run on 2 cores, against 1500 s before (section Cost).

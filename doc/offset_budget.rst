@@ -59,10 +59,95 @@ Stage by stage at tt
      - 0.23 mV rms
 
 By hand the random terms add to 0.19 mV sigma, and the systematic charge term is up to about
-0.3 mV. The simulated spread is 0.26 mV, and we have not found the 40 % between the two. The
-largest candidates are the switch's threshold spread, which we took from a coefficient of 5 mV um
-rather than from the kit's mismatch models, and the gain of the first stage, which mismatch of the
-sinks moves.
+0.3 mV. The sections below set each term beside a Monte Carlo run with mismatch on its own group
+of devices.
+
+Monte Carlo by group at tt
+--------------------------
+
+``studies/offset_groups/groups.py`` runs the decision bench's static levels at tt with 40
+fixed-seed samples, once with mismatch on every device and once for each group with mismatch on
+that group alone. Every device outside the group gets ``mult=1e12``, which the kit's nfet, pfet
+and MIM models use only in their mismatch term. The runs are of the repaired slice at the
+sign-off settings, 2026-12-23. The hand column here takes the kit's own threshold coefficients
+(3.36 mV um for the nfet and 5.86 mV um for the pfet, in place of the 5 mV um of the table
+above), with the first stage's gain of 67 and the divider of 2.10. The review column is the
+reviewer's one-group runs of the slice before this repair (VBN held by 10 pF, the simulator's
+default tolerances).
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - by hand
+     - review, before the repair
+     - one group, now
+     - all but this group removed, mean
+   * - auto-zero switch and its dummies
+     - 0.08 mV (the n channel's charge only)
+     - 0.163 mV
+     - 0.170 mV
+     - -0.44 mV
+   * - pmos pair
+     - 0.145 mV (4.6 mV between the sides, over 67)
+     - 0.127 mV
+     - 0.148 mV
+     - -0.45 mV
+   * - nmos sinks
+     - 0.083 mV (2.7 mV between the sides, over 67)
+     - 0.123 mV
+     - 0.199 mV
+     - -0.42 mV
+   * - bias master
+     - not budgeted
+     - not run
+     - 0.062 mV
+     - -0.42 mV
+   * - logic
+     - none
+     - 0.128 mV
+     - 0.022 mV
+     - -0.40 mV
+   * - third stage, X clamp and keeper, capacitors
+     - none
+     - not in the slice, or not run
+     - 0.002 mV or less each
+     - -0.40 mV
+   * - groups together (root sum of squares)
+     - 0.19 mV
+     -
+     - 0.307 mV
+     -
+   * - all devices
+     -
+     - 0.303 mV (the bench as it was)
+     - 0.319 mV
+     - -0.55 mV
+
+The groups together account for the full Monte Carlo within 4 %. The pair matches its hand
+term. The switch and the sinks read about twice their hand terms, and the bias master, which
+moves every current of the slice together and so cannot shift a balanced stage, still adds
+0.062 mV. We take these three as terms that depend on the level of the currents and on the
+leakage of G rather than on a balance between two devices: the static level is read at 1 mV/us,
+so the comparator's response to a small overdrive, which the sink currents set, enters the
+level, and the off switch's leakage, which its threshold sets, moves G over the ramp. We have not
+separated these by hand, so the budget of those three groups is their one-group runs.
+
+The means differ because the nominal offset (-0.40 mV) is not the mean of 40 samples with the
+mismatch of all groups at once (-0.55 mV). The 40-sample sigma itself is known to about 11 %.
+
+What the numerics added before
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before this repair the bench read 0.303 mV at tt (the default tolerances and the bare VBN). The
+review's runs read 0.273 mV with VBN held by 10 pF and 0.238 mV with 10 pF and reltol 1e-5. So
+the chatter of the comparator on the kick of its bias line added about 0.13 mV in quadrature,
+and the charge lost on the floating G at the default tolerances another 0.13 mV. The logic
+group, whose only path to G is the timing of the auto-zero switch's phases, read 0.128 mV at
+the default tolerances and 0.023 mV at reltol 1e-5, and reads 0.022 mV now. On the repaired
+slice the same 40 samples read 0.306 mV at the default tolerances against 0.277 mV at reltol 1e-5
+(a scratch run with its own seeds, 2026-12-23), so the tolerances still add about 0.13 mV in
+quadrature where they are left at the defaults. The sign-off configuration now sets them.
 
 Every corner by hand
 --------------------
@@ -123,9 +208,10 @@ at its own bias) carries the corner dependence.
 Monte Carlo at every corner
 ---------------------------
 
-From ``signoff run signoff/column_slice_sky130.toml`` on 2026-12-23, 40 fixed-seed samples at each
-corner, schematic level, with the auto-zero switch on its local phase chain. The nominal offset is
-the run without mismatch.
+From ``signoff run signoff/column_slice_sky130.toml`` in the CI run of 2026-12-23, 40 fixed-seed
+samples at each corner, the repaired slice at schematic level under the sign-off settings. The
+nominal offset is the run without mismatch. The sigma of the run before the repair (the default
+tolerances, the bare VBN and the chatter) is given beside it.
 
 .. list-table::
    :header-rows: 1
@@ -134,45 +220,50 @@ the run without mismatch.
      - nominal
      - mean of 40
      - sigma of 40
+     - sigma before
      - least and largest sample
      - largest spread
      - largest gain error
    * - tt
-     - -0.37 mV
-     - -0.49 mV
+     - -0.40 mV
+     - -0.55 mV
+     - 0.319 mV
      - 0.303 mV
-     - -1.17 to +0.16 mV
-     - 3.69 ns
-     - 0.19 %
+     - -1.17 to -0.03 mV
+     - 0.36 ns
+     - 0.18 %
    * - ss
-     - -0.35 mV
-     - -0.35 mV
+     - -0.40 mV
+     - -0.48 mV
+     - 0.284 mV
      - 0.259 mV
-     - -1.04 to +0.10 mV
-     - 3.60 ns
+     - -0.91 to +0.09 mV
+     - 2.76 ns
      - 0.18 %
    * - ff
+     - -0.59 mV
      - -0.63 mV
-     - -0.61 mV
+     - 0.345 mV
      - 0.284 mV
-     - -1.32 to -0.09 mV
-     - 3.56 ns
-     - 0.19 %
+     - -1.31 to -0.02 mV
+     - 0.38 ns
+     - 0.18 %
    * - ss_85c
-     - -0.41 mV
-     - -0.43 mV
+     - -0.46 mV
+     - -0.53 mV
+     - 0.289 mV
      - 0.236 mV
-     - -1.11 to +0.02 mV
-     - 3.98 ns
+     - -0.95 to +0.02 mV
+     - 0.32 ns
      - 0.19 %
 
 Every sample at every corner passes (|offset| within 2 mV and spread within 10 ns), so the yield
-of the three extreme corners is 40 of 40 each. The mean sits 0.35 to 0.61 mV negative at every
-corner. Before the auto-zero switch took its phases from a local chain (Design review, section
-Review of the column slice, S2), the same run read a mean of +0.09 to +0.14 mV at 27 C and -0.27 mV
-at ss_85c with sigmas of 0.235 to 0.286 mV, so the sharper local edge moves the charge that the
-switch and its dummy leave on G by about half a millivolt at the input. The charge term of the
-hand table is therefore the larger systematic part, and its 55 to 45 split is an estimate.
+of the three extreme corners is 40 of 40 each. The sigmas are a little higher than before,
+although the numerical part is gone, because the sinks' and the switch's terms grew (section
+Monte Carlo by group at tt). One sample at ss reads a spread of 2.76 ns where every other sample
+reads under 0.4 ns, which we have not looked into. The mean sits 0.48 to 0.63 mV negative at
+every corner, which is the charge that the auto-zero switch and its dummy leave on G (section
+Stage by stage at tt).
 
 Faults
 ------
@@ -189,8 +280,10 @@ Faults
        same pair, gets twice the threshold spread, and in moderate inversion the first stage's
        gain falls by up to the square root of four, so the second-stage term grows up to four
        times, 0.145 to 0.58 mV, and the sigma to at most about 0.6 mV, at the limit.
-     - 0.501 mV at tt, with a nominal offset of -1.17 mV (``signoff sim`` of a scratch
-       configuration with the patched sizes, 2026-12-23)
+     - 0.501 mV at tt before the repair of the comparator, with a nominal offset of -1.17 mV,
+       and 0.589 mV after it, with a nominal offset of -0.87 mV (``signoff sim`` of a scratch
+       configuration with the patched sizes at the sign-off settings, static levels only,
+       2026-12-23)
      - no, listed
    * - bias mirror output W doubled
      - Each sink carries 2.5 uA, and the static current rises from 4.1 uA to about 6.6 uA.
