@@ -98,15 +98,10 @@ X is clamped high rather than Y, because a Y clamp to VSS leaves the second stag
 X below its balance (a dark input with a negative offset), and that current is not bounded. The
 clamp moves X away from its auto-zero level while G floats, but the charge of the input device
 returns with X, so at the decision, where X and G are back at their auto-zero levels, it leaves
-no error on G.
-
-While AZ is high VIN holds its reset level and VRAMP 0 V. AZ falls and G floats. VIN then falls by
-the input, and G falls by the input times Cin over the total of G. As the ramp rises, G returns to
-its stored level when VRAMP equals the input times Cin over Cr, and COMP falls. No capacitor
-ratio but Cin over Cr enters the gain, and the two come from one common-centroid array. The same
-transistor sees the reset level and the ramp, so its mismatch is auto-zeroed. What remains is the
-auto-zero switch's charge, the second stage's offset over the first stage's gain, and the drift
-of G over the conversion (Offset budget).
+no charge of its own on G. With X at VDD the p side of the auto-zero switch leaks from X into G.
+Two microseconds more of HOLD moved the nominal offset by 0.012 to 0.022 mV at the four corners
+and left the 40-sample sigmas as they were (``signoff sim`` of the decision bench with HOLD and
+the ramp 2 us later, 2026-12-23). No port limits HOLD yet.
 
 The auto-zero switch takes its phases from a local chain of four inverters on AZ (its n gate on
 AZD, its p gate on AZE), so the charge it leaves on G does not follow the fall time of the AZ line
@@ -121,7 +116,7 @@ Decided flag
 A NOR latch of two NOR gates is reset by AZ and set by a third NOR gate of COMP and RAMPB, so it
 sets once COMP is low while the ramp runs. A zero input sets it as soon as the ramp starts. The
 count latches are open while NOR of the flag and RAMPB is high, so they close at the decision or
-at the end of the ramp, whichever comes first, and stay closed until the next auto-zero (R4). RAMP
+at the end of the ramp, whichever comes first, and stay closed until the next ramp starts (R4). RAMP
 rises after HOLD has released the comparator, so COMP is already high when the flag is armed,
 unless the comparator has already decided at its trip point (a dark input).
 

@@ -751,3 +751,88 @@ budget). Each finding has its case in a bench or a test.
        is projected from it, every fault's runs counted (Primitive testbenches, section Cost).
      - Open. The converged settings take about 26 s a decision run on the schematic.
 
+Review of the repaired comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer read the requirements, the plan and its review, and the slice's design note with the
+repaired comparator, without the code, and checked cases with a netlist of its own (the kit's
+models, ideal capacitors, no switch dummies), which we take as estimates. Where we ran a case on
+the project's netlist, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - state
+   * - K1
+     - With X clamped at VDD the p side of the auto-zero switch leaks from X into G (43 pA at tt,
+       375 pA at ff in the reviewer's netlist). A clamp of 1.95 us moved the decision by 0.4 mV
+       at tt and 2.9 mV at ff there, and no port limits HOLD.
+     - high
+     - Keep the p side reverse-biased while HOLD is high, or clamp X only part of the way, and
+       state a longest HOLD.
+     - On the project's netlist 2 us more of HOLD moved the nominal offset by 0.019 mV at tt,
+       0.018 mV at ss, 0.022 mV at ff and 0.012 mV at ss_85c, and the 40-sample sigmas by
+       0.001 mV or less, all 40 samples passing (``signoff sim`` of the decision bench with HOLD
+       and the ramp 2 us later, 2026-12-23), far less than the estimate. The longest HOLD is open
+       with the clamp-and-sample stage.
+   * - K2
+     - The same leak through the ramp gave a gain error of 1.8 % at ss_85c and 3.4 % at ff in the
+       reviewer's netlist.
+     - high
+     - As K1.
+     - Not seen on the project's netlist, whose gain error is 0.017 to 0.030 % at every corner in
+       ``signoff run`` (CI run of 2026-12-23).
+   * - K3
+     - One master serves every column, so the line recovers N times more slowly than the bench's
+       one-column line. With the master's conductance divided by 70 a flat field decided 9.6
+       counts late, and a column 30 mV above it only 1.2 counts after it.
+     - high
+     - A bias driver whose conductance scales with the columns, one master per small group, or
+       a bias sampled per column. The benches then carry the master's conductance over the
+       array width.
+     - Open, the 16-column tile of the next release, which sets N. The benches keep one column's
+       share of the line as the issue asks.
+   * - K4
+     - The keeper is armed when HOLD falls, so a rise of G between HOLD's fall and RAMP's rise (a
+       20 mV step of VIN 130 ns after HOLD) latches a decision and codes 0.
+     - medium
+     - Arm the keeper with the ramp, or require VIN to have settled before HOLD falls.
+     - The port table requires it (HOLD holds the comparator undecided while VIN moves). A case
+       of VIN settling late is open, the conversion bench.
+   * - K5
+     - COMP falls on 0.26 uA, so 50 fF of probe or wire on the test port delays it by 107 ns.
+     - low
+     - Drive the test port through a buffer and state the port load.
+     - Open, the slice layout and its views.
+   * - K6
+     - A minimum NOR with one input at 0.75 V draws 1.94 uA at tt and 4.58 uA at ff. Both loads
+       of COMP are gated by HOLD or RAMPB, and the keeper resolves COMP when armed.
+     - low
+     - Gate every load of COMP.
+     - No settled state with COMP between the rails in the static bench at any corner. Any new
+       load of COMP must be gated.
+   * - K7
+     - The design note said the count latches stay closed until the next auto-zero. They open
+       again at the next RAMP rise.
+     - low
+     - Correct the note.
+     - Corrected (Column slice, section Decided flag). The runt opening at a decision before the
+       ramp is S3, open with the conversion bench.
+   * - K8
+     - The note leaves the order of HOLD's rise against AZ, a least auto-zero time and a longest
+       HOLD open, and repeated one paragraph.
+     - low
+     - State the phase order and the limits.
+     - The paragraph is removed. The phase order and the limits are open with the clamp-and-sample
+       stage, which adds a phase.
+
+The reviewer found sound that the X clamp's charge returns, that the keeper leaves no charge on G
+and a second row decides as the first, that a 512 mV input decides while RAMP is high and a
+600 mV input never does, that X returns from VDD within 130 ns, and that every current is bounded
+by a sink.
+
