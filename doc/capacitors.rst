@@ -69,7 +69,7 @@ Unit figures per kit
      - 1.44 um, MIM.c + Mn.e + MIM.c (0.60 + 0.24 + 0.60)
    * - least unit
      - 1.0 um, capm.1
-     - 1.64 um, TM1.a (MIM.a is 1.14 um)
+     - 1.64 um, TM1.a (MIM.a is 1.14 um), also the start of the array's range
 
 The matching of two equal units from the coefficient is the unit figure times sqrt(2).
 

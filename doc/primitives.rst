@@ -472,7 +472,7 @@ side. The wider of the two sets the slot.
      - 1.44 um both ways, more in the TopMetal1 bands below
    * - least unit
      - 1 um (capm.1)
-     - 1.86 um
+     - 1.64 um (TM1.a)
 
 On SG13G2 the cmim PCell sizes its TopMetal1 to its Vmim array, 0.42 um past the outer cuts on a
 1.26 um cut pitch, and not to the MIM. Its inset into the MIM therefore changes with the unit,
@@ -484,13 +484,16 @@ every size, and the array takes it as the unit's top plate:
   unit.
 - In five bands of the range the TopMetal1 sits less than 0.1 um inside the MIM or reaches past
   it, and the plate and 1.64 um, not the Metal5, set the slot. The bands are 2.40 to
-  2.71 um, 3.66 to 3.97 um, 4.92 to 5.23 um, 6.18 to 6.49 um and 7.44 to 7.75 um, 160 of the 615
+  2.71 um, 3.66 to 3.97 um, 4.92 to 5.23 um, 6.18 to 6.49 um and 7.44 to 7.75 um, 160 of the 637
   unit sizes. A 2.40 um unit takes a slot of 4.16 um instead of 3.84 um, and one at the end of a
   band 0.01 um more than its plates need.
 
-The PCell no longer bounds the least unit. A 1.64 um plate fits inside the MIM of a unit down to
-1.64 um, and the plates set the slot down to 1.84 um. The range keeps its least unit of 1.86 um,
-which the sweep signs off.
+The PCell no longer bounds the least unit, so the range starts at TM1.a (1.64 um), the least unit
+that the capacitor study takes (Capacitors, section Unit figures per kit). Under 1.84 um the widened
+plate lies less than 0.10 um inside the MIM, and the plate and TM1.b set the slot at 3.28 um.
+``cap_array_least`` draws the 1.64 um unit. It passed DRC and LVS in ``signoff run --only drc,lvs``
+on a scratch configuration of that cell and ``cap_array_many`` drawn at 1.64 um (2026-12-23), and it
+is in the sign-off of the SG13G2 sweep.
 
 Routing to the shared node is the same for every unit:
 

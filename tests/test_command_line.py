@@ -71,6 +71,35 @@ def test_unknown_table_of_a_sweep_is_refused(kit, tmp_path, capsys):
     assert snapshot(tmp_path) == {}
 
 
+# FILE NOT UTF-8
+
+NOT_TEXT = "it is not UTF-8 text (byte 0xb5 at offset"
+
+
+def test_sweep_not_utf8_is_refused(kit, tmp_path, capsys):
+    refused(capsys, primitives(kit.name, CASES / "not_utf8.toml", tmp_path / "build"),
+            "cannot read the sweep", "not_utf8.toml", NOT_TEXT)
+    assert snapshot(tmp_path) == {}
+
+
+def test_description_not_utf8_is_refused(tmp_path, capsys):
+    arguments = column("sky130", SIZES, tmp_path / "out")
+    arguments[arguments.index("--description") + 1] = str(CASES / "description" / "not_utf8.toml")
+    refused(capsys, arguments, "cannot read the slice description", "not_utf8.toml", NOT_TEXT)
+    assert snapshot(tmp_path) == {}
+
+
+def test_sizes_not_utf8_are_refused(tmp_path, capsys):
+    refused(capsys, column("sky130", CASES / "sizes" / "not_utf8.toml", tmp_path / "out"),
+            "cannot read the slice sizes", "not_utf8.toml", NOT_TEXT)
+    assert snapshot(tmp_path) == {}
+
+
+def test_netlist_not_utf8_is_refused(capsys):
+    refused(capsys, ["couplings", str(CASES / "couplings" / "not_utf8.spice"), "--pairs", "DA-GB"],
+            "cannot read the netlist", "not_utf8.spice", "it is not UTF-8 text (byte 0x97 at offset 7)")
+
+
 # PARAMETER LEFT OUT
 
 def test_parameter_left_out_of_a_cell_is_refused(kit, tmp_path, capsys):

@@ -122,7 +122,7 @@ def array_faults(kit, unit):
 
 def test_every_unit_keeps_the_top_metal_rules(sg13g2):
     sizes = units(sg13g2)
-    assert len(sizes) == 615
+    assert len(sizes) == 637
     faults = {unit: found for unit in sizes if (found := array_faults(sg13g2, unit))}
     assert faults == {}
 
@@ -131,7 +131,8 @@ def test_plate_is_the_pcell_box_from_one_vmim_pitch_on(sg13g2):
     assert sg13g2.top_box(2.39) == (0.565, 0.565, 1.825, 1.825)
     assert sg13g2.top_plate(2.39) == (0.375, 0.375, 2.015, 2.015)
     assert sg13g2.top_plate(2.4) == sg13g2.top_box(2.4) == (-0.06, -0.06, 2.46, 2.46)
-    assert sg13g2.top_plate(sg13g2.least_unit) == (0.11, 0.11, 1.75, 1.75)
+    assert sg13g2.top_plate(1.86) == (0.11, 0.11, 1.75, 1.75)
+    assert sg13g2.top_plate(sg13g2.least_unit) == (0.0, 0.0, 1.64, 1.64)
 
 
 def test_slot_takes_the_top_plate_where_it_reaches_further(sg13g2):
@@ -140,6 +141,13 @@ def test_slot_takes_the_top_plate_where_it_reaches_further(sg13g2):
     assert cap_array.slots(sg13g2, 2.71) == (4.16, 4.16)
     assert cap_array.slots(sg13g2, 2.72) == (4.16, 4.16)
     assert cap_array.slots(sg13g2, 2.73) == (4.17, 4.17)
+
+
+def test_plates_set_the_slot_below_one_point_eight_four(sg13g2):
+    assert cap_array.slots(sg13g2, 1.64) == (3.28, 3.28)
+    assert cap_array.slots(sg13g2, 1.83) == (3.28, 3.28)
+    assert cap_array.slots(sg13g2, 1.84) == (3.28, 3.28)
+    assert cap_array.slots(sg13g2, 1.85) == (3.29, 3.29)
 
 
 def test_unit_without_a_vmim_is_refused(sg13g2):

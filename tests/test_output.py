@@ -1,5 +1,7 @@
 import os
 import struct
+import subprocess
+import sys
 
 import pytest
 
@@ -138,6 +140,55 @@ def test_failed_move_puts_every_earlier_file_back(tmp_path, monkeypatch, fail_at
         staged_files(out, ["a.spice", "b.spice", "c.spice"])
     monkeypatch.undo()
     assert snapshot(tmp_path) == before
+
+
+KILLED_BUILD = """
+import os, sys
+from ostprim import output
+
+rename = os.rename
+calls = []
+
+
+def killing_rename(source, target):
+    calls.append(target)
+    if len(calls) == int(sys.argv[2]):
+        os._exit(9)
+    rename(source, target)
+
+
+output.os.rename = killing_rename
+with output.staged(sys.argv[1]) as staging:
+    for name in ("a.spice", "b.spice", "c.spice"):
+        with open(os.path.join(staging, name), "w") as stream:
+            stream.write(f"new {name}\\n")
+"""
+
+
+@pytest.mark.parametrize("kill_at, moved", [(1, ""), (2, ""), (3, "a"), (5, "ab")],
+                         ids=["first-aside", "first-move", "second-aside", "last-move"])
+def test_next_build_clears_what_a_killed_build_left(tmp_path, kill_at, moved):
+    out = earlier_build(tmp_path)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    killed = subprocess.run([sys.executable, "-c", KILLED_BUILD, str(out), str(kill_at)], env=environment)
+    assert killed.returncode == 9
+    left = sorted(path.name[:11] for path in tmp_path.iterdir() if path.name != "build")
+    assert left == [".build.new.", ".build.old."]
+
+    staged_files(out, ["c.spice"])
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["build"]
+    expected = {f"{name}.spice": f"{'new' if name in moved else 'old'} {name}.spice\n".encode()
+                for name in ("a", "b", "kept")}
+    assert contents(out) == expected | {"c.spice": b"new c.spice\n"}
+
+
+def test_leftovers_of_another_folder_are_kept(tmp_path):
+    out = earlier_build(tmp_path)
+    other = [tmp_path / ".build2.old.abcd1234", tmp_path / ".build.old.x", tmp_path / ".build.new.abcd1234.y"]
+    for folder in other:
+        folder.mkdir()
+    staged_files(out, ["a.spice"])
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(["build"] + [folder.name for folder in other])
 
 
 def test_move_replaces_the_files_written_and_keeps_the_others(tmp_path):

@@ -56,6 +56,7 @@ GARBLED_SWEEPS = {
     "cells_table.toml": ["cells_table.toml", "cells", "[[cell]] and [[array]]"],
     "missing_parameter.toml": ["cell pair_without_sizes", "w, l"],
     "guards_missing_parameter.toml": ["cell ring_without_l", "guards", "l of switch"],
+    "not_utf8.toml": ["not_utf8.toml", "not UTF-8 text"],
 }
 
 

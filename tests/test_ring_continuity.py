@@ -370,11 +370,11 @@ def test_command_fails_on_a_bad_layout(kit, sweep_build, case, words):
 
 
 @pytest.mark.parametrize("case, words", [
-    (CASES / "garbled_syntax.toml", "cannot be read"), (RING_CASES / "no_ring.toml", "no cell of the sweep"),
-    (RING_CASES / "refused_point.toml", "pitch_um"),
+    (CASES / "garbled_syntax.toml", "cannot read"), (RING_CASES / "no_ring.toml", "no cell of the sweep"),
+    (RING_CASES / "refused_point.toml", "cell ring_too_wide: a nwell ring around the diff_pair of guards"),
     (RING_CASES / "guards_nothing.toml", "cell ring_alone: parameters guards of guard_ring are not given"),
-    (RING_CASES / "absent.toml", "cannot be read"),
-], ids=["garbled", "no-ring", "refused-point", "guards-nothing", "absent"])
+    (RING_CASES / "absent.toml", "cannot read"), (CASES / "not_utf8.toml", "it is not UTF-8 text (byte 0xb5"),
+], ids=["garbled", "no-ring", "refused-point", "guards-nothing", "absent", "not-utf8"])
 def test_command_fails_on_a_sweep_it_cannot_use(kit, tmp_path, case, words):
     status, out, err = command("--kit", kit.name, "--sweep", str(case), "--build", str(tmp_path))
     assert status == 2 and words in err and out == "", out + err

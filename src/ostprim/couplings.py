@@ -1,6 +1,8 @@
 import os
 import re
 
+from .output import not_text, reason
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
@@ -52,8 +54,14 @@ def read(path, others=()):
     port is not a coupling and is left out."""
     if not os.path.isfile(path):
         raise CouplingError(f"the netlist {path} does not exist")
-    with open(path) as handle:
-        lines = logical_lines(handle.read())
+    try:
+        with open(path, "rb") as handle:
+            text = handle.read().decode("utf-8")  # whole, so the offset is the file's
+    except UnicodeDecodeError as error:
+        raise CouplingError(f"cannot read the netlist {path}: {not_text(error)}") from error
+    except OSError as error:
+        raise CouplingError(f"cannot read the netlist {path}: {reason(error)}") from error
+    lines = logical_lines(text)
     name, ports, totals, inside = None, None, {}, False
     for number, line in lines:
         place = f"{path}, line {number}"

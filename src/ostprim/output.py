@@ -1,5 +1,6 @@
 import contextlib
 import os
+import re
 import shutil
 import tempfile
 
@@ -25,6 +26,11 @@ def reason(error):
     return error.strerror or str(error)
 
 
+def not_text(error):
+    """One line for a file that is not UTF-8 text."""
+    return f"it is not UTF-8 text (byte 0x{error.object[error.start]:02x} at offset {error.start})"
+
+
 @contextlib.contextmanager
 def staged(out_dir):
     """A temporary folder beside out_dir to write every file into. Its files are moved
@@ -32,7 +38,7 @@ def staged(out_dir):
     was and the temporary folder is removed.
 
     Files of out_dir that are not written again are left alone, so that a folder named
-    by mistake loses nothing."""
+    by mistake loses nothing. What a killed build left beside out_dir is cleared first."""
     if os.path.lexists(out_dir) and not os.path.isdir(out_dir):
         raise OutputError(f"cannot write into {out_dir}: it is a file, not a folder")
     real = os.path.realpath(out_dir)  # beside the folder a link names, so on its file system
@@ -47,6 +53,7 @@ def staged(out_dir):
             missing = os.path.dirname(missing)
         for folder in made:
             os.mkdir(folder)
+        clear_leftovers(parent, base, out_dir)
         staging = tempfile.mkdtemp(dir=parent, prefix=f".{base}.new.")
     except OSError as error:
         remove(made)
@@ -63,6 +70,26 @@ def staged(out_dir):
         shutil.rmtree(staging, ignore_errors=True)
         if failed:
             remove(made)
+
+
+def clear_leftovers(parent, base, out_dir):
+    """Finish what a killed build left beside out_dir. Its staging folder is removed.
+    An earlier file that was set aside goes back where its new file never arrived, and
+    is dropped where the new one did."""
+    leftover = re.compile(rf"\.{re.escape(base)}\.(new|old)\.[a-z0-9_]{{8}}$")  # mkdtemp's names
+    for name in sorted(os.listdir(parent)):
+        path = os.path.join(parent, name)
+        found = leftover.match(name)
+        if not found or not os.path.isdir(path) or os.path.islink(path):
+            continue
+        if found.group(1) == "new":
+            shutil.rmtree(path)
+        else:
+            for file in sorted(os.listdir(path)):
+                target = os.path.join(out_dir, file)
+                if os.path.isdir(out_dir) and not os.path.lexists(target):
+                    os.rename(os.path.join(path, file), target)
+            shutil.rmtree(path)
 
 
 def remove(folders):

@@ -5,7 +5,7 @@ import tomllib
 
 from . import kits
 from .kits.base import ParameterError
-from .output import OutputError, reason, staged
+from .output import OutputError, not_text, reason, staged
 from .primitives import params_of as family_params
 from .tile import abut
 
@@ -18,6 +18,8 @@ def read(path):
     try:
         with open(path, "rb") as handle:
             description = tomllib.load(handle)
+    except UnicodeDecodeError as error:
+        raise ParameterError(f"cannot read the sweep {path}: {not_text(error)}") from error
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ParameterError(f"cannot read the sweep {path}: {error}") from error
     unknown = sorted(set(description) - set(TABLES))

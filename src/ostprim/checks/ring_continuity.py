@@ -19,16 +19,22 @@ def expected(kit, sweep_path):
     rings of an array repeated at each column."""
     try:
         points, arrays = sweep.read(sweep_path)
+    except ParameterError as error:
+        raise CheckError(str(error)) from error
+    try:
         found, by_name = [], {}
         for point in points:
             name, module, params = sweep.params_of(point)
             if not hasattr(module, "rings"):
                 continue
-            rings = module.rings(kit, params)
+            try:
+                rings = module.rings(kit, params)
+            except ParameterError as error:
+                raise ParameterError(f"cell {name}: {error}") from error
             by_name[name] = (rings, params.pitch_um)
             found.append((name, rings))
     except ParameterError as error:
-        raise CheckError(f"the sweep {sweep_path} cannot be read: {error}") from error
+        raise CheckError(f"cannot use the sweep {sweep_path}, {error}") from error
     names = {point.get("name") for point in points}
     for array in arrays:
         if array.get("of") not in names:

@@ -5,6 +5,7 @@ import tomllib
 from ..kits.base import ParameterError
 from ..primitives import COLUMN_PITCH_UM, params_of
 from ..primitives.params import number
+from ..output import not_text
 
 ROLES = ("comparator input device", "bias mirror output")
 DESCRIPTION_KEYS = ("pitch_um", "height_um", "port", "input", "abutment", "bias_master", "bands", "instance")
@@ -19,6 +20,8 @@ def read_toml(path, what):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
+    except UnicodeDecodeError as error:
+        raise ParameterError(f"cannot read the {what} {path}: {not_text(error)}") from error
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ParameterError(f"cannot read the {what} {path}: {error}") from error
 

@@ -234,7 +234,7 @@ class Sg13g2(Kit):
     # the top plate is read from each size it draws. Its inset into the MIM runs from
     # -0.06 um to 0.565 um over the unit range.
     mim_model = "cap_cmim"
-    least_unit = 1.86  # the range's start; a TM1.a plate would fit inside the MIM from 1.64 um
+    least_unit = 1.64  # TM1.a
     mim_layers = dict(plate="met5", top="topmet1", down_via="via4", lane="met4", bus_via="via3", bus="met3",
                       short_via="topvia1")
     down_via_size = RULES["via_size"]
