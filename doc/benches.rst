@@ -177,7 +177,8 @@ before the change and as they are now, under the names ``diff_pair_ref_before``,
 between the nets of the extracted netlists. ``vos_abs_uv`` is the deck's figure at tt from
 ``signoff sim CONFIG diff_pair`` on the same day, with each cell built under the name
 ``diff_pair_ref`` in a configuration of its own. For ``diff_pair_ref`` after the change it equals
-the figure of the sign-off run in section Results.
+the figure of the sign-off run of that day. The one-row pair's gate straps have changed since
+(section Gate straps of one row), so its layouts below are those of the track change.
 
 .. list-table::
    :header-rows: 1
@@ -262,13 +263,9 @@ the figure of the sign-off run in section Results.
   to GA on SKY130, the same difference as before the change.
 - Each drain couples to its own gate about a quarter as much as before on SKY130 and a seventh to
   a tenth as much on SG13G2, because a body track lies between the gate tracks and the drain tracks.
-- In one row, DA to GB rose towards DB to GA, but DB to GA still leads by 0.045 fF on SKY130 and
-  0.096 fF on SG13G2. That part comes from the row's gate straps, which the tracks do not reach.
-  The GA strap lies below the GB strap, next to the top of every column, and each strap begins at
-  its own first gate, so the first drain column passes under the GA strap alone. Probe layouts of
-  the same day that ran the GB strap on to the left end of the row raised DA to GB by 0.030 fF on
-  SKY130 and 0.016 fF on SG13G2, which leaves 0.014 and 0.080 fF to the lower strap. Both are drawn
-  by the kit's row and stay open. The tests hold them as listed misses.
+- In one row, DA to GB rose towards DB to GA, but DB to GA still led by 0.045 fF on SKY130 and
+  0.096 fF on SG13G2. That part came from the row's gate straps, which the tracks do not reach
+  (section Gate straps of one row).
 - The summed capacitors were checked once against a second simulation. An ngspice AC run of the
   extracted SKY130 reference pair on 2026-12-23 (1 V at 1 MHz on one gate, every other port held,
   the current into the other side's drain) gave 0.0964 fF from DA to GB and 0.1406 fF from DB to
@@ -276,6 +273,198 @@ the figure of the sign-off run in section Results.
 - ``vos_abs_uv`` of the reference pair rose by 0.07 uV on SKY130 and 0.06 uV on SG13G2. The S track
   now lies two tracks higher, so the source risers are longer. The offset still comes from the
   source wiring (section Hand estimate).
+
+Gate straps of one row
+~~~~~~~~~~~~~~~~~~~~~~
+
+With both gate straps above the row, the GA strap lay next to the top of every column and the GB
+strap above it, and each strap began at its own first gate, so the first drain column passed under
+the GA strap alone. A pair of one row now takes the GA strap above the row and the GB strap under
+it, mirrored about the row's middle, and every column reaches down across the GB strap to the tap's
+rail (Primitives, section Diff pair). A folded pair keeps its straps as they were.
+
+We drew the reference pair's straps in five ways and extracted them in one ``signoff extract`` run
+for each kit on 2026-12-23, with wire resistance, from a scratch configuration that lists the five
+layouts under names of their own. The couplings are read with ``python -m ostprim couplings
+NETLIST... --pairs DA-GB,DB-GA,DA-GA,DB-GB``.
+
+- *Before*, the layout until now, has both straps above the row, GA nearer the columns, each from
+  its own first gate.
+- *Full row* keeps both straps above the row but runs both from the row's first gate of A or B, so
+  every drain column passes under both.
+- *Both sides, short columns* takes the GA strap above the row and the GB strap under it, at the
+  same gap from the diffusion, both from the row's first gate of A or B. The columns reach down one
+  strap height past the GB strap.
+- *Both sides* is the same with the columns reaching down to the tap's rail. This is the layout
+  now drawn.
+- *Both sides, rising columns* is the same with the columns ending at the row, so the drains rise
+  across the GA strap alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - straps
+     - DA to GB
+     - DB to GA
+     - DA to GA
+     - DB to GB
+     - cell height
+   * - SKY130
+     - before
+     - 0.096 fF
+     - 0.141 fF
+     - 0.385 fF
+     - 0.370 fF
+     - 9.17 um
+   * - SKY130
+     - full row
+     - 0.126 fF
+     - 0.140 fF
+     - 0.379 fF
+     - 0.371 fF
+     - 9.17 um
+   * - SKY130
+     - both sides, short columns
+     - 0.143 fF
+     - 0.156 fF
+     - 0.403 fF
+     - 0.390 fF
+     - 9.13 um
+   * - SKY130
+     - both sides
+     - 0.148 fF
+     - 0.156 fF
+     - 0.403 fF
+     - 0.394 fF
+     - 9.13 um
+   * - SKY130
+     - both sides, rising columns
+     - 0.094 fF
+     - 0.156 fF
+     - 0.393 fF
+     - 0.325 fF
+     - 9.13 um
+   * - SG13G2
+     - before
+     - 0.045 fF
+     - 0.141 fF
+     - 0.319 fF
+     - 0.238 fF
+     - 8.415 um
+   * - SG13G2
+     - full row
+     - 0.061 fF
+     - 0.141 fF
+     - 0.315 fF
+     - 0.239 fF
+     - 8.415 um
+   * - SG13G2
+     - both sides, short columns
+     - 0.141 fF
+     - 0.152 fF
+     - 0.332 fF
+     - 0.322 fF
+     - 8.415 um
+   * - SG13G2
+     - both sides
+     - 0.145 fF
+     - 0.152 fF
+     - 0.332 fF
+     - 0.327 fF
+     - 8.415 um
+   * - SG13G2
+     - both sides, rising columns
+     - 0.118 fF
+     - 0.152 fF
+     - 0.326 fF
+     - 0.291 fF
+     - 8.415 um
+
+- Running both straps over the whole row closes only the part of the gap that the first drain
+  column made (0.030 fF on SKY130, 0.016 fF on SG13G2). The GA strap still lies next to every
+  column, so DB to GA keeps its lead.
+- With the straps on both sides, each at the least gap from the diffusion, DA and DB lie as near
+  the other side's strap. The drain risers must then cross the GB strap too. Where they end at the
+  row, DA to GB falls back by 0.054 fF on SKY130 and 0.027 fF on SG13G2.
+- The further the columns reach past the GB strap, the nearer DA to GB comes to DB to GA. Above
+  the GA strap every column rises on to its track, but under the GB strap it must end at the tap.
+  We kept the tap where it was and ran the columns to its rail, which leaves DB to GA 0.008 fF
+  above DA to GB on SKY130 and 0.007 fF on SG13G2, within the 0.01 fF asked of the reference pair
+  (Design review, section Review of the landed primitives, L9). Probe layouts of the same day with
+  the tap 3 um lower, the columns 2 um past the GB strap and the tracks 3 um higher came within
+  0.001 fF on SKY130 and 0.003 fF on SG13G2, at 5.8 and 5.7 um more height.
+- The cell is 0.04 um lower on SKY130 and as tall on SG13G2. One strap pitch less is drawn above
+  the row, and below it the end dummies are contacted under the GB strap. On SKY130 their li ends
+  at the contact, as wide as the poly pad, which saves 0.08 um of it.
+
+The rest of the difference comes from the risers of the columns, so it grows with their number.
+Every pair of one row in the sweeps was extracted before and after the change, in one
+``signoff extract`` run for each kit and layout on 2026-12-23. The pairs with one drain column a
+side come within 0.006 fF and those with two within 0.008 fF. ``diff_pair_p_largest`` (PMOS, 8
+fingers a side on a 20 um pitch), with four, stays 0.015 fF apart on SKY130 and 0.011 fF on SG13G2,
+over the 0.01 fF asked of the reference pair, against 0.066 and 0.184 fF before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - DA to GB, DB to GA before
+     - after
+   * - SKY130
+     - diff_pair_ref
+     - 0.096, 0.141 fF
+     - 0.148, 0.156 fF
+   * - SKY130
+     - diff_pair_n_least
+     - 0.030, 0.061 fF
+     - 0.065, 0.068 fF
+   * - SKY130
+     - diff_pair_n_wide
+     - 0.030, 0.064 fF
+     - 0.068, 0.072 fF
+   * - SKY130
+     - diff_pair_n_long
+     - 0.041, 0.085 fF
+     - 0.087, 0.093 fF
+   * - SKY130
+     - diff_pair_p_interdigitated
+     - 0.093, 0.132 fF
+     - 0.140, 0.147 fF
+   * - SKY130
+     - diff_pair_p_largest
+     - 0.190, 0.256 fF
+     - 0.270, 0.285 fF
+   * - SG13G2
+     - diff_pair_ref
+     - 0.045, 0.141 fF
+     - 0.145, 0.152 fF
+   * - SG13G2
+     - diff_pair_n_least
+     - 0.013, 0.070 fF
+     - 0.070, 0.075 fF
+   * - SG13G2
+     - diff_pair_p_least
+     - 0.013, 0.070 fF
+     - 0.070, 0.075 fF
+   * - SG13G2
+     - diff_pair_n_wide
+     - 0.013, 0.068 fF
+     - 0.070, 0.073 fF
+   * - SG13G2
+     - diff_pair_n_long
+     - 0.018, 0.077 fF
+     - 0.078, 0.083 fF
+   * - SG13G2
+     - diff_pair_p_largest
+     - 0.087, 0.271 fF
+     - 0.280, 0.291 fF
+
+``vos_abs_uv`` of the reference pair at tt fell from 7.23 to 7.19 uV on SKY130 and from 3.17 to
+3.14 uV on SG13G2 (``signoff sim CONFIG diff_pair --corner tt`` on 2026-12-23, each layout built
+under the name ``diff_pair_ref`` in a configuration of its own). The figures after the change are
+those of the sign-off runs in sections Results and Results on SG13G2.
 
 Hand estimate
 ~~~~~~~~~~~~~
@@ -313,7 +502,8 @@ port.
 The rises include 2.4 to 3.6 uV along the S track itself. The A sources average 18.5 uV and the
 B sources 24.4 uV. Side A sits 5.9 uV lower and conducts more. The resistances are those of the
 layout before the gate tracks went below the drains. The S track now lies two tracks higher, and
-the offset moved by 0.07 uV (section Track order and couplings).
+the offset moved by 0.07 uV (section Track order and couplings). The GB strap under the row then
+moved it back by 0.04 uV (section Gate straps of one row).
 
 ::
 
@@ -349,9 +539,8 @@ Three figures are gated by the specification. The others are printed for the sli
 
 The columns below come from ``signoff run signoff/primitives_sky130.toml`` on 2026-12-23, which
 ended in SIGNOFF PASS, on the cells of ``make primitives`` from the same day. That run followed
-the change that put the pair's gate tracks below its drains and centred its spines on its columns
-(Primitives, section Diff pair). The switch figures are the same as before it, because the switch
-did not change.
+the change that put the one-row pair's GB strap under its row (section Gate straps of one row).
+The switch figures are the same as before it, because the switch did not change.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +562,7 @@ did not change.
      - 0.143
      - -3.00
      - -0.009
-     - 7.23
+     - 7.19
    * - ss
      - +1.56
      - -14.19
@@ -382,7 +571,7 @@ did not change.
      - 0.119
      - -3.00
      - -0.002
-     - 7.24
+     - 7.20
    * - ff
      - +2.05
      - -14.79
@@ -391,7 +580,7 @@ did not change.
      - 0.162
      - -3.01
      - -0.055
-     - 7.22
+     - 7.18
    * - ss_85c
      - +1.58
      - -14.40
@@ -400,10 +589,12 @@ did not change.
      - 0.122
      - -2.99
      - -0.43
-     - 7.23
+     - 7.19
 
-The offset sigma over the 40 mismatch samples at tt is 3.86 mV, from the same run. It equals the
-sigma before the change, because mismatch comes from the devices, which did not change.
+The offset sigma over the 40 mismatch samples at tt is 3.98 mV, from the same run, against 3.86 mV
+before the change. The devices did not change, but the extracted netlist now lists them in another
+order, which we take to deal the fixed-seed draws to other devices. Forty samples give a sigma to
+about 11 %.
 
 Results on SG13G2
 -----------------
@@ -434,7 +625,7 @@ cells of ``make primitives KIT=sg13g2`` from the same day, after the same change
      - 0.070
      - -2.80
      - -1.28
-     - 3.17
+     - 3.14
    * - ss
      - +0.95
      - -14.17
@@ -443,7 +634,7 @@ cells of ``make primitives KIT=sg13g2`` from the same day, after the same change
      - 0.068
      - -2.80
      - -0.06
-     - 3.17
+     - 3.14
    * - ff
      - +0.99
      - -14.49
@@ -452,7 +643,7 @@ cells of ``make primitives KIT=sg13g2`` from the same day, after the same change
      - 0.076
      - -2.81
      - -9.24
-     - 3.17
+     - 3.14
    * - ss_85c
      - +0.95
      - -14.15
@@ -461,11 +652,11 @@ cells of ``make primitives KIT=sg13g2`` from the same day, after the same change
      - 0.069
      - -2.80
      - -1.53
-     - 3.19
+     - 3.16
 
-The offset sigma over the 40 mismatch samples at tt is 2.42 mV. The fault run of the same
-``signoff run`` deleted the dummy and read a ratio of 1 at every corner, so ``switch_dummy`` catches
-it on this kit too.
+The offset sigma over the 40 mismatch samples at tt is 2.57 mV, against 2.42 mV before the change
+of the straps, for the same reason as on SKY130. The fault run of the same ``signoff run`` deleted
+the dummy and read a ratio of 1 at every corner, so ``switch_dummy`` catches it on this kit too.
 
 Note the droop. At ff the held node falls 9.2 mV over one ramp (10.24 us) on 50 fF, against
 0.06 mV on SKY130. It follows the process corner (0.06 mV at ss, 1.3 mV at tt) more than the

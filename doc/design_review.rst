@@ -649,16 +649,52 @@ change before it found shared code kept twice and tests bounded by seconds.
        over 124 cells), and tests/test_shared_drawing.py.
    * - L9
      - In the diff pair the DB risers crossed the GA track while the DA risers crossed no gate
-       track of B (0.141 fF against 0.072 fF extracted on SKY130).
+       track of B (0.141 fF against 0.072 fF extracted on SKY130). After that was fixed, a
+       one-row pair stayed unequal in its gate straps (0.096 against 0.141 fF on SKY130, 0.045
+       against 0.141 fF on SG13G2), because the GA strap lay next to the columns.
      - medium
      - Both gate tracks lie below the drains, behind a body track, so every drain riser crosses
-       GA and GB once, and the spines of a folded pair are centred on its rows (Primitives,
-       section Diff pair).
-     - The crossing read-back in tests/test_side_readback.py, with the old order planted. The
-       couplings before and after are in Primitive testbenches, section Diff pair. A one-row
-       pair stays unequal (0.096 against 0.141 fF on SKY130, 0.045 against 0.141 fF on SG13G2),
-       because the GA strap of the row lies next to the columns. This is open and held by two
-       strict xfails. The mirrored tiers of a folded pair balance it to 0.001 fF.
+       GA and GB once, and the spines of a folded pair are centred on its rows. A one-row pair
+       takes the GA strap above the row and the GB strap under it, mirrored, and every column
+       reaches down across the GB strap to the tap's rail (Primitives, section Diff pair). DA to
+       GB and DB to GA now agree within 0.01 fF on both kits, with no more cell height.
+     - The crossing read-back in tests/test_side_readback.py, with the old track order and the
+       old straps planted, and the strap crossings and strap gaps of every one-row pair of the
+       tests. The couplings before and after are in Primitive testbenches, sections Track order
+       and couplings and Gate straps of one row. The mirrored tiers of a folded pair balance the
+       straps to 0.001 fF.
+
+For L9 we drew the reference pair's straps in four new ways beside the old one and extracted all
+five in one ``signoff extract`` run for each kit on 2026-12-23, with wire resistance. The figures
+are DB to GA over DA to GB, and the cell height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - straps
+     - SKY130
+     - SG13G2
+   * - both above the row, each from its own first gate (before)
+     - 0.141 over 0.096 fF, 9.17 um
+     - 0.141 over 0.045 fF, 8.415 um
+   * - both above the row, both from the row's first strapped gate
+     - 0.140 over 0.126 fF, 9.17 um
+     - 0.141 over 0.061 fF, 8.415 um
+   * - GA above and GB under the row, columns ending at the row
+     - 0.156 over 0.094 fF, 9.13 um
+     - 0.152 over 0.118 fF, 8.415 um
+   * - GA above and GB under the row, columns one strap height past GB
+     - 0.156 over 0.143 fF, 9.13 um
+     - 0.152 over 0.141 fF, 8.415 um
+   * - GA above and GB under the row, columns to the tap's rail (drawn now)
+     - 0.156 over 0.148 fF, 9.13 um
+     - 0.152 over 0.145 fF, 8.415 um
+
+Only the last comes within 0.01 fF on both kits, with 0.008 fF left on SKY130 and 0.007 fF on
+SG13G2. What is left comes from the columns rising on past the GA strap to their tracks, while
+under the GB strap they end at the tap. It grows with the number of drain columns, and
+``diff_pair_p_largest`` (8 fingers a side) stays 0.015 fF apart on SKY130 and 0.011 fF on SG13G2
+(Primitive testbenches, section Gate straps of one row).
 
 Repairs of the slice's figures
 ------------------------------

@@ -33,6 +33,12 @@ own li strap above the row, with its poly pads on it and a riser at the row's ri
 tied to the body (an end dummy) is contacted below the row and joined to the body tap on li. The
 body tap runs under the row, and its riser sits at the row's left end.
 
+A row can also take a strap under it, between the row and its tap, drawn as a strap above the row
+mirrored about the row's middle (the one-row diff pair, section Diff pair). Every strap of such a
+row runs from its first strapped gate, every column reaches down across the strap under the row to
+the tap's rail, and the end dummies are contacted below that strap. The other primitives take
+their straps above the row only.
+
 On SKY130 the row is drawn from layers. The rule values and their rule names (SkyWater SKY130 PDK
 design rules, section Periphery Rules) are in the kit module. Two of them set the least sizes:
 
@@ -105,7 +111,8 @@ one metal against SKY130:
   column Metal1 (M1.b), which also keeps the poly contact 0.2 um from Activ (Cnt.e). Its riser
   sits right of the last column on a 0.45 um pitch.
 - A gate tied to the body is contacted 0.23 um below the row at every W and joined to the tap rail
-  on Metal1, so that rows of one polarity share a tap at one height.
+  on Metal1, so that rows of one polarity share a tap at one height. Under a row with a strap below
+  it, the contact lies 0.23 um below that strap.
 - The tap is drawn from layers (Activ with pSD for the substrate, Activ in NWell for the well).
   Its cuts keep 0.09 um from the tap ends, half their spacing, for rows that share an end.
 - A p row has pSD over its gates and poly pads, and its tap keeps 0.18 um from that pSD.
@@ -353,8 +360,18 @@ DB to GA with 1.17 fF on SKY130 and 2.19 fF on SG13G2, against 0.12 and 0.06 fF 
 next order (the body, GA, DA, S, DB, GB and the body) mirrored the tracks about S, but the DB
 risers still crossed the GA track on their way up, while the DA risers crossed no gate track of B.
 
-Extracted couplings of the reference pair in the present order, with wire resistance, from the
-extraction of 2026-12-23 in Primitive testbenches, section Diff pair:
+A pair of one row takes its GA strap above the row and its GB strap under it, between the row and
+its tap. The two straps are mirror images about the middle of the row. Each lies at the least gap
+from the diffusion that a row keeps for its straps, and both run from the first gate of either side
+to their risers right of the row. Every column reaches down across the GB strap to the tap's rail,
+so every drain riser passes over both straps once, as it crosses both gate tracks on its way up.
+The end dummies are contacted below the GB strap. The row is no taller than with both straps above
+it. It is 0.04 um lower on SKY130, where the dummies' li ends at their contacts and is as wide as
+the poly pad, and as tall on SG13G2. A folded pair keeps both straps above each of its rows and
+swaps them in its upper tiers (section Folding).
+
+Extracted couplings of the reference pair, with wire resistance, from the extraction of 2026-12-23
+in Primitive testbenches, section Gate straps of one row:
 
 .. list-table::
    :header-rows: 1
@@ -363,41 +380,45 @@ extraction of 2026-12-23 in Primitive testbenches, section Diff pair:
      - SKY130
      - SG13G2
    * - DA to GA, DB to GB
-     - 0.385, 0.370 fF
-     - 0.319, 0.238 fF
+     - 0.403, 0.394 fF
+     - 0.332, 0.327 fF
    * - DA to GB, DB to GA
-     - 0.096, 0.141 fF
-     - 0.045, 0.141 fF
+     - 0.148, 0.156 fF
+     - 0.145, 0.152 fF
    * - DA to S, DB to S
-     - 3.15, 3.14 fF
-     - 4.44, 4.52 fF
+     - 3.36, 3.34 fF
+     - 4.76, 4.84 fF
    * - DA to the body, DB to the body
-     - 1.44, 1.52 fF
+     - 1.48, 1.57 fF
      - 2.30, 2.36 fF
    * - GA to S, GB to S
-     - 0.84, 0.61 fF
-     - 0.93, 0.36 fF
+     - 0.83, 0.88 fF
+     - 0.86, 0.79 fF
    * - GA to GB
-     - 1.86 fF
-     - 3.67 fF
+     - 1.43 fF
+     - 2.52 fF
    * - DA to DB
      - 0.062 fF
      - 0.025 fF
 
-Each drain couples to its own gate about a quarter as much as in the mirrored order on SKY130 (0.385
-fF against 1.45 fF) and a seventh to a tenth as much on SG13G2. It couples to the body more, because
-the body track lies beside both drain tracks. GA and GB now lie side by side, which raises their
-coupling from 0.79 fF to 1.86 fF on SKY130. That capacitance is one element across the inputs, so it
-loads both sides alike. A probe layout with a second body track between GA and GB (extracted with
-``signoff extract`` on 2026-12-23) kept it at 0.80 fF, at the cost of one more track a tier, and
-left the drain-to-gate couplings as they are.
+Each drain couples to its own gate about a quarter as much as in the mirrored track order on SKY130
+(0.403 fF against 1.45 fF) and a seventh to a tenth as much on SG13G2. It couples to the body more,
+because the body track lies beside both drain tracks. GA and GB lie side by side on their tracks,
+which raised their coupling from 0.79 fF to 1.86 fF on SKY130 while both straps lay above the row.
+With the straps on both sides of the row it is 1.43 fF. That capacitance is one element across the
+inputs, so it loads both sides alike. A probe layout with a second body track between GA and GB
+(extracted with ``signoff extract`` on 2026-12-23, straps above the row) kept it at 0.80 fF, at the
+cost of one more track a tier, and left the drain-to-gate couplings as they were.
 
-In one row DB still couples to GA more than DA to GB, and GA to S more than GB to S. The cause now
-lies in the row's gate straps, not in the tracks. The GA strap lies below the GB strap, next to the
-top of every column, and each strap begins at its own first gate, so the first drain column of the
-row (DA in both patterns) passes under the GA strap alone. Both are drawn by the kit's row. A folded
-pair swaps the straps in its upper tiers, and there DA to GB and DB to GA agree within 0.001 fF. The
-tests hold the one-row case as two listed misses.
+DA to GB and DB to GA agree within 0.008 fF on SKY130 and 0.007 fF on SG13G2, and GA to S and GB to
+S within 0.06 and 0.07 fF. With both straps above the row, DB to GA led by 0.045 fF on SKY130 and
+0.096 fF on SG13G2, and GA to S led GB to S by 0.23 and 0.57 fF. The GA strap lay next to the top of
+every column, and each strap began at its own first gate, so the first drain column passed under
+the GA strap alone. What is left of the difference comes from the columns' risers. Above the GA
+strap every column rises on to its track, but under the GB strap it ends at the tap's rail, so GA
+has more riser beside it. It grows with the number of drain columns (Primitive testbenches, section
+Gate straps of one row). A folded pair swaps the straps in its upper tiers, and there DA to GB and
+DB to GA agree within 0.001 fF.
 
 Columns alternate source and drain, with sources at both ends of the row, so two fingers of one
 device share every drain column. DA and DB have the same number of drain columns, so the pair's

@@ -225,10 +225,12 @@ def test_upper_tiers_read_back_in_the_exchanged_track_order(kit, tmp_path, name)
 
 
 def test_routing_check_sees_sides_apart(kit, tmp_path):
+    # In one row the GB strap runs one riser pitch further right than the GA strap, to the
+    # second riser.
     gds, spice = tmp_path / "single.gds", tmp_path / "single.spice"
     diff_pair.generate(kit, diff_pair.DiffPairParams(), str(gds), str(spice), "single")
     areas = net_area_um2(gds, kit, layer_stack(kit)["landing"])
-    assert areas["GA"] > 1.02 * areas["GB"]
+    assert areas["GB"] > 1.02 * areas["GA"]
 
 
 def test_rows_on_two_bodies_do_not_share_a_tap(kit):

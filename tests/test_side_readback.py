@@ -53,16 +53,18 @@ def layer_of(layout, kit, key):
 
 
 def strap_boxes(layout, cell, kit):
-    """Gate straps above the row on the layer that the contacts land on, lowest first."""
+    """Gate straps above and below the row on the layer that the contacts land on, lowest
+    first."""
     stack = layer_stack(kit)
     poly = db.Region(cell.shapes(layer_of(layout, kit, "poly")))
     diff = db.Region(cell.shapes(layer_of(layout, kit, "diff")))
     gate_contacts = db.Region(cell.shapes(layer_of(layout, kit, stack["contact"]))).overlapping(poly)
-    top = diff.bbox().top
+    channels = (poly & diff).bbox()
     straps = []
     for shape in cell.shapes(layer_of(layout, kit, stack["landing"])).each():
         box = shape.bbox()
-        if box.bottom > top and box.width() > box.height() and not gate_contacts.interacting(db.Region(box)).is_empty():
+        outside = box.bottom > channels.top or box.top < channels.bottom
+        if outside and box.width() > box.height() and not gate_contacts.interacting(db.Region(box)).is_empty():
             straps.append(shape)
     return sorted(straps, key=lambda shape: shape.bbox().bottom)
 
@@ -135,6 +137,7 @@ OLD_ORDER = ["body", "GA", "DA", "S", "DB", "GB", "body"]  # the order before th
 SPLIT_ORDER = ["body", "GA", "body", "DA", "S", "DB", "body", "GB", "body"]
 EXPECTED_ROWS = {"pair_cc": 1, "pair_id": 1, "pair_p_cc": 1, "pair_p_id": 1, "folded_n_cc8": 2, "folded_n_id8": 2,
                  "folded_p_cc8": 4, "folded_p_id8": 4}
+ONE_ROW = [name for name, count in EXPECTED_ROWS.items() if count == 1]
 
 
 def drain_tiers(risers):
@@ -165,10 +168,9 @@ def test_planted_track_order_is_caught(kit, tmp_path, monkeypatch, order, name):
     assert any("0 own and 1 other" in problem for problem in problems), problems
 
 
-@pytest.mark.xfail(strict=True, reason="the kit's row draws each gate strap from its first gate to its riser right "
-                                       "of the row, so the first drain column of a row crosses its own strap alone")
-def test_drain_risers_cross_the_same_gate_straps(kit, cells):
-    risers = riser_crossings(cells["pair_cc"][0], kit, layer_stack(kit)["landing"])
+@pytest.mark.parametrize("name", ONE_ROW)
+def test_drain_risers_cross_the_same_gate_straps(kit, cells, name):
+    risers = riser_crossings(cells[name][0], kit, layer_stack(kit)["landing"])
     assert drain_crossing_faults(risers) == []
 
 
@@ -178,12 +180,35 @@ def test_mirrored_tiers_put_each_strap_as_near_the_drains(kit, cells, name):
     assert spaces[("DA", "GB")] == spaces[("DB", "GA")]
 
 
-@pytest.mark.xfail(strict=True, reason="one row has one strap next to the columns, GA, so the DB columns lie nearer "
-                                       "GA than the DA columns lie to GB; only the mirrored tiers of a folded pair "
-                                       "balance it")
-def test_one_row_puts_each_strap_as_near_the_drains(kit, cells):
-    spaces = least_spaces(cells["pair_cc"][0], kit, layer_stack(kit)["landing"], [("DA", "GB"), ("DB", "GA")])
+@pytest.mark.parametrize("name", ONE_ROW)
+def test_one_row_puts_each_strap_as_near_the_drains(kit, cells, name):
+    spaces = least_spaces(cells[name][0], kit, layer_stack(kit)["landing"], [("DA", "GB"), ("DB", "GA")])
     assert spaces[("DA", "GB")] == spaces[("DB", "GA")]
+
+
+def straps_above(monkeypatch):
+    """Both straps of a one-row pair above the row, as before the GB strap went under it."""
+    plain = diff_pair.row_spec
+    monkeypatch.setattr(diff_pair, "row_spec", lambda params, row_units, swapped=False, alone=False:
+                        plain(params, row_units, swapped))
+
+
+def test_planted_straps_above_one_row_are_caught(kit, tmp_path, monkeypatch):
+    straps_above(monkeypatch)
+    gds, spice = tmp_path / "planted.gds", tmp_path / "planted.spice"
+    diff_pair.generate(kit, PAIRS["pair_cc"], str(gds), str(spice), "planted")
+    landing = layer_stack(kit)["landing"]
+    problems = drain_crossing_faults(riser_crossings(gds, kit, landing))
+    assert any("1 own and 0 other" in problem for problem in problems), problems
+    spaces = least_spaces(gds, kit, landing, [("DA", "GB"), ("DB", "GA")])
+    assert spaces[("DA", "GB")] > spaces[("DB", "GA")]
+
+
+@pytest.mark.parametrize("name", ONE_ROW)
+def test_strap_under_the_row_takes_no_height(kit, monkeypatch, name):
+    height = diff_pair.build(kit, PAIRS[name]).bbox_um()[3]
+    straps_above(monkeypatch)
+    assert height <= diff_pair.build(kit, PAIRS[name]).bbox_um()[3]
 
 
 def riser(net, *crossed):

@@ -105,7 +105,7 @@ class Probes:
 
     def __call__(self, spec):
         key = (spec["kind"], spec["w"], spec["l"], len(spec["gates"]), len(spec["straps"]),
-               tuple(gate == spec["body_net"] for gate in spec["gates"]))
+               len(spec.get("under", ())), tuple(gate == spec["body_net"] for gate in spec["gates"]))
         if key not in self.rows:
             self.rows[key] = self.kit.mos_row(Block(self.kit, "probe"), 0, 0, **spec)
         return self.rows[key]

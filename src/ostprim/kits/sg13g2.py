@@ -425,13 +425,14 @@ class Sg13g2(Kit):
 
     # FINGER ROW
 
-    def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps):
+    def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps, under=()):
         """Place one PCell row with its gate contacts, a Metal2 riser foot on every
         terminal and a body tap.
 
         gates: net of each gate, left to right; a gate on body_net is tied to the tap
         below the row. columns: net of each source/drain column. straps: gate nets in
-        the order of their Metal1 straps above the row."""
+        the order of their Metal1 straps above the row. under: gate nets whose straps
+        run below the row, outwards from it, as those above mirrored about the row."""
         r = self.rules
         self.check_finger(kind, w, l)
         if kind == "p" and body_net != "VDD":
@@ -475,16 +476,23 @@ class Sg13g2(Kit):
                                                       centre + half, vias[-1] + via + r["mn_via_enclosure_one"])))
         last_column = row.columns[-1].box[2]
 
-        # GATES AND TOP STRAPS
+        # GATES AND STRAPS
+        # With straps under the row, every strap runs from the first strapped gate, so
+        # that each column lies between a strap above and one below at equal distances.
         cont = r["cont_size"]
         pad_width = self.gate_pad_width(l)
         pad_grow = (pad_width - l) / 2
         strap_base = self.snap(max(diff_top, m1_top) + r["m1_space"])
+        under_base = self.snap(min(diff_low, m1_low) - r["m1_space"] - self.strap_height)
+        nets = list(straps) + list(under)
         riser_x = [self.snap(last_column + r["mn_space"] + half + s * self.strap_riser_pitch)
-                   for s in range(len(straps))]
+                   for s in range(len(nets))]
+        levels = [(net, self.snap(strap_base + s * self.strap_pitch), 1) for s, net in enumerate(straps)]
+        levels += [(net, self.snap(under_base - s * self.strap_pitch), -1) for s, net in enumerate(under)]
+        strapped = [k for k, g in enumerate(gates) if g in nets]
         top = gate_top
-        for s, net in enumerate(straps):
-            y = self.snap(strap_base + s * self.strap_pitch)
+        bottom_strap = min(diff_low, m1_low)
+        for s, (net, y, side) in enumerate(levels):
             cut_low = y + (self.strap_height - cont) / 2
             members = [k for k, g in enumerate(gates) if g == net]
             if not members:
@@ -493,11 +501,16 @@ class Sg13g2(Kit):
                 cx = self.gate_centre(gate_x[k], l)
                 pad_low = cut_low - r["poly_cont_enclosure"]
                 pad_top = cut_low + cont + r["poly_cont_enclosure"]
-                block.box("poly", gate_x[k], gate_low, gate_x[k] + l, pad_top)
+                if side > 0:
+                    block.box("poly", gate_x[k], gate_low, gate_x[k] + l, pad_top)
+                else:
+                    block.box("poly", gate_x[k], pad_low, gate_x[k] + l, gate_top)
                 block.box("poly", gate_x[k] - pad_grow, pad_low, gate_x[k] + l + pad_grow, pad_top)
                 block.box("cont", cx - cont / 2, cut_low, cx + cont / 2, cut_low + cont)
-                top = max(top, pad_top)
-            first = self.gate_centre(gate_x[members[0]], l) - cont / 2 - r["m1_cont_enclosure_one"]
+                if side > 0:
+                    top = max(top, pad_top)
+            start = strapped[0] if under else members[0]
+            first = self.gate_centre(gate_x[start], l) - cont / 2 - r["m1_cont_enclosure_one"]
             rx = riser_x[s]
             foot = via / 2 + r["m1_via_enclosure_one"]
             block.box("met1", first, y, rx + foot, y + self.strap_height)
@@ -505,18 +518,25 @@ class Sg13g2(Kit):
             block.box("via1", rx - via / 2, centre_y - via / 2, rx + via / 2, centre_y + via / 2)
             row.straps.append(Terminal(net, "met2", (rx - half, centre_y - via / 2 - r["mn_via_enclosure_one"],
                                                      rx + half, centre_y + via / 2 + r["mn_via_enclosure_one"])))
-            top = max(top, y + self.strap_height)
-        right = riser_x[-1] + max(half, via / 2 + r["m1_via_enclosure_one"]) if straps else last_column
+            if side > 0:
+                top = max(top, y + self.strap_height)
+            else:
+                bottom_strap = y
+        right = riser_x[-1] + max(half, via / 2 + r["m1_via_enclosure_one"]) if nets else last_column
         for k, g in enumerate(gates):
-            if g not in straps and g != body_net:
+            if g not in nets and g != body_net:
                 raise ValueError(f"gate net {g} has neither a strap nor the body")
 
         # BODY-TIED GATES
         # Contacts below the row keep Metal1 clear of the columns and Cont clear of Activ,
-        # at one height for every W, so that rows of one polarity share their tap.
+        # at one height for every W, so that rows of one polarity share their tap. Under
+        # a strap they keep Metal1 clear of the strap.
         if diff_low < y0 - 1e-9 or m1_low < y0 - 1e-9:
             raise KitError(f"sg13g2: the {PCELL_NAMES[kind]} PCell drew below its origin at W {w} um")
-        tie_cut_top = self.snap(y0 - max(r["poly_cont_diff_space"], r["m1_space"] + r["m1_cont_enclosure_one"]))
+        if under:
+            tie_cut_top = self.snap(bottom_strap - r["m1_space"] - r["m1_cont_enclosure_one"])
+        else:
+            tie_cut_top = self.snap(y0 - max(r["poly_cont_diff_space"], r["m1_space"] + r["m1_cont_enclosure_one"]))
         tie_cut_low = tie_cut_top - cont
         tie_pad_low = tie_cut_low - r["poly_cont_enclosure"]
         tied = [k for k, g in enumerate(gates) if g == body_net]
@@ -551,6 +571,12 @@ class Sg13g2(Kit):
         row.body = Terminal(body_net, "met2", (body_x - half, rail_low + r["m1_via_enclosure"] - r["mn_via_enclosure_one"],
                                                body_x + half, rail_low + r["m1_via_enclosure"] + via
                                                + r["mn_via_enclosure_one"]))
+
+        # COLUMNS ACROSS THE LOWER STRAPS
+        # Every column reaches down across the straps under the row to the rail, as it
+        # crosses the straps above on its way up and runs on to its track.
+        if under:
+            row.columns = [Terminal(t.net, t.layer, (t.box[0], rail[3], t.box[2], t.box[3])) for t in row.columns]
 
         # IMPLANT AND WELL
         grow = self.psd_tap_reach

@@ -251,12 +251,13 @@ class Sky130(Kit):
         length = 2 * end + gate_count * l + (gate_count - 1) * inner
         return gates, [self.snap(c) for c in centres], self.snap(length)
 
-    def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps):
+    def mos_row(self, block, x0, y0, kind, w, l, gates, columns, body_net, straps, under=()):
         """Draw one diffusion with its gates, contacts up to met1 and a body tap.
 
         gates: net of each gate, left to right; a gate on body_net is tied to the tap
         below the row. columns: net of each source/drain column. straps: gate nets
-        in the order of their li straps above the row."""
+        in the order of their li straps above the row. under: gate nets whose straps
+        run below the row, outwards from it, as those above mirrored about the row."""
         r = self.rules
         self.check_finger(kind, w, l)
         if len(columns) != len(gates) + 1:
@@ -291,43 +292,67 @@ class Sky130(Kit):
             half = self.riser_width / 2
             row.columns.append(Terminal(net, "met1", (centre - half, m1_low, centre + half, m1_high)))
 
-        # GATES AND TOP STRAPS
+        # GATES AND STRAPS
+        # With straps under the row, every strap runs from the first strapped gate, so
+        # that each column lies between a strap above and one below at equal distances.
         pad_width = self.gate_pad_width(l)
         pad_grow = (pad_width - l) / 2
         strap_pitch = lc + r["li_licon_enclosure_one"] + r["li_space"]
-        strap_base = y0 + w + r["poly_licon_pdiff_space"] + 0.01
+        strap_gap = r["poly_licon_pdiff_space"] + 0.01  # diffusion to the nearest strap's contacts
+        strap_base = y0 + w + strap_gap
         last_column = centres[-1] + self.riser_width / 2
+        nets = list(straps) + list(under)
         riser_x = [self.snap(last_column + r["m1_space"] + self.riser_width / 2 + s * self.track_pitch)
-                   for s in range(len(straps))]
+                   for s in range(len(nets))]
+        levels = [(net, self.snap(strap_base + s * strap_pitch), 1) for s, net in enumerate(straps)]
+        levels += [(net, self.snap(y0 - strap_gap - lc - s * strap_pitch), -1) for s, net in enumerate(under)]
+        strapped = [k for k, g in enumerate(gates) if g in nets]
         top = y0 + w + r["poly_endcap"]
-        for s, net in enumerate(straps):
-            y = self.snap(strap_base + s * strap_pitch)
+        bottom_strap = y0
+        for s, (net, y, side) in enumerate(levels):
             members = [k for k, g in enumerate(gates) if g == net]
             if not members:
                 raise ValueError(f"strap {net} has no gate")
+            pad_low, pad_high = y - r["poly_licon_enclosure_one"], y + lc + r["poly_licon_enclosure_one"]
             for k in members:
                 cx = self.gate_centre(gate_x[k], l)
-                block.box("poly", gate_x[k], y0 - r["poly_endcap"], gate_x[k] + l, y + lc + r["poly_licon_enclosure_one"])
-                block.box("poly", gate_x[k] - pad_grow, y - r["poly_licon_enclosure_one"], gate_x[k] + l + pad_grow,
-                          y + lc + r["poly_licon_enclosure_one"])
+                if side > 0:
+                    block.box("poly", gate_x[k], y0 - r["poly_endcap"], gate_x[k] + l, pad_high)
+                else:
+                    block.box("poly", gate_x[k], pad_low, gate_x[k] + l, y0 + w + r["poly_endcap"])
+                block.box("poly", gate_x[k] - pad_grow, pad_low, gate_x[k] + l + pad_grow, pad_high)
                 block.box("licon", cx - lc / 2, y, cx + lc / 2, y + lc)
-            first = self.gate_centre(gate_x[members[0]], l) - lc / 2 - r["li_licon_enclosure_one"]
+            start = strapped[0] if under else members[0]
+            first = self.gate_centre(gate_x[start], l) - lc / 2 - r["li_licon_enclosure_one"]
             rx = riser_x[s]
-            strap_top = y + lc + r["li_licon_enclosure_one"]
-            block.box("li", first, y, rx + lc / 2 + r["li_licon_enclosure_one"], strap_top)
-            block.box("mcon", rx - lc / 2, y + 0.04, rx + lc / 2, y + 0.04 + lc)
-            row.straps.append(Terminal(net, "met1", (rx - self.riser_width / 2, y + 0.04 - r["m1_mcon_enclosure_one"],
-                                                     rx + self.riser_width / 2, strap_top)))
-            top = strap_top
+            if side > 0:
+                strap_low, strap_high = y, y + lc + r["li_licon_enclosure_one"]
+                cut = y + 0.04
+                top = strap_high
+            else:
+                strap_low, strap_high = y - r["li_licon_enclosure_one"], y + lc
+                cut = y - 0.04
+                bottom_strap = strap_low
+            block.box("li", first, strap_low, rx + lc / 2 + r["li_licon_enclosure_one"], strap_high)
+            block.box("mcon", rx - lc / 2, cut, rx + lc / 2, cut + lc)
+            row.straps.append(Terminal(net, "met1", (rx - self.riser_width / 2, cut - r["m1_mcon_enclosure_one"],
+                                                     rx + self.riser_width / 2, max(strap_high, cut + lc))))
         if straps:
             block.box("npc", x0, strap_base - r["npc_licon_enclosure"], x0 + length,
                       strap_base + (len(straps) - 1) * strap_pitch + lc + r["npc_licon_enclosure"])
-        right = riser_x[-1] + self.riser_width / 2 if straps else last_column
+        right = riser_x[-1] + self.riser_width / 2 if nets else last_column
 
         # BODY-TIED GATES
-        # Pads below the row keep li.3 from the lowest column strip any W can have.
+        # Pads below the row keep li.3 from the lowest column strip any W can have. Under
+        # a strap they keep it from the strap, and their li, as wide as the poly pad,
+        # ends at the contact so as to save the height of a strap.
         lowest_strip = y0 + r["diff_licon_enclosure_one"] - r["li_licon_enclosure_one"] - self.grid
-        pad_top = self.snap(lowest_strip - r["li_space"] - r["li_licon_enclosure_one"] - 2 * self.grid)
+        if under:
+            pad_top = self.snap(bottom_strap - r["li_space"])
+            tie_top, tie_half = pad_top, lc / 2 + r["li_licon_enclosure_one"]
+        else:
+            pad_top = self.snap(lowest_strip - r["li_space"] - r["li_licon_enclosure_one"] - 2 * self.grid)
+            tie_top, tie_half = pad_top + r["li_licon_enclosure_one"], lc / 2
         tied = [k for k, g in enumerate(gates) if g == body_net]
         for k in tied:
             cx = self.gate_centre(gate_x[k], l)
@@ -335,10 +360,11 @@ class Sky130(Kit):
             block.box("poly", gate_x[k] - pad_grow, pad_top - lc - r["poly_licon_enclosure_one"],
                       gate_x[k] + l + pad_grow, pad_top + r["poly_licon_enclosure_one"])
             block.box("licon", cx - lc / 2, pad_top - lc, cx + lc / 2, pad_top)
-        if tied:
-            block.box("npc", x0, pad_top - lc - r["npc_licon_enclosure"], x0 + length, pad_top + r["npc_licon_enclosure"])
+        npc_top = y0 - strap_gap + r["npc_licon_enclosure"] if under else pad_top + r["npc_licon_enclosure"]
+        if tied or under:
+            block.box("npc", x0, pad_top - lc - r["npc_licon_enclosure"], x0 + length, npc_top)
         for k, g in enumerate(gates):
-            if g not in straps and g != body_net:
+            if g not in nets and g != body_net:
                 raise ValueError(f"gate net {g} has neither a strap nor the body")
 
         # BODY TAP
@@ -364,8 +390,15 @@ class Sky130(Kit):
         block.box("met1", *rail)
         for k in tied:
             cx = self.gate_centre(gate_x[k], l)
-            block.box("li", cx - lc / 2, cut_y, cx + lc / 2, pad_top + r["li_licon_enclosure_one"])
+            block.box("li", cx - tie_half, cut_y, cx + tie_half, tie_top)
         row.body = Terminal(body_net, "met1", (body_x - self.riser_width / 2, rail[1], body_x + self.riser_width / 2, rail[3]))
+
+        # COLUMNS ACROSS THE LOWER STRAPS
+        # Every column reaches down across the straps under the row to the rail's met1
+        # spacing, as it crosses the straps above on its way up and runs on to its track.
+        if under:
+            reach = rail[3] + r["m1_space"]
+            row.columns = [Terminal(t.net, t.layer, (t.box[0], reach, t.box[2], t.box[3])) for t in row.columns]
 
         # WELL
         left = min(tap_left - grow, rail[0])

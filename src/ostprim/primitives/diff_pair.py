@@ -81,16 +81,18 @@ def columns_of(gates):
     return columns
 
 
-def row_spec(params, row_units, swapped=False):
+def row_spec(params, row_units, swapped=False, alone=False):
     """One row of units with a tied-off dummy at each end, on the tail S. A swapped row
-    takes the GB strap below the GA strap."""
+    takes the GB strap below the GA strap. A row alone, the whole pair, takes the GA
+    strap above it and the GB strap below it."""
     tie = body(params.kind)
     fingers = "".join(unit * 2 for unit in row_units)
     gates = [tie] + ["G" + unit for unit in fingers] + [tie]
     columns = ["S"] + columns_of(fingers) + ["S"]
-    straps = [net for net in (("GB", "GA") if swapped else ("GA", "GB")) if net in gates]
-    return dict(kind=params.kind[0], w=params.w, l=params.l, gates=gates, columns=columns,
-                body_net=tie, straps=straps)
+    spec = dict(kind=params.kind[0], w=params.w, l=params.l, gates=gates, columns=columns, body_net=tie)
+    if alone:
+        return dict(spec, straps=["GA"], under=["GB"])
+    return dict(spec, straps=[net for net in (("GB", "GA") if swapped else ("GA", "GB")) if net in gates])
 
 
 def rows(kit, params, probes=None):
@@ -102,7 +104,8 @@ def rows(kit, params, probes=None):
     sequence_units = units(params)
     for per_row in divisors(len(sequence_units)):
         folded = fold(sequence_units, per_row, serpentine=params.pattern == "interdigitated")
-        widths = [tier_width(kit, [row_spec(params, row_units)], probes, kit.edge_margin) for row_units in folded]
+        widths = [tier_width(kit, [row_spec(params, row_units, alone=len(folded) == 1)], probes, kit.edge_margin)
+                  for row_units in folded]
         if max(widths) <= params.pitch_um + 1e-9:
             return folded
     width = tier_width(kit, [row_spec(params, sequence_units[0])], probes, kit.edge_margin)
@@ -131,7 +134,7 @@ def build(kit, params, name="diff_pair"):
     specs, tiers = [], []
     for index, row_units in enumerate(folded):
         swapped = index >= (len(folded) + 1) // 2
-        spec = row_spec(params, row_units, swapped)
+        spec = row_spec(params, row_units, swapped, alone=len(folded) == 1)
         nets = set(spec["gates"]) | set(spec["columns"])
         order = [exchange.get(net, net) for net in tracks(params.kind)] if swapped else tracks(params.kind)
         specs.append(spec)

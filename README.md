@@ -41,19 +41,17 @@ contacts and metal and has its kind, and fails naming the cell, the ring and the
 `python -m ostprim --help`, and `--help` after each of its commands (`primitives`, `check`, `slice`, `couplings`),
 describes every option.
 
-`make test` takes about 115 s on 2 cores (1912 passed and 6 strict xfails, in the CI run of
-2026-12-23), and `make demo` about 80 s on 6 cores (both sweeps built in about 2 s, then
-`signoff run` of each, both SIGNOFF PASS on 2026-12-23). On 2 cores, as CI runs, the sign-off of
+`make test` takes about 115 s on 2 cores (the CI run of 2026-12-23). A run of the same day on 4
+cores passed 1938 tests, with 2 strict xfails. `make demo` takes about 80 s on 6 cores
+(both sweeps built in about 2 s, then `signoff run` of each, both SIGNOFF PASS on 2026-12-23). On 2 cores, as CI runs, the sign-off of
 the two sweeps takes about 4 minutes, the column slice's about 28 minutes at its converged
 simulator settings, and the whole of `.ci/run` about 34 minutes.
 
-The suite holds six strict xfails, which are listed misses and do not fail it:
+The suite holds two strict xfails, which are listed misses and do not fail it:
 
 | test | why it fails |
 |---|---|
 | `tests/test_patterns.py::test_feasible_common_centroid_is_given[A3,B3,C1]` and `[A3,B3,C3]` | both count sets have a common centroid that needs a row that is not mirrored, and `common_centroid` draws mirror-symmetric rows only, so it refuses them |
-| `tests/test_side_readback.py::test_drain_risers_cross_the_same_gate_straps[sky130]` and `[sg13g2]` | each gate strap of a row runs from its own first gate to its riser, so the first drain column of a one-row pair passes under its own strap alone |
-| `tests/test_side_readback.py::test_one_row_puts_each_strap_as_near_the_drains[sky130]` and `[sg13g2]` | in one row the GA strap lies next to the columns and GB above it, so DB lies nearer GA than DA lies to GB; only the mirrored tiers of a folded pair balance this |
 
 ## Tools
 
