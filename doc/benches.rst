@@ -403,7 +403,8 @@ Every pair of one row in the sweeps was extracted before and after the change, i
 ``signoff extract`` run for each kit and layout on 2026-12-23. The pairs with one drain column a
 side come within 0.006 fF and those with two within 0.008 fF. ``diff_pair_p_largest`` (PMOS, 8
 fingers a side on a 20 um pitch), with four, stays 0.015 fF apart on SKY130 and 0.011 fF on SG13G2,
-over the 0.01 fF asked of the reference pair, against 0.066 and 0.184 fF before.
+over the 0.01 fF asked of a one-row pair, against 0.066 and 0.184 fF before. It stays on the
+open list.
 
 .. list-table::
    :header-rows: 1

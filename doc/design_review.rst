@@ -657,7 +657,8 @@ change before it found shared code kept twice and tests bounded by seconds.
        GA and GB once, and the spines of a folded pair are centred on its rows. A one-row pair
        takes the GA strap above the row and the GB strap under it, mirrored, and every column
        reaches down across the GB strap to the tap's rail (Primitives, section Diff pair). DA to
-       GB and DB to GA now agree within 0.01 fF on both kits, with no more cell height.
+       GB and DB to GA now agree within 0.01 fF on both kits, with no more cell height, except
+       in the widest pair (open, below).
      - The crossing read-back in tests/test_side_readback.py, with the old track order and the
        old straps planted, and the strap crossings and strap gaps of every one-row pair of the
        tests. The couplings before and after are in Primitive testbenches, sections Track order
@@ -694,7 +695,55 @@ Only the last comes within 0.01 fF on both kits, with 0.008 fF left on SKY130 an
 SG13G2. What is left comes from the columns rising on past the GA strap to their tracks, while
 under the GB strap they end at the tap. It grows with the number of drain columns, and
 ``diff_pair_p_largest`` (8 fingers a side) stays 0.015 fF apart on SKY130 and 0.011 fF on SG13G2
-(Primitive testbenches, section Gate straps of one row).
+(Primitive testbenches, section Gate straps of one row), so the balance row stays on the open list
+with that figure. A probe with the tap 3 um lower, so that the columns ran 2 um further past GB,
+balanced the reference pair to 0.001 fF on SKY130 and 0.003 fF on SG13G2, at nearly 6 um more
+height, and was not taken.
+
+A later review of the landed primitives found them sound in a new random draw (seed 91527, 40
+points a kit, clean in DRC, LVS and extraction on both kits) and left the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L10
+     - A sweep, a slice description, a sizes file or an extracted netlist that was not UTF-8
+       text ended in a traceback (UnicodeDecodeError, exit 1).
+     - medium
+     - One line naming the file and the first byte that is not UTF-8, exit 2, in
+       ``primitives``, ``slice``, ``couplings`` and ``check rings``.
+     - tests/test_command_line.py, tests/test_ring_continuity.py and
+       tests/test_parameter_input.py, on Latin-1 and cp1252 files.
+   * - L11
+     - ``check rings`` refused a ring's ``guards`` without naming the cell.
+     - low
+     - The refusal names the cell.
+     - tests/test_ring_continuity.py.
+   * - L12
+     - A build killed while it moved its files in left a hidden ``.NAME.old.*`` folder, and its
+       ``.NAME.new.*`` folder, beside the build folder.
+     - low
+     - The next build removes both first. An earlier file that was set aside goes back where its
+       new file never arrived.
+     - tests/test_output.py kills a build in a subprocess at four points of the move.
+   * - L13
+     - The capacitor study took 1.64 um (TM1.a) as the least SG13G2 unit, the product 1.86 um.
+     - low
+     - The range starts at 1.64 um, and ``cap_array_least`` draws it. Under 1.84 um the plate
+       and TM1.b set the slot (Primitives, section Unit-capacitor array).
+     - tests/test_mim_top_plate.py over all 637 sizes, and the SG13G2 sign-off.
+   * - L14
+     - The guard-ring section named ten ring cells of each sweep, from scratch configurations,
+       where the SG13G2 sweep now holds sixteen.
+     - low
+     - The section lists the ring cells of both sweeps and the runs that sign them off.
+     - Primitives, section Guard rings.
 
 Repairs of the slice's figures
 ------------------------------

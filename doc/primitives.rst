@@ -20,9 +20,15 @@ tables. The parameter classes keep their defaults for use from Python.
 cell writes nothing. The files are written to a temporary folder beside the build folder and
 moved in together once all are written. A failed write (a full disk, or ``--out`` naming a file)
 ends with one line naming the path and exit status 2, and leaves the build folder as it was. Files
-of the build folder that the sweep does not write are left alone. A GDS file carries no time
-stamps, so that two builds of a sweep give the same bytes, and every file takes the mode that
-the umask gives a new file.
+of the build folder that the sweep does not write are left alone. A build that is killed while
+it moves its files in leaves its temporary folders beside the build folder. The next build removes
+them first, and an earlier file that was set aside goes back where its new file never arrived. A
+GDS file carries no time stamps, so that two builds of a sweep give the same bytes, and every file
+takes the mode that the umask gives a new file.
+
+A sweep, a slice description, a sizes file or an extracted netlist that is not UTF-8 text ends
+with one line naming the file and the first byte that is not, with exit status 2, in
+``primitives``, ``slice``, ``couplings`` and ``check rings``.
 
 Finger row
 ----------
@@ -1020,9 +1026,14 @@ n-well ring around the pmos pair (``guard_ring_n_ref_x3``). On SKY130 no pmos sw
 ``guard_ring_n_odd`` on SKY130 sits at exactly the least pitch for its box, 5.45 um plus two
 sides of 2.21 um.
 
-Every ring cell of both sweeps and both arrays passed DRC, LVS and extraction in
-``signoff run --only drc,lvs,pex`` on the scratch configurations ``rings_sky130`` and
-``rings_sg13g2`` (2026-12-23), which list the ten ring cells of each sweep as built by
-``ostprim primitives``. LVS matched every device and port, for example 12 devices and 6 ports in
-``guard_ring_ref`` and 36 devices and 16 ports in ``guard_ring_ref_x3``. ``guard_ring_pitch`` was
-met at 10 um in ``--only spec`` on the same configurations.
+The SKY130 sweep holds the eight rings of the table and the two arrays, ten ring cells with 14
+rings. The SG13G2 sweep holds the same ten and six rings around capacitor arrays
+(``guard_ring_p_band240``, ``guard_ring_n_band366``, ``guard_ring_p_band523``,
+``guard_ring_n_band633``, ``guard_ring_p_band744`` and ``guard_ring_random_e``, section
+Unit-capacitor array), sixteen ring cells with 20 rings. Every one of them is a cell of its sweep's
+sign-off configuration. In ``signoff run signoff/primitives_sky130.toml`` and
+``signoff run signoff/primitives_sg13g2.toml`` on 2026-12-23 (both SIGNOFF PASS) every ring cell
+passed DRC, LVS and extraction. LVS matched every device and port, for example 12 devices and 6
+ports in ``guard_ring_ref`` and 36 devices and 16 ports in ``guard_ring_ref_x3`` on both kits, and
+``guard_ring_pitch`` was met at 10 um. ``make rings`` on the same builds found 14 rings in 10 cells
+on SKY130 and 20 rings in 16 cells on SG13G2 closed and of their kind.

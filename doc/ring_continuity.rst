@@ -142,8 +142,9 @@ around a pmos switch on both kits and plants each break in a copy of the generat
   edge that misses its box and an array of no cell of the sweep cannot be checked, and fail.
 - On the command line a clean build exits 0 with one line per ring, and a build with one cut
   removed in the second column of an array exits 1 naming that cell, ring and place. A missing,
-  garbled or renamed GDS, a garbled or absent sweep, a sweep without a ring, a refused point, a
-  ring that guards nothing and the kit ``nokit`` exit 2.
+  garbled or renamed GDS, a garbled or absent sweep, a sweep that is not UTF-8 text, a sweep
+  without a ring, a refused point, a ring that guards nothing and the kit ``nokit`` exit 2. A
+  refused point and a ring that guards nothing name their cell.
 
 ``tests/test_guard_ring.py`` holds the ring's own geometry (every cut at the least spacing all
 round, around five guarded blocks of each polarity on both kits), the read-back of the guarded
