@@ -41,11 +41,11 @@ contacts and metal and has its kind, and fails naming the cell, the ring and the
 `python -m ostprim --help`, and `--help` after each of its commands (`primitives`, `check`, `slice`, `couplings`),
 describes every option.
 
-`make test` takes about 115 s on 2 cores (the CI run of 2026-12-23). A run of the same day on 4
-cores passed 1938 tests, with 2 strict xfails. `make demo` takes about 80 s on 6 cores
-(both sweeps built in about 2 s, then `signoff run` of each, both SIGNOFF PASS on 2026-12-23). On 2 cores, as CI runs, the sign-off of
-the two sweeps takes about 4 minutes, the column slice's about 28 minutes at its converged
-simulator settings, and the whole of `.ci/run` about 34 minutes.
+`make test` takes about 115 s on 2 cores (1953 passed and 2 strict xfails in the CI run of
+2026-12-24). `make demo` takes about 80 s on 6 cores (both sweeps built in about 2 s, then
+`signoff run` of each, both SIGNOFF PASS on 2026-12-23). On 2 cores, as CI runs, the sign-off of
+the two sweeps takes about 4 minutes, the column slice's about 27 minutes at its converged
+simulator settings, and the whole of `.ci/run` about 33 minutes (1976 s on 2026-12-24).
 
 The suite holds two strict xfails, which are listed misses and do not fail it:
 
