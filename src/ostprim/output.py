@@ -3,6 +3,9 @@ import os
 import re
 import shutil
 import tempfile
+import tomllib
+
+from .kits.base import ParameterError
 
 
 class OutputError(Exception):
@@ -29,6 +32,17 @@ def reason(error):
 def not_text(error):
     """One line for a file that is not UTF-8 text."""
     return f"it is not UTF-8 text (byte 0x{error.object[error.start]:02x} at offset {error.start})"
+
+
+def read_toml(path, what):
+    """A user's TOML file, or a ParameterError of one line naming it as what."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except UnicodeDecodeError as error:
+        raise ParameterError(f"cannot read the {what} {path}: {not_text(error)}") from error
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ParameterError(f"cannot read the {what} {path}: {error}") from error
 
 
 @contextlib.contextmanager

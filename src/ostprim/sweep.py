@@ -1,11 +1,10 @@
 import os
 import re
 import time
-import tomllib
 
 from . import kits
 from .kits.base import ParameterError
-from .output import OutputError, not_text, reason, staged
+from .output import OutputError, read_toml, reason, staged
 from .primitives import params_of as family_params
 from .tile import abut
 
@@ -15,13 +14,7 @@ ARRAY_KEYS = ("name", "of", "count")
 
 
 def read(path):
-    try:
-        with open(path, "rb") as handle:
-            description = tomllib.load(handle)
-    except UnicodeDecodeError as error:
-        raise ParameterError(f"cannot read the sweep {path}: {not_text(error)}") from error
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ParameterError(f"cannot read the sweep {path}: {error}") from error
+    description = read_toml(path, "sweep")
     unknown = sorted(set(description) - set(TABLES))
     if unknown:
         raise ParameterError(f"the sweep {path} has unknown tables or keys {', '.join(unknown)}; "

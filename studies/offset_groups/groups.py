@@ -29,11 +29,12 @@ GROUPS = {
 }
 LOGIC = "logic"  # every other subcircuit
 DEVICE = re.compile(r"^X[MC]\d+ .*\bsky130_fd_pr__\w+ ")
+SUBCIRCUIT = re.compile(r"^\.subckt (\S+)", re.MULTILINE)
 WITHOUT_MISMATCH = " mult=1e12"
 
 
 def subcircuits(text):
-    return re.findall(r"^\.subckt (\S+)", text, re.MULTILINE)
+    return SUBCIRCUIT.findall(text)
 
 
 def members(group, names):
@@ -51,7 +52,7 @@ def keep_mismatch(text, kept):
     """The netlist with mult=1e12 on every kit device outside the subcircuits in kept."""
     lines, current, devices = [], None, 0
     for line in text.splitlines():
-        found = re.match(r"^\.subckt (\S+)", line)
+        found = SUBCIRCUIT.match(line)
         if found:
             current = found.group(1)
         elif line.startswith(".ends"):

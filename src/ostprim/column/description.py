@@ -1,11 +1,10 @@
 import dataclasses
 import os
-import tomllib
 
 from ..kits.base import ParameterError
 from ..primitives import COLUMN_PITCH_UM, params_of
 from ..primitives.params import number
-from ..output import not_text
+from ..output import read_toml
 
 ROLES = ("comparator input device", "bias mirror output")
 DESCRIPTION_KEYS = ("pitch_um", "height_um", "port", "input", "abutment", "bias_master", "bands", "instance")
@@ -14,16 +13,6 @@ INSTANCE_KEYS = ("name", "band", "sizes", "role", "nets", "count")
 MASTER_KEYS = ("cell", "sizes", "ports", "nets")
 SIZES_KEYS = ("kit", "bias")  # and a table for each name that the description's sizes give
 BIAS_KEYS = ("iref_ua",)
-
-
-def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except UnicodeDecodeError as error:
-        raise ParameterError(f"cannot read the {what} {path}: {not_text(error)}") from error
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ParameterError(f"cannot read the {what} {path}: {error}") from error
 
 
 def refuse_unknown(table, known, what):
