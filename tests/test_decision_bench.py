@@ -1,6 +1,7 @@
 """The decision bench's comparison script on made-up run folders, and the short form's stop."""
 import importlib.util
 import re
+import shutil
 import tomllib
 
 import pytest
@@ -97,6 +98,33 @@ def test_deck_parameters_are_set_once():
     assert bench.deck_parameter(changed, "fine_step") == "0.4n"
     with pytest.raises(ValueError):
         bench.set_deck_parameter(text, "no_such_step", "1n")
+
+
+def test_fixed_parameters_reach_the_deck_and_stay_in_a_tighter_run(tmp_path, monkeypatch):
+    out = ROOT / "build" / "test_decision_bench" / tmp_path.name
+    monkeypatch.setattr(bench, "OUT", out)
+    variant = bench.Variant("drift", ROOT / "benches" / "decision.sp", {}, {"time_step": "20n"},
+                            {"input_step": "1"})
+    calls = []
+    monkeypatch.setattr(bench.subprocess, "run", lambda command, **kwargs: calls.append(command)
+                        or bench.subprocess.CompletedProcess(command, 0, "", ""))
+    monkeypatch.setattr(bench, "write_config", lambda path, base, deck, options: ROOT / "signoff" / "x.toml")
+    try:
+        variant.run({}, ["tt"], 0, 1)
+        deck = (out / "decks" / "drift.sp").read_text()
+    finally:
+        shutil.rmtree(out, ignore_errors=True)
+    assert bench.deck_parameter(deck, "input_step") == "1"
+    assert bench.deck_parameter(deck, "time_step") == "20n"
+    options, params = bench.tighter({}, variant.params, 10)
+    assert "input_step" not in params
+
+
+@pytest.mark.parametrize("item", ["time_step=2n", "no_such_parameter=1", "input_step"])
+def test_param_refuses_steps_unknown_names_and_no_value(item):
+    with pytest.raises(SystemExit) as stopped:
+        bench.main(["run", "--param", item])
+    assert stopped.value.code == 2
 
 
 # THE SHORT FORM'S STOP

@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import shutil
 
 import pytest
 
@@ -63,3 +65,57 @@ def test_netlist_without_devices_fails():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(groups.bench.ResultError, match="missing"):
         groups.sigma_of(tmp_path, 2)
+
+
+def write_log(folder, offset):
+    folder.mkdir(parents=True)
+    lines = [f"{name} = {offset if name == 'offset_mv' else 0}" for name in groups.bench.FIGURES]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_sigma_is_read_at_its_corner(tmp_path):
+    for index, (tt, ss) in enumerate([(-0.2, 0.5), (-0.4, 1.5)], start=1):
+        write_log(tmp_path / f"tt_sample_{index}", tt)
+        write_log(tmp_path / f"ss_sample_{index}", ss)
+    assert groups.sigma_of(tmp_path, 2, "tt") == pytest.approx((-0.3, 0.1414), abs=1e-4)
+    assert groups.sigma_of(tmp_path, 2, "ss") == pytest.approx((1.0, 0.7071), abs=1e-4)
+
+
+def test_corner_without_runs_fails(tmp_path):
+    write_log(tmp_path / "tt_sample_1", -0.2)
+    with pytest.raises(groups.bench.ResultError, match="missing"):
+        groups.sigma_of(tmp_path, 1, "ff")
+
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    source = tmp_path / "column"
+    source.mkdir()
+    for cell in ("column_slice", "column_bias"):
+        (source / f"{cell}.spice").write_text(NETLIST)
+    out = ROOT / "build" / "test_offset_groups" / tmp_path.name
+    monkeypatch.setattr(groups, "OUT", out)
+    failed = groups.subprocess.CompletedProcess([], 1, "", "Error: no such corner\n")
+    monkeypatch.setattr(groups.subprocess, "run", lambda *args, **kwargs: failed)
+    try:
+        with pytest.raises(groups.bench.ResultError, match="exits 1"):
+            groups.run("capacitors", "sky130", 2, 1, ("tt",), source)
+    finally:
+        shutil.rmtree(out, ignore_errors=True)
+
+
+def test_patch_that_does_not_apply_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(groups, "OUT", tmp_path)
+    patch = tmp_path / "garbled.patch"
+    patch.write_text("--- a/designs/sizes/sky130.toml\n+++ b/designs/sizes/sky130.toml\n"
+                     "@@ -15,3 +15,3 @@\n [input_pair]\n-w = 9.0\n+w = 0.5\n")
+    with pytest.raises(RuntimeError, match="does not apply"):
+        groups.patched_slice("sky130", patch)
+
+
+def test_fault_patch_builds_a_quarter_w_slice(tmp_path, monkeypatch):
+    monkeypatch.setattr(groups, "OUT", tmp_path)
+    column = groups.patched_slice("sky130", ROOT / "tests" / "faults" / "input_pair_quarter_w.patch")
+    text = (column / "column_slice.spice").read_text()
+    pair = text.split(".subckt column_slice_input_pair")[1].split(".ends")[0]
+    widths = re.findall(r"pfet_01v8 w=(\S+)", pair)
+    assert widths and set(widths) == {"0.5"}

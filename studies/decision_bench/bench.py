@@ -120,16 +120,17 @@ def write_deck(path, source, params):
 class Variant:
     """One form of the bench under one set of settings."""
 
-    def __init__(self, label, deck, options, params):
+    def __init__(self, label, deck, options, params, fixed=None):
         self.label, self.deck, self.options, self.params = label, deck, options, params
+        self.fixed = dict(fixed or {})  # deck parameters that a tighter run keeps
 
     def describe(self):
-        steps = ", ".join(f"{name}={value}" for name, value in self.params.items())
+        steps = ", ".join(f"{name}={value}" for name, value in {**self.params, **self.fixed}.items())
         return f"{self.label}: {self.deck.relative_to(ROOT)}, options '{format_options(self.options)}', {steps}"
 
     def run(self, base, corners, samples, jobs):
         folder = OUT / self.label
-        deck = write_deck(OUT / "decks" / f"{self.label}.sp", self.deck, self.params)
+        deck = write_deck(OUT / "decks" / f"{self.label}.sp", self.deck, {**self.params, **self.fixed})
         config = write_config(OUT / f"{self.label}.toml", base, deck, self.options)
         command = ["signoff", "sim", str(config.relative_to(ROOT)), "decision", "--corner", ",".join(corners),
                    "--samples", str(samples), "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
@@ -290,7 +291,10 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="converge: a tolerance (reltol, abstol, vntol, chgtol, any option) or a time "
                              "step (time_step, fine_step) in place of the configuration's")
-    parser.add_argument("--label", default=None, help="converge: name of the candidate's run folders")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="run, converge: a deck parameter of the short form other than a time step "
+                             "(longest_hold, input_step), the same in a tighter run")
+    parser.add_argument("--label", default=None, help="run, converge: name of the candidate's run folders")
     args = parser.parse_args(argv)
 
     if args.command == "table":
@@ -338,6 +342,15 @@ def main(argv=None):
             candidate.params[name] = value
         else:
             candidate.options[name.lower()] = value
+    for item in args.param:
+        name, _, value = item.partition("=")
+        if name in STEPS or not value:
+            parser.error(f"--param takes NAME=VALUE of a deck parameter other than a time step, not {item!r}")
+        try:
+            deck_parameter(candidate.deck.read_text(), name)
+        except ValueError as error:
+            parser.error(str(error))
+        candidate.fixed[name] = value
     if args.command == "run":
         print(candidate.describe())
         runs = read_runs(candidate.run(base, corners, samples, args.jobs), expected_runs(corners, samples))
@@ -346,7 +359,7 @@ def main(argv=None):
                                 ", ".join(f"{name}={result[name]:.5g}" for name in FIGURES[:4])))
         return 1 if any(isinstance(result, ResultError) for result in runs.values()) else 0
     options, params = tighter(candidate.options, candidate.params, args.factor)
-    tight = Variant(f"{candidate.label}_tight", candidate.deck, options, params)
+    tight = Variant(f"{candidate.label}_tight", candidate.deck, options, params, candidate.fixed)
     for variant in (candidate, tight):
         print(variant.describe())
     expected = expected_runs(corners, samples)

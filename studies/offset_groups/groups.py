@@ -67,21 +67,39 @@ def keep_mismatch(text, kept):
     return "\n".join(lines) + "\n"
 
 
-def sigma_of(folder, samples):
+def sigma_of(folder, samples, corner="tt"):
     offsets = []
     for index in range(1, samples + 1):
-        log = folder / f"tt_sample_{index}" / "run.log"
+        log = folder / f"{corner}_sample_{index}" / "run.log"
         if not log.is_file():
             raise bench.ResultError(f"{log} is missing")
         offsets.append(bench.read_figures(log.read_text(errors="replace"))["offset_mv"])
     return statistics.mean(offsets), statistics.stdev(offsets)
 
 
-def run(group, kit, samples, jobs):
-    label = re.sub(r"\W+", "_", group)
+def patched_slice(kit, patch):
+    """The slice's netlists built from a copy of the sizes file with patch applied."""
+    folder = OUT / re.sub(r"\W+", "_", Path(patch).stem)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes = folder / "sizes.toml"
+    with open(patch) as text:
+        done = subprocess.run(["patch", "--quiet", "--force", "-o", str(sizes), str(ROOT / "designs" / "sizes" / f"{kit}.toml")],
+                              stdin=text, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"the patch {patch} does not apply: {(done.stdout + done.stderr).strip()}")
+    command = [sys.executable, "-m", "ostprim", "slice", "--kit", kit, "--description", str(ROOT / "designs" / "column_slice.toml"),
+               "--sizes", str(sizes), "--out", str(folder / "column")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"the patched slice does not build: {(done.stdout + done.stderr).strip()}")
+    return folder / "column"
+
+
+def run(group, kit, samples, jobs, corners=("tt",), source=None):
+    label = re.sub(r"\W+", "_", group) + (f"_{source.parent.name}" if source else "")
     netlists = OUT / label / "netlists"
     netlists.mkdir(parents=True, exist_ok=True)
-    source = ROOT / "build" / f"column_{kit}"
+    source = source or ROOT / "build" / f"column_{kit}"
     texts = {cell: (source / f"{cell}.spice").read_text() for cell in ("column_slice", "column_bias")}
     kept = members(group, [name for text in texts.values() for name in subcircuits(text)])
     for cell, text in texts.items():
@@ -95,32 +113,44 @@ def run(group, kit, samples, jobs):
     config = bench.write_config(OUT / f"{label}.toml", base, deck,
                                 bench.parse_options(base.get("spice", {}).get("options", "")))
     folder = OUT / label / "runs"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "decision", "--schematic", "--corner", "tt",
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "decision", "--schematic", "--corner", ",".join(corners),
                "--samples", str(samples), "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
     print("$ " + " ".join(command), flush=True)
-    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return sigma_of(folder / "spec" / "decision", samples)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / f"{label}.signoff.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise bench.ResultError(f"signoff sim exits {done.returncode} for the group {group}")
+    return {corner: sigma_of(folder / "spec" / "decision", samples, corner) for corner in corners}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Offset of the slice with mismatch on one group of devices at a time, at tt.")
+    parser = argparse.ArgumentParser(description="Offset of the slice with mismatch on one group of devices at a time.")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--groups", default=None, help="comma-separated; default all, each group and logic")
+    parser.add_argument("--corners", default="tt", help="comma-separated corners of the configuration")
+    parser.add_argument("--patch", default=None, help="a patch of the sizes file, applied to a copy")
     args = parser.parse_args(argv)
     groups = args.groups.split(",") if args.groups else ["all", *GROUPS, LOGIC]
+    corners = args.corners.split(",")
 
-    rows = []
-    for group in groups:
-        mean, sigma = run(group, args.kit, args.samples, args.jobs)
-        rows.append((group, mean, sigma))
-        print(f"{group:18s} mean {mean:+.3f} mV  sigma {sigma:.3f} mV", flush=True)
-    parts = [sigma for group, mean, sigma in rows if group != "all"]
-    if "all" in groups and len(parts) == len(GROUPS) + 1:
-        total = dict((group, sigma) for group, mean, sigma in rows)["all"]
-        summed = math.sqrt(sum(sigma ** 2 for sigma in parts))
-        print(f"{'groups together':18s} sigma {summed:.3f} mV, {100 * (summed / total - 1):+.0f} % of all")
+    try:
+        source = patched_slice(args.kit, args.patch) if args.patch else None
+        rows = []
+        for group in groups:
+            for corner, (mean, sigma) in run(group, args.kit, args.samples, args.jobs, corners, source).items():
+                rows.append((group, corner, mean, sigma))
+                print(f"{group:18s} {corner:8s} mean {mean:+.3f} mV  sigma {sigma:.3f} mV", flush=True)
+    except (RuntimeError, bench.ResultError) as error:
+        print(f"offset_groups: {error}", file=sys.stderr)
+        return 1
+    for corner in corners:
+        sigmas = {group: sigma for group, at, mean, sigma in rows if at == corner}
+        parts = [sigma for group, sigma in sigmas.items() if group != "all"]
+        if "all" in sigmas and len(parts) == len(GROUPS) + 1:
+            summed = math.sqrt(sum(sigma ** 2 for sigma in parts))
+            print(f"{'groups together':18s} {corner:8s} sigma {summed:.3f} mV, {100 * (summed / sigmas['all'] - 1):+.0f} % of all")
     return 0
 
 
