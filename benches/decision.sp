@@ -11,7 +11,8 @@ column slice decision levels, offset, gain and delay spread at both reset ends
 
 * RAMP, INPUTS AND RESET LEVELS
 .param ramp_top = 0.512
-.param nominal_slope = {ramp_top / 10.24u}
+.param ramp_time = 10.24u
+.param nominal_slope = {ramp_top / ramp_time}
 .param slow_slope = 1k                      ; V/s, 1 mV/us through the input of a static run
 .param input_least = 0.05
 .param input_largest = 0.45
@@ -25,15 +26,24 @@ column slice decision levels, offset, gain and delay spread at both reset ends
 .param taz = 0.2u                           ; AZ falls and samples the reset level
 .param tsignal = 0.3u                       ; VIN starts towards the signal level
 .param tsettle = 0.1u
-.param thold = 0.5u                         ; HOLD falls once VIN has settled
-.param tramp = 0.7u                         ; ramp leaves 0 V and RAMP rises
+.param tsample = 0.45u                      ; SAMPLE falls and holds the signal level
+.param trelease = 0.55u                     ; VIN leaves for the next row's reset level
+
+* The ramp ends the longest time that the ports allow after AZ falls, so that the drift of
+* the held nodes G and VS is inside every figure. HOLD falls late, because the X clamp's
+* leak into G runs while HOLD is high.
+.param longest_hold = 12u
+.param tramp = {taz + longest_hold - ramp_time}   ; ramp leaves 0 V and RAMP rises
+.param thold = {tramp - 200n}                     ; HOLD falls
 .param time_step = 20n                      ; largest step, 0.02 mV on the slow slope
 
 * RESET LEVELS OF THE DELAY RUNS
 * The static runs are made at both ends of the reset range. The delay runs are made at the
-* low end only, and the high end takes its delays, because VIN drives only MIM plates and the
-* full form reads the two ends' spreads within 0.07 ns of each other at every corner. This
-* halves the cost of a run. Set delay_levels to 2 for delay runs at both ends.
+* low end only, and the high end takes its delays. On the slice before its sample stage, when
+* VIN drove only MIM plates, the full form read the two ends' spreads within 0.07 ns of each
+* other at every corner. VIN now drives the sample switch, whose resistance depends on its
+* level, so that comparison must be made again. This halves the cost of a run. Set
+* delay_levels to 2 for delay runs at both ends.
 .param delay_levels = 1
 
 * STATIC RUNS
@@ -68,10 +78,12 @@ Vss vss 0 0
 Iref vdd vbn {iref}
 Vaz az 0 pwl(0 {vdd} {taz} {vdd} {taz + tedge} 0)
 Vhold hold 0 pwl(0 {vdd} {thold} {vdd} {thold + tedge} 0)
+Vsample sample 0 pwl(0 {vdd} {tsample} {vdd} {tsample + tedge} 0)
 Vrampphase ramp 0 pwl(0 0 {tramp} 0 {tramp + tedge} {vdd})
 
 * PIXEL LEVEL, RAMP AND STATIC COUNT BUS
-Vin vin 0 pwl(0 {reset_level} {tsignal} {reset_level} {tsignal + tsettle} {reset_level - input_level})
+Vin vin 0 pwl(0 {reset_level} {tsignal} {reset_level} {tsignal + tsettle} {reset_level - input_level}
++ {trelease} {reset_level - input_level} {trelease + tsettle} {reset_level})
 Vramp vramp 0 pwl(0 0 {tramp} 0 {tramp + slow_level / nominal_slope} {slow_level}
 + {tramp + slow_level / nominal_slope + 1} {slow_level + slow_slope})
 Vcount count 0 0
@@ -79,7 +91,7 @@ Vfine fine 0 pulse(0 1 {fine_start} {fine_step} {fine_step} {fine_step} {4 * fin
 Rfine fine 0 1meg
 
 Xbias vbn vdd vss column_bias
-Xslice vdd vss vin vramp vbn az hold ramp count count count count count count count count count count
+Xslice vdd vss vin vramp vbn az hold sample ramp count count count count count count count count count count
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 comp column_slice
 
 * CONTROL CONSTANTS
@@ -97,6 +109,7 @@ Xslice vdd vss vin vramp vbn az hold ramp count count count count count count co
 .csparam tramp = {tramp}
 .csparam tsignal = {tsignal}
 .csparam tsettle = {tsettle}
+.csparam trelease = {trelease}
 .csparam fine_step = {fine_step}
 .csparam fine_pulses = {fine_pulses}
 .csparam time_step = {time_step}
@@ -115,10 +128,11 @@ Xslice vdd vss vin vramp vbn az hold ramp count count count count count count co
 let half = supply / 2
 let quarter = supply / 4
 let last_comp = 0
-* Source shapes, set in place by alter before each transient: VIN holds the reset level and
-* moves to the signal level; VRAMP rises at the nominal slope to slow and then at the slow
-* slope; VFINE puts the fine breakpoints from fine_begin on.
-let vin_shape = 0 * vector(6)
+* Source shapes, set in place by alter before each transient: VIN holds the reset level,
+* moves to the signal level and back to the reset level once SAMPLE has fallen; VRAMP rises
+* at the nominal slope to slow and then at the slow slope; VFINE puts the fine breakpoints
+* from fine_begin on.
+let vin_shape = 0 * vector(10)
 let vramp_shape = 0 * vector(8)
 let vfine_shape = 0 * vector(8)
 let vfine_shape[1] = 1
@@ -130,6 +144,8 @@ let vfine_shape[7] = fine_pulses
 let vramp_shape[2] = tramp
 let vin_shape[2] = tsignal
 let vin_shape[4] = tsignal + tsettle
+let vin_shape[6] = trelease
+let vin_shape[8] = trelease + tsettle
 * A transient stops at the first point past the ramp's start with COMP below a quarter of the
 * supply. That point lies past the decision at half the supply, and the steps up to it are
 * those of a run to the end, so every figure reads as in a run to the end.
@@ -190,6 +206,7 @@ while side lt 2
   end
   let vin_shape[1] = reset
   let vin_shape[3] = reset
+  let vin_shape[9] = reset
 
   * STATIC LEVELS AT THE LEAST AND LARGEST INPUT
   let input = input_least
@@ -205,6 +222,7 @@ while side lt 2
       let slow = input - width
       let stop = tramp + slow / nominal_slope + 2 * width / slow_slope
       let vin_shape[5] = reset - input
+      let vin_shape[7] = reset - input
       let vramp_shape[4] = tramp + slow / nominal_slope
       let vramp_shape[5] = slow
       let vramp_shape[6] = vramp_shape[4] + 1
@@ -275,6 +293,7 @@ while side lt 2
         end
         let fine_begin = expected - fine_before
         let vin_shape[5] = reset - input
+        let vin_shape[7] = reset - input
         let vramp_shape[4] = tramp + slow / nominal_slope
         let vramp_shape[5] = slow
         let vramp_shape[6] = vramp_shape[4] + 1

@@ -6,7 +6,8 @@ column slice decision levels, offset, gain and delay spread at both reset ends, 
 
 * RAMP, INPUTS AND RESET LEVELS
 .param ramp_top = 0.512
-.param nominal_slope = {ramp_top / 10.24u}
+.param ramp_time = 10.24u
+.param nominal_slope = {ramp_top / ramp_time}
 .param slow_slope = 1k                      ; V/s, 1 mV/us through the input of a static run
 .param input_least = 0.05
 .param input_largest = 0.45
@@ -20,8 +21,15 @@ column slice decision levels, offset, gain and delay spread at both reset ends, 
 .param taz = 0.2u                           ; AZ falls and samples the reset level
 .param tsignal = 0.3u                       ; VIN starts towards the signal level
 .param tsettle = 0.1u
-.param thold = 0.5u                         ; HOLD falls once VIN has settled
-.param tramp = 0.7u                         ; ramp leaves 0 V and RAMP rises
+.param tsample = 0.45u                      ; SAMPLE falls and holds the signal level
+.param trelease = 0.55u                     ; VIN leaves for the next row's reset level
+
+* The ramp ends the longest time that the ports allow after AZ falls, so that the drift of
+* the held nodes G and VS is inside every figure. HOLD falls late, because the X clamp's
+* leak into G runs while HOLD is high.
+.param longest_hold = 12u
+.param tramp = {taz + longest_hold - ramp_time}   ; ramp leaves 0 V and RAMP rises
+.param thold = {tramp - 200n}                     ; HOLD falls
 .param time_step = 20n                      ; largest step, 0.02 mV on the slow slope
 
 * STATIC RUNS
@@ -55,10 +63,12 @@ Vss vss 0 0
 Iref vdd vbn {iref}
 Vaz az 0 pwl(0 {vdd} {taz} {vdd} {taz + tedge} 0)
 Vhold hold 0 pwl(0 {vdd} {thold} {vdd} {thold + tedge} 0)
+Vsample sample 0 pwl(0 {vdd} {tsample} {vdd} {tsample + tedge} 0)
 Vrampphase ramp 0 pwl(0 0 {tramp} 0 {tramp + tedge} {vdd})
 
 * PIXEL LEVEL, RAMP AND STATIC COUNT BUS
-Vin vin 0 pwl(0 {reset_level} {tsignal} {reset_level} {tsignal + tsettle} {reset_level - input_level})
+Vin vin 0 pwl(0 {reset_level} {tsignal} {reset_level} {tsignal + tsettle} {reset_level - input_level}
++ {trelease} {reset_level - input_level} {trelease + tsettle} {reset_level})
 Vramp vramp 0 pwl(0 0 {tramp} 0 {tramp + slow_level / nominal_slope} {slow_level}
 + {tramp + slow_level / nominal_slope + 1} {slow_level + slow_slope})
 Vcount count 0 0
@@ -67,7 +77,7 @@ Vfine fine 0 pulse(0 1 {fine_start} {fine_step} {fine_step} {fine_step} {4 * fin
 Rfine fine 0 1meg
 
 Xbias vbn vdd vss column_bias
-Xslice vdd vss vin vramp vbn az hold ramp count count count count count count count count count count
+Xslice vdd vss vin vramp vbn az hold sample ramp count count count count count count count count count count
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 comp column_slice
 
 * CONTROL CONSTANTS

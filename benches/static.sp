@@ -45,6 +45,7 @@ Vss vss 0 0
 Iref vdd vbn {iref}
 Vaz az 0 pwl(0 {vdd} 1 {vdd})
 Vhold hold 0 pwl(0 {vdd} 1 {vdd})
+Vsample sample 0 pwl(0 {vdd} 1 {vdd})
 Vrampphase ramp 0 pwl(0 0 1 0)
 
 * PIXEL LEVEL, RAMP AND STATIC COUNT BUS
@@ -53,7 +54,7 @@ Vramp vramp 0 pwl(0 0 1 0)
 Vcount count 0 0
 
 Xbias vbn vdd vss column_bias
-Xslice vdd vss vin vramp vbn az hold ramp count count count count count count count count count count
+Xslice vdd vss vin vramp vbn az hold sample ramp count count count count count count count count count count
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 comp column_slice
 
 * CONTROL CONSTANTS
@@ -87,6 +88,8 @@ let input = 0
 let t_sample = hold
 let t_signal = 2 * hold
 let t_ramp = 3 * hold
+let t_held = 0
+let t_away = 0
 let t_release = 0
 let t_below = 0
 let t_above = 0
@@ -98,6 +101,7 @@ let t_autozero = 0
 let t_end = 0
 let az_points = 0
 let hold_points = 0
+let sample_points = 0
 let ramp_phase_points = 0
 let input_points = 0
 let ramp_points = 0
@@ -138,6 +142,7 @@ while side lt 2
     if kind eq 0
       let input = 0
       set states = ( clamp sample dark_waiting dark_returned autozero )
+      let t_held = t_signal - 4 * tsettle
       let t_release = t_signal
       let t_top = t_ramp + ramp_top / nominal_slope
       let t_returned = t_top + tfall
@@ -152,6 +157,7 @@ while side lt 2
         let input = input_largest
       end
       set states = ( clamp sample signal below above decided returned autozero )
+      let t_held = t_signal + 2 * tsettle
       let t_release = t_ramp
       let t_below = t_ramp + (input - near) / nominal_slope
       let t_above = t_below + hold + 2 * near / nominal_slope
@@ -168,6 +174,7 @@ while side lt 2
     if kind eq 3
       let input = ramp_top
       set states = ( clamp sample signal full_scale returned autozero )
+      let t_held = t_signal + 2 * tsettle
       let t_release = t_ramp
       let t_top = t_ramp + ramp_top / nominal_slope
       let t_returned = t_top + hold + tfall
@@ -177,6 +184,12 @@ while side lt 2
     end
 
     * PHASES AND PIXEL LEVEL
+    * SAMPLE falls once VIN has settled to the signal level, and VIN then returns to the
+    * reset level (the next row's reset), so every state from there to the next auto-zero
+    * holds the signal level on VS with the column line moved away. The dark run has no
+    * signal state, and its SAMPLE falls between the two readings of the sample state, so
+    * HOLD still falls 2 us before the ramp. SAMPLE rises again before AZ does.
+    let t_away = t_signal + 3 * tsettle
     let t_autozero = t_reset + 2 * tsettle
     let t_end = t_autozero + hold
     let end_clamp = t_sample
@@ -189,12 +202,15 @@ while side lt 2
 +     (t_autozero + tedge) (supply)
     compose hold_points values 0 (supply) (t_release) (supply) (t_release + tedge) 0 (t_autozero) 0
 +     (t_autozero + tedge) (supply)
+    compose sample_points values 0 (supply) (t_held) (supply) (t_held + tedge) 0 (t_reset) 0
++     (t_reset + tedge) (supply)
     compose ramp_phase_points values 0 0 (t_ramp + ramp_delay) 0 (t_ramp + ramp_delay + tedge) (supply)
 +     (t_returned - tfall) (supply) (t_returned - tfall + tedge) 0
     compose input_points values 0 (reset) (t_signal) (reset) (t_signal + tsettle) (reset - input)
-+     (t_reset) (reset - input) (t_reset + tsettle) (reset)
++     (t_away) (reset - input) (t_away + tsettle) (reset)
     alter @vaz[pwl] = az_points
     alter @vhold[pwl] = hold_points
+    alter @vsample[pwl] = sample_points
     alter @vrampphase[pwl] = ramp_phase_points
     alter @vin[pwl] = input_points
     alter @vramp[pwl] = ramp_points

@@ -17,15 +17,17 @@ Vss vss 0 0
 Iref vdd vbn {iref}
 Vaz az 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 Vhold hold 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+Vsample sample 0 pwl(0 {vdd} 0.45u {vdd} 0.451u 0)
 Vrampphase ramp 0 pwl(0 0 0.7u 0 0.701u {vdd})
 
 * PIXEL LEVEL, RAMP AND STATIC COUNT BUS
-Vin vin 0 pwl(0 {reset_level} 0.3u {reset_level} 0.4u {reset_level - input_level})
+Vin vin 0 pwl(0 {reset_level} 0.3u {reset_level} 0.4u {reset_level - input_level}
++ 0.55u {reset_level - input_level} 0.65u {reset_level})
 Vramp vramp 0 pwl(0 0 0.7u 0 {0.7u + ramp_top / nominal_slope} {ramp_top})
 Vcount count 0 0
 
 Xbias vbn vdd vss column_bias
-Xslice vdd vss vin vramp vbn az hold ramp count count count count count count count count count count
+Xslice vdd vss vin vramp vbn az hold sample ramp count count count count count count count count count count
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 comp column_slice
 
 .csparam supply = {vdd}

@@ -967,8 +967,11 @@ every case has run. The static deck and the CI form of the decision deck
 (``benches/decision_full.sp``) sets each case with ``alterparam`` and ``reset`` (section Short
 form).
 
-The slice takes three phases. AZ auto-zeroes the comparator on the reset level, HOLD holds the
-comparator undecided from auto-zero until the ramp starts, and RAMP is high while the ramp runs. Both
+The slice takes four phases. AZ auto-zeroes the comparator on the reset level, SAMPLE holds the
+signal level on VS as it falls, HOLD holds the comparator undecided from auto-zero until the ramp
+starts, and RAMP is high while the ramp runs. Every deck raises SAMPLE from the start and drops it
+once VIN has settled to the signal level and before HOLD falls. VIN then returns to the reset
+level (the next row's reset), so the decks see the sample switch's leakage and feedthrough. Both
 decks drop HOLD before the ramp leaves 0 V and raise RAMP as it does (200 ns after HOLD in the
 decision deck).
 
@@ -1000,25 +1003,30 @@ Four runs are made at each reset level, one for each input.
 
    * - state
      - AZ
+     - SAMPLE
      - HOLD
      - VIN
      - VRAMP
    * - clamp
      - high, from the power-up
      - high
+     - high
      - reset level
      - 0 V
    * - sample
      - low
+     - high (low from 1.6 us into the state in the dark run)
      - high
      - reset level
      - 0 V
    * - signal
      - low
+     - low from 0.2 us into the state
      - high
-     - signal level
+     - signal level, back at the reset level 0.4 us into the state
      - 0 V
    * - dark waiting
+     - low
      - low
      - low
      - reset level
@@ -1026,35 +1034,42 @@ Four runs are made at each reset level, one for each input.
    * - below
      - low
      - low
-     - signal level
+     - low
+     - reset level, VS holds the signal level
      - input less 5 mV
    * - above
      - low
      - low
-     - signal level
+     - low
+     - reset level, VS holds the signal level
      - input plus 5 mV
    * - decided
      - low
      - low
-     - signal level
+     - low
+     - reset level, VS holds the signal level
      - 512 mV
    * - full scale
      - low
      - low
-     - signal level
+     - low
+     - reset level, VS holds the signal level
      - 512 mV, the input
    * - returned
      - low
      - low
-     - signal level
+     - low
+     - reset level, VS holds the signal level
      - 0 V, after the decision
    * - dark returned
+     - low
      - low
      - low
      - reset level
      - 0 V, after the ramp
    * - auto-zero
      - high again, after the ramp
+     - high again, 0.2 us before AZ
      - high
      - reset level
      - 0 V
@@ -1178,8 +1193,12 @@ Decision levels and delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every run starts in auto-zero. AZ falls in 1 ns at 0.2 us and samples the reset level, VIN moves
-to its signal level from 0.3 us in 0.1 us, HOLD falls at 0.5 us, and the ramp leaves 0 V at
-0.7 us. Each input thus keeps the full time from sampling to its crossing. The decision is the
+to its signal level from 0.3 us in 0.1 us, SAMPLE falls at 0.45 us, and VIN returns to the reset
+level from 0.55 us in 0.1 us. The ramp ends the longest time that the ports allow after AZ falls
+(``longest_hold``, 12 us), so the drift of the held nodes G and VS is inside every figure. The
+ramp therefore leaves 0 V at 0.2 + 12 - 10.24 = 1.96 us, and HOLD falls 200 ns before it, at
+1.76 us. A late HOLD is the worst case, because the X clamp's leak into G runs while HOLD is
+high. Each input thus keeps the full time from sampling to its crossing. The decision is the
 first fall of COMP through half the supply after the ramp starts.
 
 - Static runs at 50 mV and 450 mV. The ramp rises at the nominal slope to 3 mV below the input and
@@ -1275,9 +1294,11 @@ settings. The short form differs in three ways.
   sampling to its decision, and both forms pass the largest step to ``tran`` explicitly, so a
   shorter stop time cannot shrink it.
 - The static levels are read at both reset levels, and the nine delay runs at the low one only
-  (``delay_levels``). The high level takes the low level's delays against its own line. VIN
-  drives only MIM plates, and the full form reads the two levels' spreads within 0.07 ns and
-  their offsets within 0.002 mV at every corner of the comparison below. A run is then 13
+  (``delay_levels``). The high level takes the low level's delays against its own line. On the
+  slice before its sample stage, when VIN drove only MIM plates, the full form read the two
+  levels' spreads within 0.07 ns and their offsets within 0.002 mV at every corner of the
+  comparison below. VIN now drives the sample switch, whose on-resistance depends on its level,
+  and the comparison has not been run on the slice with its sample stage. A run is then 13
   transients instead of 22.
 
 The stand-in of the tests reads its run from its nodes (held reset level, input), because

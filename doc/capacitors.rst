@@ -1,15 +1,15 @@
 Capacitors
 ==========
 
-The CDS divider of the slice is two equal capacitors, A and B, drawn from the unit-capacitor
-array. The unit is ``sky130_fd_pr__cap_mim_m3_1`` on SKY130 and ``cap_cmim`` on SG13G2. The
+The CDS divider of the slice is two capacitors, A and B, drawn from the unit-capacitor
+array, and the slice's hold capacitor is a second array of the same unit. The unit is ``sky130_fd_pr__cap_mim_m3_1`` on SKY130 and ``cap_cmim`` on SG13G2. The
 summing node (the comparator input) is the shared top plate of every unit, and each unit has its
 own bottom plate on the net of its capacitor. This note sets the capacitance from the input-noise
 limit, the unit size and band height per kit, and the ratio sigma that enters the slice's mismatch
 budget.
 
-Every figure below comes from one run of ``make -C studies/capacitors -j2`` on 2026-12-23, which
-took about 20 s on this machine. The study lives in ``studies/capacitors`` and runs outside CI.
+Every figure below comes from one run of ``make -C studies/capacitors -j2`` on 2026-12-24, which
+took about 14 s on this machine and printed every figure of the run of 2026-12-23 unchanged. The study lives in ``studies/capacitors`` and runs outside CI.
 
 Capacitance from kT/C
 ---------------------
@@ -38,6 +38,21 @@ the node's noise counts twice at the input, four times in power.
      - 123.6 fF
      - 59.5 um2
      - 81.5 um2
+
+With the sample stage the slice takes a third sampling. When SAMPLE falls, the sample switch
+leaves kT/C on the held node VS, where C is the hold capacitor Ch plus Cin in series with the rest
+of the summing node. That noise adds to the held signal level as it is. The two samplings on the
+summing node reach the input as the node's capacitance over Cin, whether VS is held or driven,
+because the same factor that shrinks the ramp's reach with VS held shrinks the gain. With Cin and
+Cr unequal:
+
+::
+
+   vn_in^2 = 2kT (Cin + Cr) / Cin^2 + kT / (Ch + Cin Cr / (Cin + Cr))
+
+For Cin = Cr = C and no hold capacitor this is the 4kT/C above. The slice's counts are set by its
+gain with VS held, not by noise, and they leave the noise well inside the limit (section
+Band-height table, Hold capacitor).
 
 We get the same 104 to 124 fF as the plan review (R9). Its 77 um2 on SG13G2 lies between our
 two plate areas. A parasitic capacitance Cp on the summing node raises the input-referred power
@@ -295,6 +310,48 @@ sigma of 1.133 % over the root of 6, 0.46 % (by hand from the table above).
 
 These heights count unit rows only. Plate lanes, buses and vias that reach past the units add to
 the drawn array.
+
+Hold capacitor
+~~~~~~~~~~~~~~
+
+The hold capacitor runs from VS to VSS. It cannot share the divider's top plate G, so it is an
+array of its own, with every bottom plate on VSS and the divider's 3.52 um unit, so that its
+ratio to Cin is the same at every capacitor corner. Its units need no common centroid, but they
+keep the two-across rows and the dummy row at each end. The slice's counts, Cin 12, Cr 10 and the
+hold capacitor 26 units, come from its gain with VS held. ``band.py`` reads them from the sizes
+file and prints the bands and the noise of the three samplings, with G's and VS's own parasitics
+left out, so the noise is a floor.
+
+.. list-table:: SKY130 slice, ``band.py`` of 2026-12-24
+   :header-rows: 1
+
+   * -
+     - before the sample stage
+     - with the sample stage
+   * - units of Cin, Cr and the hold capacitor
+     - 6, 6, none
+     - 12, 10, 26
+   * - divider band
+     - 8 rows, 40.0 um
+     - 13 rows, 65.0 um
+   * - hold capacitor band
+     - none
+     - 15 rows, 75.0 um
+   * - both bands
+     - 40.0 um
+     - 140.0 um
+   * - ratio sigma of Cin over Cr (coefficient)
+     - 0.074 %
+     - 0.055 %
+   * - input-referred kT/C at 27 C
+     - 320 uV rms
+     - 228 uV rms
+   * - input-referred kT/C at 85 C
+     - 350 uV rms
+     - 249 uV rms
+
+The two bands take 140 um of the 200 um slice, against 40 um before. The drawn arrays will be
+taller by the tabs, buses and end shorts of section Drawn array.
 
 Drawn array
 ~~~~~~~~~~~

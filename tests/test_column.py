@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 
@@ -136,3 +137,117 @@ def test_garbled_description_is_refused(sky130, tmp_path):
     garbled.write_text("[[instance]\nname = ")
     with pytest.raises(ParameterError, match="cannot read"):
         netlist.write(sky130, str(garbled), str(SIZES), str(tmp_path / "out"))
+
+
+# BENCHES AGAINST THE PORT LIST
+
+SLICE_DECKS = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "tests" / "cases").glob("*stand_in.sp"))
+
+
+def slice_connections(text):
+    """Nodes of each column_slice instance and the ports of each column_slice subcircuit."""
+    found = []
+    for line in spice_lines(text):
+        tokens = line.lower().split()
+        if tokens[0].startswith("x") and tokens[-1] == "column_slice":
+            found.append(tokens[1:-1])
+        elif tokens[:2] == [".subckt", "column_slice"]:
+            found.append(tokens[2:])
+    return found
+
+
+def test_every_deck_of_the_slice_is_found():
+    names = {path.name for path in SLICE_DECKS if slice_connections(path.read_text())}
+    assert {"decision.sp", "decision_full.sp", "static.sp", "vbn_kick.sp", "slice_stand_in.sp",
+            "static_stand_in.sp"} <= names
+
+
+@pytest.mark.parametrize("deck", SLICE_DECKS, ids=lambda path: path.name)
+def test_decks_take_the_slice_ports_in_order(deck):
+    expected = [port.lower() for port in description.ports(tomllib.loads(DESCRIPTION.read_text()))]
+    for nodes in slice_connections(deck.read_text()):
+        assert len(nodes) == len(expected), nodes
+        assert nodes[expected.index("sample")] == "sample"
+        assert nodes[expected.index("hold")] == "hold"
+
+
+def test_sample_follows_hold_in_the_port_list():
+    expected = description.ports(tomllib.loads(DESCRIPTION.read_text()))
+    assert expected.index("SAMPLE") == expected.index("HOLD") + 1
+
+
+@pytest.mark.parametrize("text", [
+    "Xslice vdd vss vin vramp vbn az hold ramp column_slice\n",
+    "Xslice vdd vss vin vramp vbn az sample hold ramp " + "d " * 20 + "comp column_slice\n",
+], ids=["sample-missing", "sample-before-hold"])
+def test_a_deck_without_the_sample_port_in_place_is_found(text):
+    expected = [port.lower() for port in description.ports(tomllib.loads(DESCRIPTION.read_text()))]
+    nodes = slice_connections(text)[0]
+    assert len(nodes) != len(expected) or nodes[expected.index("sample")] != "sample"
+
+
+# DECISION TIMING
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def deck_values(text):
+    """Every .param of a deck, evaluated in order, with SI suffixes."""
+    values = {}
+    for line in spice_lines(text):
+        match = re.match(r"\.param\s+(\w+)\s*=\s*(\{[^}]*\}|\S+)", line, re.I)
+        if not match:
+            continue
+        expression = match.group(2).strip("{}")
+        expression = re.sub(r"(?<![\w.])(\d+(?:\.\d*)?)([fpnumk])\b", lambda m: f"({m.group(1)} * {SI[m.group(2)]})",
+                            expression)
+        try:
+            values[match.group(1)] = eval(expression, {"__builtins__": {}, "floor": math.floor}, dict(values))
+        except NameError:
+            values[match.group(1)] = None
+    return values
+
+
+def timing_faults(values):
+    """Ways in which a decision deck's phases break the port table's order and the longest time."""
+    names = ("taz", "tsignal", "tsettle", "tsample", "trelease", "thold", "tramp", "ramp_time", "longest_hold")
+    missing = [name for name in names if values.get(name) is None]
+    if missing:
+        raise ValueError(f"the deck sets no {', '.join(missing)}")
+    faults = []
+    if not values["tsignal"] + values["tsettle"] < values["tsample"]:
+        faults.append("SAMPLE falls before VIN has settled")
+    if not values["tsample"] < values["trelease"]:
+        faults.append("VIN leaves before SAMPLE falls")
+    if not values["trelease"] + values["tsettle"] < values["thold"] < values["tramp"]:
+        faults.append("HOLD falls before VIN is back or after the ramp starts")
+    if not math.isclose(values["tramp"] + values["ramp_time"] - values["taz"], 12e-6, rel_tol=1e-9):
+        faults.append("the ramp does not end the longest time after AZ falls")
+    return faults
+
+
+@pytest.mark.parametrize("deck", ["decision", "decision_full"])
+def test_decision_decks_run_at_the_longest_time(deck):
+    values = deck_values((ROOT / "benches" / f"{deck}.sp").read_text())
+    assert timing_faults(values) == []
+    assert values["tramp"] == pytest.approx(1.96e-6)
+    assert values["thold"] == pytest.approx(1.76e-6)
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    (".param tsample = 0.45u", ".param tsample = 0.39u", "before VIN has settled"),
+    (".param trelease = 0.55u", ".param trelease = 0.44u", "leaves before SAMPLE"),
+    (".param longest_hold = 12u", ".param longest_hold = 11.99u", "longest time"),
+    (".param thold = {tramp - 200n}", ".param thold = {tramp + 1n}", "HOLD falls"),
+], ids=["sample-early", "release-early", "short-hold", "hold-late"])
+def test_broken_decision_timing_is_found(old, new, fault):
+    text = (ROOT / "benches" / "decision.sp").read_text()
+    assert old in text
+    faults = timing_faults(deck_values(text.replace(old, new)))
+    assert len(faults) == 1 and fault in faults[0]
+
+
+def test_decision_timing_without_a_phase_fails():
+    text = (ROOT / "benches" / "decision.sp").read_text().replace(".param tsample = 0.45u", "")
+    with pytest.raises(ValueError, match="tsample"):
+        timing_faults(deck_values(text))

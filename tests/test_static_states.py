@@ -19,7 +19,7 @@ FIGURES = (["i_column_ua", "settle_ua"] + [f"i_{state}_ua" for state in STATES]
 
 # Stand-in values in SI units. The swings of Y are peak to peak in V and the drift of the dark
 # waiting current is in A/s.
-DEFAULTS = dict(high_extra=0, input_extra=0, drift=0, ripple=0, period=250e-9, swing_high_extra=0,
+DEFAULTS = dict(high_extra=0, input_extra=0, away=0, drift=0, ripple=0, period=250e-9, swing_high_extra=0,
                 **{state: 1e-6 for state in STATES}, **{f"swing_{state}": 0 for state in STATES})
 
 
@@ -114,6 +114,19 @@ def test_dark_current_about_the_limit(tmp_path, state, past):
 def test_largest_over_reset_levels_and_inputs(tmp_path, values, extra):
     figures = static(tmp_path, decided=2e-6, **values)
     assert figures["i_column_ua"] == pytest.approx(2.0 + IREF_UA + extra, abs=1e-4)
+
+
+# A current drawn only while SAMPLE is low and VIN lies off the held level shows in the states
+# that follow the signal level's sample, so the bench moves the column line away there.
+AWAY_STATES = ["signal", "below", "above", "decided", "full_scale", "returned"]
+
+
+@pytest.mark.ngspice
+def test_states_with_the_column_line_away(tmp_path):
+    figures = static(tmp_path, away=0.4e-6)
+    for state in STATES:
+        expected = 1.0 + IREF_UA + (0.4 if state in AWAY_STATES else 0.0)
+        assert figures[f"i_{state}_ua"] == pytest.approx(expected, abs=1e-4), state
 
 
 # SETTLING

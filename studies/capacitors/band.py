@@ -1,6 +1,8 @@
 import datetime
 import math
+import os
 import sys
+import tomllib
 
 from mim import KITS
 from ostprim import kits as product_kits
@@ -13,6 +15,7 @@ TEMPERATURES_C = (27.0, 85.0)
 SAMPLINGS = 2
 NODE_CAPACITORS = 2  # the summing node carries both capacitors of the divider
 DIVIDER_GAIN = 0.5
+SLICE_SIZES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "designs", "sizes", "sky130.toml")
 
 
 def least_capacitance(temperature_c):
@@ -20,6 +23,29 @@ def least_capacitance(temperature_c):
     on the summing node, referred to the input through the divider."""
     kt = BOLTZMANN * (temperature_c + 273.15)
     return SAMPLINGS * kt / NODE_CAPACITORS / (DIVIDER_GAIN * NOISE_LIMIT_V) ** 2
+
+
+def slice_noise(unit_c, cin, cr, ch, temperature_c):
+    """Input-referred kT/C noise in V rms of the slice's three samplings.
+
+    The two samplings on the summing node reach the input as the node's capacitance over
+    Cin, with VS held or driven alike. The sampling on VS adds to the held signal level as it
+    is, and the switch sees the hold capacitor and Cin in series with the rest of the node.
+    Counts are in units, and G's and VS's own parasitics are left out, so this is a floor."""
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    cin, cr, ch = cin * unit_c, cr * unit_c, ch * unit_c
+    node = cin + cr
+    power = SAMPLINGS * kt / node * (node / cin) ** 2 + kt / (ch + cin * cr / node)
+    return math.sqrt(power)
+
+
+def slice_bands(kit, unit, counts, across=2):
+    """Rows and height of each array of the slice, with one dummy row at each end."""
+    bands = {}
+    for name, units in counts.items():
+        rows = math.ceil(units / across) + 2
+        bands[name] = dict(units=units, rows=rows, height=rows * (unit + kit.gap_um))
+    return bands
 
 
 def single_plate_area(kit, capacitance):
@@ -114,6 +140,30 @@ def main():
         grid = pattern(best["across"], best["rows"] - 2)
         for line in [["D"] * best["across"]] + grid + [["D"] * best["across"]]:
             print("    " + " ".join(line))
+
+    # SLICE CAPACITORS WITH THE HOLD CAPACITOR
+    with open(SLICE_SIZES, "rb") as stream:
+        sizes = tomllib.load(stream)
+    kit = KITS[sizes["kit"]]
+    unit = sizes["caps"]["unit_um"]
+    if sizes["hold_caps"]["unit_um"] != unit:
+        raise SystemExit(f"band.py: the hold capacitor's unit {sizes['hold_caps']['unit_um']} um is not the "
+                         f"divider's {unit} um")
+    cin, cr = sizes["caps"]["counts"]
+    ch = sum(sizes["hold_caps"]["counts"])
+    unit_c = kit.capacitance(unit, unit)
+    print()
+    print(f"slice capacitors on {kit.name}, from the sizes file: {unit:.2f} um units of {unit_c * 1e15:.2f} fF, "
+          f"Cin {cin}, Cr {cr} and the hold capacitor {ch} units")
+    bands = slice_bands(kit, unit, {"divider (Cin, Cr)": cin + cr, "hold capacitor": ch})
+    for name, band in bands.items():
+        print(f"  {name}: {band['units']} units, {band['rows']} rows, band {band['height']:.2f} um")
+    print(f"  both arrays: {sum(band['height'] for band in bands.values()):.2f} um")
+    print(f"  ratio sigma of Cin over Cr (coefficient): "
+          f"{100 * kit.unit_sigma(unit, unit) * math.sqrt(1 / cin + 1 / cr):.3f} %")
+    for temperature in TEMPERATURES_C:
+        print(f"  {temperature:.0f} C: input-referred kT/C {slice_noise(unit_c, cin, cr, ch, temperature) * 1e6:.0f} uV "
+              f"rms, three samplings (limit {NOISE_LIMIT_V * 1e6:.0f} uV)")
     return 0
 
 

@@ -20,10 +20,11 @@ SPEC.loader.exec_module(bench)
 # the mismatch term, so the device itself is unchanged.
 GROUPS = {
     "auto-zero switch": ["column_slice_az_switch"],
+    "sample switch": ["column_slice_sample_switch"],
     "pmos pair": ["column_slice_input_pair"],
     "nmos sinks": ["column_slice_sinks"],
     "bias master": ["column_bias_mirror"],
-    "capacitors": ["column_slice_caps"],
+    "capacitors": ["column_slice_caps", "column_slice_hold_caps"],
     "third stage": ["column_slice_output_pullup", "column_slice_output_sink"],
     "clamp and keeper": ["column_slice_x_clamp", "column_slice_keeper"],
 }

@@ -3,21 +3,23 @@
 Rdiode vbn vss 600k
 .ends column_bias
 
-.subckt column_slice vdd vss vin vramp vbn az hold ramp d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+.subckt column_slice vdd vss vin vramp vbn az hold sample ramp d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 comp
 
-* RESET LEVEL HELD WHEN AZ FALLS
-Ssample vin held az vss sample
+* SIGNAL LEVEL HELD WHEN SAMPLE FALLS, RESET LEVEL WHEN AZ FALLS
+Stake vin vs sample vss sample
+Cvs vs vss 1p
+Ssample vs held az vss sample
 Chold held vss 1p
 .model sample sw vt={vdd / 2} vh=0 ron=1 roff=1e15
 Baz azhigh vss v = 0.5 * (1 + tanh((v(az) - {vdd / 2}) / 1m))
-Binput input vss v = v(held) - v(vin)
+Binput input vss v = v(held) - v(vs)
 Bside side vss v = v(held) > 1 ? 1 : 0
 
 * DECISION LEVEL AND DELAY
 * The level dips by the dip between 200 and 300 mV of input. COMP falls through half supply
-* when the ramp, delayed by the delay of the held reset level and the input that VIN has
-* moved by, passes the level. The bench sets its sources with alter, so the stand-in reads
+* when the ramp, delayed by the delay of the held reset level and the input that VS holds,
+* passes the level. The bench sets its sources with alter, so the stand-in reads
 * its run from its nodes and not from the bench's parameters. The delayed ramp is the ramp
 * less the delay times its slope (the current of a capacitor on it), exact on a straight
 * stretch that began a delay or more earlier, as at every crossing here. (A transmission line

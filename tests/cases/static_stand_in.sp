@@ -3,14 +3,16 @@
 Rdiode vbn vss 600k
 .ends column_bias
 
-.subckt column_slice vdd vss vin vramp vbn az hold ramp d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+.subckt column_slice vdd vss vin vramp vbn az hold sample ramp d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 comp
 
-* RESET LEVEL HELD WHEN AZ FALLS
-Ssample vin held az vss sample
+* SIGNAL LEVEL HELD WHEN SAMPLE FALLS, RESET LEVEL WHEN AZ FALLS
+Stake vin vs sample vss sample
+Cvs vs vss 1p
+Ssample vs held az vss sample
 Chold held vss 1p
 .model sample sw vt={vdd / 2} vh=0 ron=1 roff=1e15
-Binput input vss v = v(held) - v(vin)
+Binput input vss v = v(held) - v(vs)
 Bhigh high vss v = v(held) > 1 ? 1 : 0
 Bdark dark vss v = v(input) < 3m ? 1 : 0
 
@@ -24,6 +26,9 @@ Bpast past vss v = v(vramp) - v(input)
 Bflag vss flag i = v(past) > -1m ? v(ramphigh) * 10u * (1 - v(flag)) : 0
 Cflag flag vss 1p
 Rflag flag vss 1e12
+
+* 1 WHILE SAMPLE IS LOW AND VIN HAS LEFT THE HELD LEVEL
+Baway away vss v = v(sample) < {vdd / 2} ? (abs(v(vin) - v(vs)) > 3m ? 1 : 0) : 0
 
 * ONE NODE A STATE, 1 WHILE IT HOLDS
 Bclamp s_clamp vss v = v(azhigh) * (1 - v(flag))
@@ -43,13 +48,15 @@ Bdecided s_decided vss v = v(running) * (v(past) > 8m ? 1 : 0)
 * Each state draws its own current. Y sits at mid supply and toggles by the state's swing at
 * the period, and the current swings with it by the ripple. Y toggles between two levels, so
 * that any time step reads its swing in full. The extras are added at the high reset level
-* and, once VIN has moved, above 250 mV of input.
+* and, once VIN has moved, above 250 mV of input. The away current is added while SAMPLE is
+* low and VIN lies off the level that VS holds.
 Bsupply vdd vss i = {stand_high_extra} * v(high) + (v(input) > 0.25 ? {stand_input_extra} : 0)
 + + {stand_clamp} * v(s_clamp) + {stand_sample} * v(s_sample) + {stand_signal} * v(s_signal)
 + + ({stand_dark_waiting} + {stand_drift} * time) * v(s_dark_waiting) + {stand_below} * v(s_below)
 + + {stand_above} * v(s_above) + {stand_decided} * v(s_decided) + {stand_full_scale} * v(s_full_scale)
 + + {stand_returned} * v(s_returned) + {stand_dark_returned} * v(s_dark_returned)
 + + {stand_autozero} * v(s_autozero) + {stand_ripple} * v(swinging) * sin(2 * pi * time / {stand_period})
++ + {stand_away} * v(away)
 Bswinging swinging vss v = {stand_swing_clamp} * v(s_clamp) + {stand_swing_sample} * v(s_sample)
 + + {stand_swing_signal} * v(s_signal) + {stand_swing_dark_waiting} * v(s_dark_waiting)
 + + {stand_swing_below} * v(s_below) + {stand_swing_above} * v(s_above)
