@@ -26,8 +26,8 @@ column slice decision levels, offset, gain and delay spread at both reset ends
 .param taz = 0.2u                           ; AZ falls and samples the reset level
 .param tsignal = 0.3u                       ; VIN starts towards the signal level
 .param tsettle = 0.1u
-.param tsample = 0.45u                      ; SAMPLE falls and holds the signal level
-.param trelease = 0.55u                     ; VIN leaves for the next row's reset level
+.param tsample = 1.4u                       ; SAMPLE falls and holds the signal level
+.param trelease = 1.5u                      ; VIN leaves for the next row's reset level
 
 * The ramp ends the longest time that the ports allow after AZ falls, so that the drift of
 * the held nodes G and VS is inside every figure. HOLD falls late, because the X clamp's
@@ -38,13 +38,11 @@ column slice decision levels, offset, gain and delay spread at both reset ends
 .param time_step = 20n                      ; largest step, 0.02 mV on the slow slope
 
 * RESET LEVELS OF THE DELAY RUNS
-* The static runs are made at both ends of the reset range. The delay runs are made at the
-* low end only, and the high end takes its delays. On the slice before its sample stage, when
-* VIN drove only MIM plates, the full form read the two ends' spreads within 0.07 ns of each
-* other at every corner. VIN now drives the sample switch, whose resistance depends on its
-* level, so that comparison must be made again. This halves the cost of a run. Set
-* delay_levels to 2 for delay runs at both ends.
-.param delay_levels = 1
+* The delay runs are made at both ends of the reset range. The held level VS sets the sample
+* switch's junction capacitance on the held node, so the line bows a little differently at the
+* two ends, and the full form read spreads up to 0.7 ns apart at ff. Set delay_levels to 1 for
+* delay runs at the low end only, with the high end taking its delays.
+.param delay_levels = 2
 
 * STATIC RUNS
 * The ramp slows approach below the input and stays slow up to approach above it. A run

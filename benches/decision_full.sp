@@ -21,8 +21,8 @@ column slice decision levels, offset, gain and delay spread at both reset ends, 
 .param taz = 0.2u                           ; AZ falls and samples the reset level
 .param tsignal = 0.3u                       ; VIN starts towards the signal level
 .param tsettle = 0.1u
-.param tsample = 0.45u                      ; SAMPLE falls and holds the signal level
-.param trelease = 0.55u                     ; VIN leaves for the next row's reset level
+.param tsample = 1.4u                       ; SAMPLE falls and holds the signal level
+.param trelease = 1.5u                      ; VIN leaves for the next row's reset level
 
 * The ramp ends the longest time that the ports allow after AZ falls, so that the drift of
 * the held nodes G and VS is inside every figure. HOLD falls late, because the X clamp's

@@ -90,6 +90,7 @@ let t_signal = 2 * hold
 let t_ramp = 3 * hold
 let t_held = 0
 let t_away = 0
+let t_move = 0
 let t_release = 0
 let t_below = 0
 let t_above = 0
@@ -143,6 +144,7 @@ while side lt 2
       let input = 0
       set states = ( clamp sample dark_waiting dark_returned autozero )
       let t_held = t_signal - 4 * tsettle
+      let t_away = t_signal + 3 * tsettle
       let t_release = t_signal
       let t_top = t_ramp + ramp_top / nominal_slope
       let t_returned = t_top + tfall
@@ -157,7 +159,8 @@ while side lt 2
         let input = input_largest
       end
       set states = ( clamp sample signal below above decided returned autozero )
-      let t_held = t_signal + 2 * tsettle
+      let t_held = t_signal
+      let t_away = t_held + tsettle
       let t_release = t_ramp
       let t_below = t_ramp + (input - near) / nominal_slope
       let t_above = t_below + hold + 2 * near / nominal_slope
@@ -174,7 +177,8 @@ while side lt 2
     if kind eq 3
       let input = ramp_top
       set states = ( clamp sample signal full_scale returned autozero )
-      let t_held = t_signal + 2 * tsettle
+      let t_held = t_signal
+      let t_away = t_held + tsettle
       let t_release = t_ramp
       let t_top = t_ramp + ramp_top / nominal_slope
       let t_returned = t_top + hold + tfall
@@ -184,12 +188,13 @@ while side lt 2
     end
 
     * PHASES AND PIXEL LEVEL
-    * SAMPLE falls once VIN has settled to the signal level, and VIN then returns to the
-    * reset level (the next row's reset), so every state from there to the next auto-zero
-    * holds the signal level on VS with the column line moved away. The dark run has no
-    * signal state, and its SAMPLE falls between the two readings of the sample state, so
-    * HOLD still falls 2 us before the ramp. SAMPLE rises again before AZ does.
-    let t_away = t_signal + 3 * tsettle
+    * VIN moves to the signal level 0.1 us after AZ falls, so the sample state tracks it.
+    * SAMPLE falls as the signal state starts, 1.8 us after VIN has settled, and VIN then
+    * returns to the reset level (the next row's reset), so every state from there to the
+    * next auto-zero holds the signal level on VS with the column line moved away. The dark
+    * run has no signal state, and its SAMPLE falls between the two readings of the sample
+    * state, so HOLD still falls 2 us before the ramp. SAMPLE rises again before AZ does.
+    let t_move = t_sample + tsettle
     let t_autozero = t_reset + 2 * tsettle
     let t_end = t_autozero + hold
     let end_clamp = t_sample
@@ -206,7 +211,7 @@ while side lt 2
 +     (t_reset + tedge) (supply)
     compose ramp_phase_points values 0 0 (t_ramp + ramp_delay) 0 (t_ramp + ramp_delay + tedge) (supply)
 +     (t_returned - tfall) (supply) (t_returned - tfall + tedge) 0
-    compose input_points values 0 (reset) (t_signal) (reset) (t_signal + tsettle) (reset - input)
+    compose input_points values 0 (reset) (t_move) (reset) (t_move + tsettle) (reset - input)
 +     (t_away) (reset - input) (t_away + tsettle) (reset)
     alter @vaz[pwl] = az_points
     alter @vhold[pwl] = hold_points

@@ -16,14 +16,14 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd vbn {iref}
 Vaz az 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
-Vhold hold 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-Vsample sample 0 pwl(0 {vdd} 0.45u {vdd} 0.451u 0)
-Vrampphase ramp 0 pwl(0 0 0.7u 0 0.701u {vdd})
+Vhold hold 0 pwl(0 {vdd} 1.76u {vdd} 1.761u 0)
+Vsample sample 0 pwl(0 {vdd} 1.4u {vdd} 1.401u 0)
+Vrampphase ramp 0 pwl(0 0 1.96u 0 1.961u {vdd})
 
 * PIXEL LEVEL, RAMP AND STATIC COUNT BUS
 Vin vin 0 pwl(0 {reset_level} 0.3u {reset_level} 0.4u {reset_level - input_level}
-+ 0.55u {reset_level - input_level} 0.65u {reset_level})
-Vramp vramp 0 pwl(0 0 0.7u 0 {0.7u + ramp_top / nominal_slope} {ramp_top})
++ 1.5u {reset_level - input_level} 1.6u {reset_level})
+Vramp vramp 0 pwl(0 0 1.96u 0 {1.96u + ramp_top / nominal_slope} {ramp_top})
 Vcount count 0 0
 
 Xbias vbn vdd vss column_bias
@@ -33,7 +33,7 @@ Xslice vdd vss vin vramp vbn az hold sample ramp count count count count count c
 .csparam supply = {vdd}
 .csparam window = {window}
 .csparam time_step = {time_step}
-.csparam stop = {0.7u + input_level / nominal_slope + 1u}
+.csparam stop = {1.96u + input_level / nominal_slope + 1u}
 
 .control
 let half = supply / 2

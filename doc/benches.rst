@@ -1017,13 +1017,13 @@ Four runs are made at each reset level, one for each input.
      - low
      - high (low from 1.6 us into the state in the dark run)
      - high
-     - reset level
+     - signal level from 0.2 us into the state
      - 0 V
    * - signal
      - low
-     - low from 0.2 us into the state
+     - low
      - high
-     - signal level, back at the reset level 0.4 us into the state
+     - back at the reset level 0.2 us into the state, VS holds the signal level
      - 0 V
    * - dark waiting
      - low
@@ -1193,8 +1193,8 @@ Decision levels and delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every run starts in auto-zero. AZ falls in 1 ns at 0.2 us and samples the reset level, VIN moves
-to its signal level from 0.3 us in 0.1 us, SAMPLE falls at 0.45 us, and VIN returns to the reset
-level from 0.55 us in 0.1 us. The ramp ends the longest time that the ports allow after AZ falls
+to its signal level from 0.3 us in 0.1 us, SAMPLE falls at 1.4 us, 1 us after VIN has settled, and VIN returns to the reset
+level from 1.5 us in 0.1 us. The ramp ends the longest time that the ports allow after AZ falls
 (``longest_hold``, 12 us), so the drift of the held nodes G and VS is inside every figure. The
 ramp therefore leaves 0 V at 0.2 + 12 - 10.24 = 1.96 us, and HOLD falls 200 ns before it, at
 1.76 us. A late HOLD is the worst case, because the X clamp's leak into G runs while HOLD is
@@ -1283,7 +1283,7 @@ name, figures and error lines. ``benches/decision_full.sp`` keeps the full form 
 ``make decision_full KIT=sky130`` runs it with ``signoff sim`` on a configuration that
 ``studies/decision_bench/bench.py`` writes under ``build/decision_bench/`` from the sign-off
 configuration (its limits, library and ``[spice]`` section), so both forms run under the same
-settings. The short form differs in three ways.
+settings. The short form differs in two ways, and a third setting is kept equal.
 
 - Each run sets VIN, VRAMP and the fine pulse train with ``alter`` of the sources (their full
   shapes as vectors, so no value is rounded), in place of ``alterparam`` and ``reset``. The
@@ -1293,13 +1293,11 @@ settings. The short form differs in three ways.
   that point are those of a run to the end. Every delay run keeps the whole nominal ramp from
   sampling to its decision, and both forms pass the largest step to ``tran`` explicitly, so a
   shorter stop time cannot shrink it.
-- The static levels are read at both reset levels, and the nine delay runs at the low one only
-  (``delay_levels``). The high level takes the low level's delays against its own line. On the
-  slice before its sample stage, when VIN drove only MIM plates, the full form read the two
-  levels' spreads within 0.07 ns and their offsets within 0.002 mV at every corner of the
-  comparison below. VIN now drives the sample switch, whose on-resistance depends on its level,
-  and the comparison has not been run on the slice with its sample stage. A run is then 13
-  transients instead of 22.
+- Neither form takes the delay runs at one reset level only any more. On the slice before its
+  sample stage, when VIN drove only MIM plates, the two levels' spreads agreed within 0.07 ns
+  and the short form took its delays at the low level (``delay_levels`` 1, 13 transients a run).
+  With the sample stage they differ by up to 0.71 ns, so ``delay_levels`` is 2 and a run is 22
+  transients in both forms.
 
 The stand-in of the tests reads its run from its nodes (held reset level, input), because
 ``alter`` leaves the bench's parameters as they are. It delays the ramp by the delay times the
@@ -1307,17 +1305,21 @@ ramp's slope, which it takes from the current of a capacitor on the ramp. An ear
 transmission line in the stand-in made ngspice 45 read and write freed memory (valgrind) once
 transients ran without ``reset``. With the line replaced, valgrind finds nothing in the
 stand-in's runs. The slice has no such line, and it was not run under valgrind. Tests show that
-the stop leaves the stand-in's figures as the full form reads them, that a plain run takes 13
-transients of which nine stop, and that the short form prints the low level's spread for both
-levels where the stand-in's delays differ between them (the full form then prints each level's
-own, and the worse).
+the stop leaves the stand-in's figures as the full form reads them, that a plain run takes 22
+transients of which 18 stop, that the short form prints each level's own spread and the worse
+where the stand-in's delays differ between the levels, and that with ``delay_levels`` 1 it prints
+the low level's spread for both.
 
 ``make decision_compare KIT=sky130`` (``bench.py compare``) writes the netlist anew and runs
 both forms at tt, ss, ff and ss_85c, nominal and three samples each. It prints offset, spread
 and gain error of both forms and their differences, and exits 1 when an offset (the worse one or
 either reset level's) differs by more than 0.02 mV, a spread by more than 0.2 ns, or a run of
-either form has no clean figures. The run of 2026-12-23 on the repaired slice, at the settings of
-the sign-off configuration, passed:
+either form has no clean figures. The run of 2026-12-24 on the slice with its sample stage, at
+the settings of the sign-off configuration and with delay runs at both reset levels, read every
+offset and gain error the same and every spread within 0.2 ns but one: at ss_85c, sample 1, the
+low level's largest delay is 0.25 ns longer in the short form, so the run exits 1. That sample's
+worse spread differs by 0.07 ns. The table is written by the run
+(``build/decision_bench/compare_table.rst``):
 
 .. list-table::
    :header-rows: 1
@@ -1333,167 +1335,171 @@ the sign-off configuration, passed:
      - gain_error_pct short
      - difference
    * - tt
-     - -0.396
-     - -0.396
+     - 0.914
+     - 0.914
      - +0.000
-     - 0.145
-     - 0.146
-     - +0.001
-     - 0.0262
-     - 0.0262
+     - 1.933
+     - 1.931
+     - -0.001
+     - 0.1233
+     - 0.1233
      - +0.0000
    * - tt_sample_1
-     - -0.644
-     - -0.644
+     - 0.788
+     - 0.788
      - +0.000
-     - 0.126
-     - 0.126
+     - 1.706
+     - 1.706
      - +0.000
-     - 0.0047
-     - 0.0047
-     - +0.0000
+     - 0.1008
+     - 0.1008
+     - -0.0000
    * - tt_sample_2
-     - -0.673
-     - -0.673
-     - +0.000
-     - 0.185
-     - 0.185
-     - +0.000
-     - 0.1547
-     - 0.1547
+     - 0.443
+     - 0.443
+     - -0.000
+     - 2.011
+     - 2.010
+     - -0.001
+     - 0.1079
+     - 0.1079
      - +0.0000
    * - tt_sample_3
-     - -0.819
-     - -0.819
-     - +0.000
-     - 0.177
-     - 0.177
-     - +0.000
-     - 0.0519
-     - 0.0519
+     - 0.488
+     - 0.488
+     - -0.000
+     - 1.640
+     - 1.639
+     - -0.001
+     - 0.1013
+     - 0.1013
      - +0.0000
    * - ss
-     - -0.400
-     - -0.400
+     - 0.720
+     - 0.720
      - +0.000
-     - 0.134
-     - 0.134
-     - -0.000
-     - 0.0235
-     - 0.0235
+     - 2.035
+     - 2.035
+     - +0.000
+     - 0.1487
+     - 0.1487
      - +0.0000
    * - ss_sample_1
-     - -0.579
-     - -0.579
+     - 0.597
+     - 0.597
      - +0.000
-     - 0.131
-     - 0.130
-     - -0.001
-     - 0.0071
-     - 0.0071
+     - 1.843
+     - 1.843
+     - +0.000
+     - 0.1737
+     - 0.1737
      - +0.0000
    * - ss_sample_2
-     - -0.451
-     - -0.451
+     - 0.295
+     - 0.295
      - +0.000
-     - 0.176
-     - 0.177
-     - +0.001
-     - 0.1488
-     - 0.1488
+     - 2.089
+     - 2.089
+     - +0.000
+     - 0.1629
+     - 0.1629
      - +0.0000
    * - ss_sample_3
-     - -0.645
-     - -0.645
+     - 0.513
+     - 0.513
      - +0.000
-     - 0.208
-     - 0.207
-     - -0.001
-     - 0.0507
-     - 0.0507
+     - 1.857
+     - 1.858
+     - +0.001
+     - 0.1743
+     - 0.1743
      - +0.0000
    * - ff
-     - -0.591
-     - -0.591
+     - 0.920
+     - 0.920
      - +0.000
-     - 0.159
-     - 0.159
+     - 1.970
+     - 1.970
      - +0.000
-     - 0.0301
-     - 0.0301
+     - 0.4520
+     - 0.4520
      - +0.0000
    * - ff_sample_1
-     - -0.929
-     - -0.929
+     - 0.961
+     - 0.961
      - +0.000
-     - 0.168
-     - 0.168
+     - 2.055
+     - 2.055
      - +0.000
-     - 0.0006
-     - 0.0006
+     - 0.4320
+     - 0.4320
      - +0.0000
    * - ff_sample_2
-     - -0.761
-     - -0.761
+     - 0.597
+     - 0.597
      - +0.000
-     - 0.320
-     - 0.322
-     - +0.002
-     - 0.1640
-     - 0.1640
+     - 1.915
+     - 1.925
+     - +0.010
+     - 0.4356
+     - 0.4356
      - +0.0000
    * - ff_sample_3
-     - -0.881
-     - -0.881
+     - 0.621
+     - 0.621
      - +0.000
-     - 0.281
-     - 0.281
+     - 2.053
+     - 2.053
      - +0.000
-     - 0.0588
-     - 0.0588
+     - 0.4326
+     - 0.4326
      - +0.0000
    * - ss_85c
-     - -0.463
-     - -0.463
+     - 0.721
+     - 0.721
      - +0.000
-     - 0.138
-     - 0.138
+     - 1.322
+     - 1.322
      - +0.000
-     - 0.0170
-     - 0.0170
+     - 0.1947
+     - 0.1947
      - +0.0000
    * - ss_85c_sample_1
-     - -0.623
-     - -0.623
+     - 0.763
+     - 0.763
      - +0.000
-     - 0.181
-     - 0.125
-     - -0.057
-     - 0.0135
-     - 0.0135
+     - 1.371
+     - 1.440
+     - +0.069
+     - 0.2239
+     - 0.2239
      - +0.0000
    * - ss_85c_sample_2
-     - -0.524
-     - -0.524
+     - 0.288
+     - 0.288
      - +0.000
-     - 0.280
-     - 0.207
-     - -0.073
-     - 0.1450
-     - 0.1450
+     - 1.356
+     - 1.356
+     - +0.000
+     - 0.2073
+     - 0.2073
      - +0.0000
    * - ss_85c_sample_3
-     - -0.716
-     - -0.716
+     - 0.498
+     - 0.498
      - +0.000
-     - 0.141
-     - 0.142
-     - +0.001
-     - 0.0422
-     - 0.0422
+     - 1.461
+     - 1.461
+     - +0.000
+     - 0.2188
+     - 0.2188
      - +0.0000
 
-The spreads of the high level differ most, because the short form reads them at the low level.
+With delay runs at the low level only, as the short form ran before the sample stage, the same
+comparison (2026-12-24) failed at every corner. The high level's spreads differed by up to 0.71 ns
+(ff, sample 3), because VS holds the signal level below a different reset level and the sample
+switch's junctions on VS bow the line differently. The short form therefore runs its delay runs
+at both levels now.
 
 Convergence
 ~~~~~~~~~~~
@@ -1507,7 +1513,8 @@ solver. The deck keeps its 20 ns largest step and its 4 ns steps about the decis
 and three samples, under the sign-off configuration's settings and under ten times tighter ones
 (reltol, abstol, vntol, chgtol and trtol, and the deck's ``time_step`` and ``fine_step``, all
 divided by ten), with the same pass test. ``--set NAME=VALUE`` tries other settings in place of
-the configuration's. The run of 2026-12-23 on the repaired slice passed:
+the configuration's. The run of 2026-12-24 on the slice with its sample stage and delay runs at
+both reset levels passed (``make decision_converge KIT=sky130``):
 
 .. list-table::
    :header-rows: 1
@@ -1523,45 +1530,45 @@ the configuration's. The run of 2026-12-23 on the repaired slice passed:
      - gain_error_pct tighter
      - difference
    * - tt
-     - -0.396
-     - -0.399
-     - -0.003
-     - 0.146
-     - 0.148
-     - +0.002
-     - 0.0262
-     - 0.0288
-     - +0.0025
-   * - tt_sample_1
-     - -0.644
-     - -0.650
-     - -0.006
-     - 0.126
-     - 0.148
-     - +0.023
-     - 0.0047
-     - 0.0030
-     - -0.0017
-   * - tt_sample_2
-     - -0.673
-     - -0.676
+     - 0.914
+     - 0.910
      - -0.004
-     - 0.185
-     - 0.205
-     - +0.020
-     - 0.1547
-     - 0.1568
-     - +0.0021
+     - 1.931
+     - 1.884
+     - -0.047
+     - 0.1233
+     - 0.1206
+     - -0.0027
+   * - tt_sample_1
+     - 0.788
+     - 0.772
+     - -0.016
+     - 1.706
+     - 1.642
+     - -0.064
+     - 0.1008
+     - 0.0990
+     - -0.0018
+   * - tt_sample_2
+     - 0.443
+     - 0.444
+     - +0.002
+     - 2.010
+     - 1.973
+     - -0.037
+     - 0.1079
+     - 0.1055
+     - -0.0025
    * - tt_sample_3
-     - -0.819
-     - -0.832
-     - -0.013
-     - 0.177
-     - 0.146
-     - -0.031
-     - 0.0519
-     - 0.0544
-     - +0.0025
+     - 0.488
+     - 0.482
+     - -0.005
+     - 1.639
+     - 1.643
+     - +0.005
+     - 0.1013
+     - 0.0988
+     - -0.0025
 
 Looser settings failed on the repaired slice (2026-12-23). The first row is a scratch run of the
 short form at tt, three samples, against a reference at reltol 1e-6, abstol 1e-15, vntol 1e-8,
@@ -1592,9 +1599,10 @@ default solver read the same offset, and spreads 0.001 ns apart, at tt nominal a
 Cost
 ~~~~
 
-Under the signed-off settings a run of the short form takes about 17 s on one core at tt (13
-transients), against about 32 s for the same settings with delay runs at both reset levels and
-35 to 45 s for the full form. A run at the defaults took 16.5 s before this repair (22
+With the sample stage and the ramp at the longest time a run of the short form takes about 30 s
+on one core at tt (22 transients, delay runs at both reset levels), against about 19 s with delay
+runs at the low level only and 43 s for the full form (``bench.py run`` at tt and ff and the
+comparison above, 2026-12-24). Before the sample stage the short form took about 17 s. A run at the defaults took 16.5 s before this repair (22
 transients). The static bench takes about 23 s a run at tt under the signed-off settings. The stage
 times of the slice's sign-off on 2 cores are in section Results on the SKY130 schematic.
 

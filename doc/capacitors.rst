@@ -51,8 +51,8 @@ Cr unequal:
    vn_in^2 = 2kT (Cin + Cr) / Cin^2 + kT / (Ch + Cin Cr / (Cin + Cr))
 
 For Cin = Cr = C and no hold capacitor this is the 4kT/C above. The slice's counts are set by its
-gain with VS held, not by noise, and they leave the noise well inside the limit (section
-Band-height table, Hold capacitor).
+gain with VS held, not by noise, and they leave the noise inside the limit (section Band-height
+table, Hold capacitor).
 
 We get the same 104 to 124 fF as the plan review (R9). Its 77 um2 on SG13G2 lies between our
 two plate areas. A parasitic capacitance Cp on the summing node raises the input-referred power
@@ -317,8 +317,8 @@ Hold capacitor
 The hold capacitor runs from VS to VSS. It cannot share the divider's top plate G, so it is an
 array of its own, with every bottom plate on VSS and the divider's 3.52 um unit, so that its
 ratio to Cin is the same at every capacitor corner. Its units need no common centroid, but they
-keep the two-across rows and the dummy row at each end. The slice's counts, Cin 12, Cr 10 and the
-hold capacitor 26 units, come from its gain with VS held. ``band.py`` reads them from the sizes
+keep the two-across rows and the dummy row at each end. The slice's counts, Cin 6, Cr 5 and the
+hold capacitor 12 units, come from its gain with VS held (Column slice, section Sample stage). ``band.py`` reads them from the sizes
 file and prints the bands and the noise of the three samplings, with G's and VS's own parasitics
 left out, so the noise is a floor.
 
@@ -330,27 +330,30 @@ left out, so the noise is a floor.
      - with the sample stage
    * - units of Cin, Cr and the hold capacitor
      - 6, 6, none
-     - 12, 10, 26
+     - 6, 5, 12
    * - divider band
      - 8 rows, 40.0 um
-     - 13 rows, 65.0 um
+     - 8 rows, 40.0 um
    * - hold capacitor band
      - none
-     - 15 rows, 75.0 um
+     - 8 rows, 40.0 um
    * - both bands
      - 40.0 um
-     - 140.0 um
+     - 80.0 um
    * - ratio sigma of Cin over Cr (coefficient)
      - 0.074 %
-     - 0.055 %
+     - 0.078 %
    * - input-referred kT/C at 27 C
      - 320 uV rms
-     - 228 uV rms
+     - 323 uV rms
    * - input-referred kT/C at 85 C
      - 350 uV rms
-     - 249 uV rms
+     - 353 uV rms
 
-The two bands take 140 um of the 200 um slice, against 40 um before. The drawn arrays will be
+The two bands take 80 um of the 200 um slice, against 40 um before. A divider and hold capacitor
+of twice the units (12, 10 and 26) hold the gain about twice as tightly against parasitics but
+take 140 um, which would leave too little of the column for the switches, the comparator and the
+logic. The drawn arrays will be
 taller by the tabs, buses and end shorts of section Drawn array.
 
 Drawn array

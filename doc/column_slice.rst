@@ -24,7 +24,8 @@ Ports
      - 1.5 V on SKY130
    * - VIN
      - input
-     - column line, reset level first and then the signal level, which must stay until RAMP falls
+     - column line, reset level first and then the signal level. It is free once SAMPLE falls,
+       within 0 to 1.1 V.
    * - VRAMP
      - input
      - shared ramp, 0 to 512 mV in 10.24 us
@@ -33,11 +34,17 @@ Ports
      - bias from ``column_bias``
    * - AZ
      - input
-     - auto-zero, high while VIN holds its reset level
+     - auto-zero, high while VIN holds its reset level. Its fall samples that level. The ramp
+       must end at most 12 us after AZ falls.
    * - HOLD
      - input
      - high from auto-zero until the ramp starts. It holds the comparator undecided while VIN
        moves, and its rise releases the keeper.
+   * - SAMPLE
+     - input
+     - high while VIN holds its reset and then its signal level, from at least 1 us before AZ
+       falls. Its fall holds the signal level on VS. It falls at least 1 us after VIN has settled
+       to the signal level and before HOLD falls.
    * - RAMP
      - input
      - high while the ramp runs, rising at least 100 ns after HOLD falls
@@ -54,9 +61,11 @@ Ports
 Circuit
 -------
 
-The capacitor array holds two capacitors of six 3.52 um units on a shared top plate G, the
-summing node. One capacitor's bottom plate is VIN and the other's VRAMP. The comparator is three
-stages.
+The sample switch, a transmission gate with its half-size dummy, connects the column line VIN
+to the held node VS. The capacitor array holds two capacitors of 3.52 um units on a shared top
+plate G, the summing node. The input capacitor Cin runs from VS to G and the ramp capacitor Cr
+from VRAMP to G. A second array of the same unit, the hold capacitor Ch, runs from VS to VSS.
+The comparator is three stages.
 
 - The input side of a pmos pair (W 2 um, L 0.8 um, two fingers a side) takes G and drives X. An
   nmos pair on VBN (W 1 um, L 0.8 um, four fingers a side) sinks 1.25 uA from X and from Y.
@@ -72,13 +81,151 @@ stages.
 - The keeper, a pmos switch on Y, turns on once COMP is low while HOLD is low and stays on until
   HOLD rises, so the comparator latches at its first decision.
 
-While AZ is high VIN holds its reset level and VRAMP 0 V. AZ falls and G floats. VIN then falls by
-the input, and G falls by the input times Cin over the total of G. As the ramp rises, G returns to
-its stored level when VRAMP equals the input times Cin over Cr, and COMP falls. No capacitor
-ratio but Cin over Cr enters the gain, and the two come from one common-centroid array. The same
-transistor sees the reset level and the ramp, so its mismatch is auto-zeroed. What remains is the
-auto-zero switch's charge, the second stage's offset over the first stage's gain, and the drift
-of G over the conversion (Offset budget).
+While AZ and SAMPLE are high VIN holds its reset level, VS follows it and VRAMP is at 0 V. AZ
+falls and G floats. VIN then falls by the input, VS follows, and G falls by the input times a,
+where a is Cin over the whole capacitance of G. SAMPLE falls and VS floats on Cin, Ch and its
+own parasitic, so VIN is free to move to the next row. As the ramp rises, G returns to its stored
+level and COMP falls. The same transistor sees the reset level and the ramp, so its mismatch is
+auto-zeroed. What remains is the charge of the auto-zero and sample switches, the second stage's
+offset over the first stage's gain, and the drift of G and VS over the conversion (Offset
+budget).
+
+Sample stage
+~~~~~~~~~~~~
+
+With VS floating, the ramp moves VS as well as G. A step of the ramp lifts G, and G lifts VS by
+the share k of Cin in the whole capacitance of VS. The decision therefore comes at a ramp level
+
+.. math::
+
+   v_{ramp} = g \, v_{in}, \qquad
+   g = \frac{C_{in}}{C_r} \left(1 - a k\right), \qquad
+   a = \frac{C_{in}}{C_{in} + C_r + C_g}, \qquad
+   k = \frac{C_{in}}{C_{in} + C_h + C_p}
+
+where Cg is the rest of G (input device, auto-zero switch, wiring) and Cp the rest of VS (sample
+switch and dummy, bottom plates). Without Ch the factor 1 - ak is about 0.5 and moves with the
+parasitics, which is the fault R10 of the plan's review. We make Cin larger than Cr by the inverse
+of 1 - ak and give VS a hold capacitor, so that ak is smaller and changes less with Cg and Cp.
+All three capacitors are of one 3.52 um unit, so a capacitor corner scales them together and moves
+g only through the parasitics' share.
+
+Cg is taken in the held state, with X clamped at VDD, and averaged over G's swing between the
+50 mV and 450 mV inputs, because the input device's gate capacitance grows as G falls. It reads
+17.5 fF at ss, 21.9 fF at ss_85c, 22.7 fF at tt and 23.7 fF at ff, and Cp 7.5 to 7.8 fF, from
+operating points and AC runs of the schematic at each corner (2026-12-24). The unit is 26.9 fF
+at tt, 31.6 fF at ss and ss_85c (the kit's high MIM corner) and 22.8 fF at ff (low). Cg is half a
+unit at ss and a whole unit at ff, so the gain moves over the corners by about 0.9 % for small
+arrays and 0.5 % for arrays twice as large. We take Cin 6, Cr 5 and Ch 12 units, the least total
+with which the hand gain stays within 0.5 % of one at every corner. Doubling every count (12, 10
+and 26 units) keeps the gain within 0.45 % and halves its change with the parasitics, but takes
+140 um of bands against 80 um (Capacitors, section Band-height table).
+
+.. list-table:: Gain with VS held, Cin 6, Cr 5, Ch 12 units
+   :header-rows: 1
+
+   * - corner
+     - by hand
+     - decision bench, 0.9 V reset
+     - decision bench, 1.1 V reset
+   * - tt
+     - 1.0005
+     - 1.0009
+     - 1.0012
+   * - ss
+     - 0.9950
+     - 0.9985
+     - 0.9985
+   * - ff
+     - 1.0043
+     - 1.0038
+     - 1.0045
+   * - ss_85c
+     - 0.9975
+     - 0.9981
+     - 0.9984
+
+The bench's gain is the slope of the line through the static decision levels at 50 mV and
+450 mV (``signoff sim`` of the decision bench with the slope printed, nominal, 2026-12-24). Hand
+and bench agree within 0.07 % at tt, ff and ss_85c. At ss the bench reads 0.35 % higher, as if Cg
+were about 6 fF less than measured, which we have not explained. A change of 10 fF moves the gain
+by about 0.6 % on G and 0.4 % on VS, so the layout's wiring will move it (Cg grows with G's
+shield), and the counts will be taken again from the extracted capacitances.
+
+A gain above one shortens the range. At ff the 512 mV ramp reaches only inputs up to 510 mV, and
+larger inputs read 1023.
+
+The sample switch takes its phases from a local chain on SAMPLE, as the auto-zero switch does on
+AZ, so its n gate and its dummy see edges of their own and not the SAMPLE line's. VIN runs from
+about 0.39 V (a 512 mV input from the low reset level) to 1.1 V, so the switch is a transmission
+gate. On the 1.5 V supply both of its devices are weak near 0.8 V, where the n device's
+threshold with its body effect and the p device's together nearly reach the supply. At ss, W
+0.84 um left VS 42 mV short of a step from 1.1 V to 0.8 V 0.5 us after it and 19 mV after 1 us
+on 0.7 pF, where W 4 um leaves 0.37 mV and 0.001 mV (a probe of the two devices alone with the
+kit's models, 2026-12-24). The switch is therefore W 4 um, L 0.15 um, and SAMPLE falls at least
+1 us after VIN has settled.
+
+Its charge depends on the column level. The charge left on VS reaches the input about one to one
+(Cin over Cr times the share of Cin in VS's capacitance, 1.0 with these counts), with a part that
+moves with VIN and enters the gain, so the decision bench reads the offset and the gain at both
+reset levels (0.9 V and 1.1 V). VS steps by -0.14 to +0.08 mV as SAMPLE falls over the corners,
+levels and inputs (Offset budget, section Sample switch).
+
+The comparator's own state enters VS as well. While the signal level is sampled, X is clamped at
+VDD, and the input device's gate-drain capacitance holds G a little above the level that the
+input alone would give. At the decision X is back at its auto-zero level, and that charge moves
+onto VS in the share k. This shifts the offset positive by about 1.2 mV (the nominal offset moved
+from -0.40 to -0.59 mV before the sample stage to +0.64 to +0.92 mV with it) and bows the line a
+little, which the delay spread shows. With VS driven the same charge returned to G and left
+nothing.
+
+The phases of one row, in order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - AZ
+     - SAMPLE
+     - HOLD
+     - RAMP
+     - VIN
+   * - auto-zero
+     - high
+     - high
+     - high
+     - low
+     - reset level
+   * - signal
+     - low
+     - high
+     - high
+     - low
+     - settles to the signal level
+   * - held
+     - low
+     - low
+     - high
+     - low
+     - free
+   * - released
+     - low
+     - low
+     - low
+     - low
+     - free
+   * - ramp
+     - low
+     - low
+     - low
+     - high
+     - free
+
+The ramp ends at most 12 us after AZ falls. Over that time G and VS drift by the leakage of their
+switches, G most while HOLD keeps X at VDD. The decision bench therefore runs at that longest time,
+with SAMPLE falling as early as allowed and HOLD as late, and VIN moved back to its reset level
+after SAMPLE falls, so that the drift, the open switch's leakage and its feedthrough are inside
+every figure.
 
 Trip point and the bias line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -144,5 +291,5 @@ Bands
 -----
 
 Along the column the description orders the bands bias, capacitors, switches, comparator and
-logic. The band-height table (Capacitors, section Band-height table) gives the capacitor band;
-the floorplan is not drawn yet.
+logic. The band-height table (Capacitors, section Band-height table) gives the capacitor band,
+40 um for the divider and 40 um for the hold capacitor. The floorplan is not drawn yet.

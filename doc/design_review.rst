@@ -921,3 +921,137 @@ and a second row decides as the first, that a 512 mV input decides while RAMP is
 600 mV input never does, that X returns from VDD within 130 ns, and that every current is bounded
 by a sink.
 
+
+Review of the sample stage
+--------------------------
+
+One reviewer read the requirements of the sample stage, the specification's rows of the SKY130
+slice, the plan's section on the slice and the slice's design note with the sample stage, as it
+stood before any count or switch size was chosen, and nothing else. It checked cases with small
+netlists of its own (the kit's models, ideal capacitors and switches where noted, switch W
+0.84 um, Cin 6, Cr 5 and Ch 13 units), which we take as estimates. Where we ran a case on the
+project's netlist, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - state
+   * - T1
+     - The transmission gate is weak near 0.8 V on the 1.5 V supply, where the n device's
+       threshold with its body effect and the p device's together nearly reach the supply. At ss
+       and W 0.84 um its resistance peaks at 994 kOhm, and on 0.53 pF VS is still 12.6 mV short of
+       a step from 1.1 V to 0.8 V 1 us after it. The inputs that end near 0.8 V are 50 to 150 mV
+       from the low reset level and 250 to 350 mV from the high one.
+     - high
+     - Size the switch for settling at ss with the real load and state a least sample time.
+     - Fixed. The switch is W 4 um, and SAMPLE falls at least 1 us after VIN has settled (port
+       table). With W 4 um on 0.7 pF at ss the step to 0.8 V settles to 0.001 mV in 1 us (probe
+       of the two devices, 2026-12-24). The decision bench samples 1 us after VIN settles, and its
+       delay runs end at 0.8 V from both reset levels. At W 0.84 um and the first timing (SAMPLE
+       50 ns after VIN settled) the decision bench failed at tt, ss and ss_85c.
+   * - T2
+     - The note gives no counts and no gain per corner. The reviewer took the four corners to use
+       typical capacitors, and by hand the MIM corners move the gain of 6, 5 and 13 units by
+       0.65 %.
+     - high
+     - Give the counts, the hand gain at every corner and the band height, and run the gain at
+       the MIM corners.
+     - Fixed. Cin 6, Cr 5 and Ch 12 units, the gain by hand and from the decision bench at every
+       corner (Column slice, section Sample stage), 80 um of capacitor bands. The ss and ss_85c
+       corners of the configuration load the kit's high MIM corner and ff its low one, so the
+       bench's corners hold the MIM corners. The crossings (ss devices with low MIM) are not run.
+   * - T3
+     - Cg is larger with X clamped at VDD and G below its auto-zero level (18.7 to 23.2 fF) than
+       at the decision (15.1 fF), and the hand gain moves by 0.37 % between the two.
+     - medium
+     - Take Cg in the held state, averaged over G's swing.
+     - Done. Cg is measured with X clamped at VDD and averaged over G's swing between the 50 mV
+       and 450 mV inputs.
+   * - T4
+     - VS is sampled while the X clamp holds G above the level that the input alone gives, and
+       that displacement moves onto VS at the decision: +1.25 mV at the input at a dark input,
+       +0.16 mV at 500 mV (reviewer's netlist, tt), a bow of 0.13 mV over 50 to 450 mV.
+     - medium
+     - Add the term to the hand transfer and inputs near dark to the bench, and bound it.
+     - Seen on the project's netlist. The nominal offset moved from -0.40 to -0.59 mV to +0.64 to
+       +0.92 mV, of which the sample switch's charge is -0.14 to +0.08 mV, and the delay spread
+       from 0.13 to 0.16 ns to 1.3 to 2.0 ns (``signoff sim`` of the decision bench,
+       2026-12-24). The term is in the design note. A bound and inputs below 50 mV are open,
+       the conversion bench.
+   * - T5
+     - A gain above one leaves inputs near the top of the ramp undecided.
+     - medium
+     - Centre the gain a little below one.
+     - Open. Whole units allow no count between 12 and 13 of Ch, and the gain reads 1.0045 at ff,
+       where inputs above 510 mV read 1023.
+   * - T6
+     - The Verilog-A model must follow the new transfer to agree within one code.
+     - medium
+     - Give the model the SAMPLE phase, the gain and the near-dark term.
+     - Open, the conversion bench and the model.
+   * - T7
+     - No least times for AZ, SAMPLE or the phase chains, and no case of a wrong phase order
+       (SAMPLE low in auto-zero, falling before AZ, or high through the ramp).
+     - medium
+     - State least times, require the order, and run a first row from VS at either rail.
+     - The port table states SAMPLE high at least 1 us before AZ falls and falling at least 1 us
+       after VIN settles. A step from 0.39 V to 0.9 V settles to 0.001 mV in 0.5 us at ss (the
+       probe of T1). Wrong orders and a first row from a rail are not in a bench.
+   * - T8
+     - Only upward moves of VIN are in the bench. Above about 1.2 V the p device leaks (92 pA at
+       tt and 3.8 nA at ff at 1.5 V), while VIN at 0 V leaks 1.1 pA at ff, 0.026 mV over 12 us.
+     - medium
+     - Bound VIN while VS is held, and run VIN at both ends.
+     - The port table bounds VIN to 0 to 1.1 V while VS is held. A case with VIN at 0 V is not in
+       a bench.
+   * - T9
+     - The kT/C of VS is not in the noise budget.
+     - low
+     - Add it.
+     - Done. The capacitor study counts three samplings, 323 uV rms at 27 C and 353 uV at 85 C
+       for these counts (Capacitors, section Band-height table). The noise row is open.
+   * - T10
+     - No budget for the mismatch of the gain (0.48 % for 6 and 5 units by the model's unit
+       mismatch).
+     - low
+     - Budget it per kit.
+     - The study's coefficient gives 0.078 % for Cin over Cr. The 40-sample runs read a largest
+       gain error of 0.53 % at ff, of which 0.45 % is the nominal gain.
+   * - T11
+     - The charge injection is small at 1 pF but grows with the switch, and the note said a
+       charge on VS reaches the input one to one.
+     - low
+     - Run it at both reset levels and every corner after sizing, and correct the wording.
+     - Run (Offset budget, section Sample switch). The wording gives the factor, 1.0 with these
+       counts.
+   * - T12
+     - The bench lacks dark, near-dark, saturated, over-range, dead-zone and power-up states, and
+       the static bench the new phases.
+     - medium
+     - Add them.
+     - The static bench reads the sample, signal and held states with the column line moved away,
+       the dark and full-scale states and the power-up at every corner. Near-dark inputs and VIN
+       at 0 V are open, the conversion bench.
+   * - R10
+     - A sample switch ahead of the input capacitor halves the conversion gain (plan's review).
+     - high
+     - Input, ramp and hold capacitors of one unit, sized for unity gain at every corner.
+     - Fixed. The gain is 0.9981 to 1.0045 at the four corners in the decision bench, and the
+       slice gain error row reads it in ``signoff run signoff/column_slice_sky130.toml``.
+   * - R12
+     - The input-W fault stays out of reach of the offset row (plan's review).
+     - medium
+     - Predict it by a one-group Monte Carlo at W/4 at all four corners, and list the miss.
+     - Offset budget, section Faults (``make offset_groups_quarter_w``).
+
+The reviewer found sound the gain formula (derived again by charge and matched by its transient
+within 0.02 % with Cg in the held state), that a large Ch holds the gain across the device
+corners, that a transmission gate is needed for the range and that its dummy and local chain keep
+the charge small, that reading both reset levels at the longest time with SAMPLE early and HOLD
+late is the right bench for the drift of G, and that the open switch's leakage is negligible
+while VIN stays within 0 to 1.1 V.

@@ -10,9 +10,12 @@ Referring an error to the input
 -------------------------------
 
 An error of charge or voltage on the summing node G reaches the input through the capacitor
-divider. G carries Cin and Cr (six 3.52 um units each, 161.6 fF each at tt), the gate of the input
-device (14.4 fF over its two fingers, from an operating point of the tt deck) and about 2 fF of
-switch, 340 fF in all. A voltage on G is therefore 340 / 161.6 = 2.10 times as large at the input.
+divider. With the sample stage G carries Cin (six 3.52 um units, 161.6 fF at tt) and Cr (five,
+134.7 fF) and Cg, 22.7 fF in the held state (the input device and the switches), 319 fF in all.
+A voltage on G is therefore 319 / 161.6 = 1.97 times as large at the input. Before the sample
+stage Cin and Cr were six units each, and the factor was 2.10. The terms by hand below are those
+of the slice before its sample stage, so each term on G reaches the input about 6 % smaller now.
+The sample switch's own term is in section Sample switch.
 
 Stage by stage at tt
 --------------------
@@ -61,6 +64,64 @@ Stage by stage at tt
 By hand the random terms add to 0.19 mV sigma, and the systematic charge term is up to about
 0.3 mV. The sections below set each term beside a Monte Carlo run with mismatch on its own group
 of devices.
+
+Sample switch
+-------------
+
+When SAMPLE falls, the sample switch (a transmission gate of W 4 um, L 0.15 um, with its
+half-size dummy) leaves its channel charge and the feedthrough of its phases on VS. By hand, at
+VIN = 0.9 V the p channel holds about 1.0 fC (5.0 fF of oxide at 0.2 V of overdrive) and the n
+channel little. Half of it goes to VS and the dummy takes the same half back, so what is left is
+the departure from an even split. A split of 55 to 45 leaves 0.05 fC, 0.12 mV on the 0.41 pF
+that VS presents with G floating. Such a step of VS reaches the input about one to one (Column
+slice, section Sample stage).
+
+``make sample_charge KIT=sky130`` holds the slice in the sample phases with the ramp at 0 V and
+reads VS just before SAMPLE falls, once the dummy has taken its charge, and again after VIN has
+returned to the reset level (``signoff sim studies/sample_charge/charge.toml sample_charge
+--schematic`` at every corner, the sign-off's simulator settings, 2026-12-24).
+
+.. list-table:: Step of VS as SAMPLE falls, mV
+   :header-rows: 1
+
+   * - corner
+     - 0.9 V reset, 50 mV input
+     - 0.9 V reset, 450 mV input
+     - 1.1 V reset, 50 mV input
+     - 1.1 V reset, 450 mV input
+     - all levels and inputs
+   * - tt
+     - -0.090
+     - -0.115
+     - -0.008
+     - -0.122
+     - -0.133 to +0.022
+   * - ss
+     - -0.084
+     - -0.132
+     - -0.029
+     - -0.112
+     - -0.132 to -0.006
+   * - ff
+     - -0.074
+     - -0.052
+     - +0.046
+     - -0.120
+     - -0.120 to +0.083
+   * - ss_85c
+     - -0.107
+     - -0.127
+     - -0.027
+     - -0.138
+     - -0.142 to -0.005
+
+The run takes inputs of 0, 50, 250, 450 and 512 mV from both reset levels, and 710 mV from the
+high one (VIN at 0.39 V). The step is within the hand figure everywhere. Its part that moves with
+the input, the line through the 50 mV and 450 mV steps, is -0.012 to +0.006 % of gain from the
+low reset level and -0.042 to -0.021 % from the high one, and its intercept, the sample switch's
+share of the offset, is -0.10 to +0.07 mV. Moving VIN back to the reset level changes VS by
+0.004 mV at most, the open switch's coupling. The switch's own mismatch is in the one-group run of
+section Monte Carlo by group at tt.
 
 Monte Carlo by group at tt
 --------------------------

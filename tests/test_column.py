@@ -208,6 +208,9 @@ def deck_values(text):
     return values
 
 
+SAMPLE_TRACK = 1e-6  # least time from VIN settled to SAMPLE's fall, in the port table
+
+
 def timing_faults(values):
     """Ways in which a decision deck's phases break the port table's order and the longest time."""
     names = ("taz", "tsignal", "tsettle", "tsample", "trelease", "thold", "tramp", "ramp_time", "longest_hold")
@@ -215,8 +218,8 @@ def timing_faults(values):
     if missing:
         raise ValueError(f"the deck sets no {', '.join(missing)}")
     faults = []
-    if not values["tsignal"] + values["tsettle"] < values["tsample"]:
-        faults.append("SAMPLE falls before VIN has settled")
+    if not values["tsignal"] + values["tsettle"] + SAMPLE_TRACK <= values["tsample"] * (1 + 1e-9):
+        faults.append("SAMPLE falls less than 1 us after VIN has settled")
     if not values["tsample"] < values["trelease"]:
         faults.append("VIN leaves before SAMPLE falls")
     if not values["trelease"] + values["tsettle"] < values["thold"] < values["tramp"]:
@@ -235,8 +238,8 @@ def test_decision_decks_run_at_the_longest_time(deck):
 
 
 @pytest.mark.parametrize("old, new, fault", [
-    (".param tsample = 0.45u", ".param tsample = 0.39u", "before VIN has settled"),
-    (".param trelease = 0.55u", ".param trelease = 0.44u", "leaves before SAMPLE"),
+    (".param tsample = 1.4u", ".param tsample = 1.39u", "after VIN has settled"),
+    (".param trelease = 1.5u", ".param trelease = 1.39u", "leaves before SAMPLE"),
     (".param longest_hold = 12u", ".param longest_hold = 11.99u", "longest time"),
     (".param thold = {tramp - 200n}", ".param thold = {tramp + 1n}", "HOLD falls"),
 ], ids=["sample-early", "release-early", "short-hold", "hold-late"])
@@ -248,6 +251,6 @@ def test_broken_decision_timing_is_found(old, new, fault):
 
 
 def test_decision_timing_without_a_phase_fails():
-    text = (ROOT / "benches" / "decision.sp").read_text().replace(".param tsample = 0.45u", "")
+    text = (ROOT / "benches" / "decision.sp").read_text().replace(".param tsample = 1.4u", "")
     with pytest.raises(ValueError, match="tsample"):
         timing_faults(deck_values(text))

@@ -19,6 +19,7 @@ Bdark dark vss v = v(input) < 3m ? 1 : 0
 * PHASES
 Bazhigh azhigh vss v = v(az) > {vdd / 2} ? 1 : 0
 Bholdhigh holdhigh vss v = v(hold) > {vdd / 2} ? 1 : 0
+Bsamplehigh samplehigh vss v = v(sample) > {vdd / 2} ? 1 : 0
 Bramphigh ramphigh vss v = v(ramp) > {vdd / 2} ? 1 : 0
 Bpast past vss v = v(vramp) - v(input)
 
@@ -33,8 +34,8 @@ Baway away vss v = v(sample) < {vdd / 2} ? (abs(v(vin) - v(vs)) > 3m ? 1 : 0) : 
 * ONE NODE A STATE, 1 WHILE IT HOLDS
 Bclamp s_clamp vss v = v(azhigh) * (1 - v(flag))
 Bautozero s_autozero vss v = v(azhigh) * v(flag)
-Bsample s_sample vss v = (1 - v(azhigh)) * v(holdhigh) * v(dark)
-Bsignal s_signal vss v = (1 - v(azhigh)) * v(holdhigh) * (1 - v(dark))
+Bsample s_sample vss v = (1 - v(azhigh)) * v(holdhigh) * (1 - (1 - v(samplehigh)) * (1 - v(dark)))
+Bsignal s_signal vss v = (1 - v(azhigh)) * v(holdhigh) * (1 - v(samplehigh)) * (1 - v(dark))
 Bdark_waiting s_dark_waiting vss v = (1 - v(azhigh)) * (1 - v(holdhigh)) * (1 - v(ramphigh)) * v(dark) * (1 - v(flag))
 Bdark_returned s_dark_returned vss v = (1 - v(azhigh)) * (1 - v(holdhigh)) * (1 - v(ramphigh)) * v(dark) * v(flag)
 Breturned s_returned vss v = (1 - v(azhigh)) * (1 - v(holdhigh)) * (1 - v(ramphigh)) * (1 - v(dark)) * v(flag)

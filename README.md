@@ -32,8 +32,11 @@ Outside CI, `make decision_full KIT=sky130` runs the full form of the slice's de
 `make decision_compare KIT=sky130` runs the full and the CI form side by side at every corner,
 `make decision_converge KIT=sky130` runs the CI form against settings ten times tighter, and
 `make vbn_kick KIT=sky130` reads the kick on the bias line at a decision. Each exits 1 on a
-failure. `studies/offset_groups/groups.py` runs the 40-sample offset with mismatch on one group
-of the slice's devices at a time (about 15 minutes on 6 cores).
+failure. `make sample_charge KIT=sky130` reads the sample switch's step on the held node at every
+corner, and `make decision_drift KIT=sky130` the decision levels at the longest hold and 100 us
+past it. `make offset_groups KIT=sky130` runs the 40-sample offset with mismatch on one group
+of the slice's devices at a time (about 15 minutes on 6 cores), and `make offset_groups_quarter_w
+KIT=sky130` the pmos pair's group at a quarter of its W and at its drawn W at every corner.
 
 `make rings KIT=sky130` (or `KIT=sg13g2`) checks that every guard ring of a built sweep is closed on its tap,
 contacts and metal and has its kind, and fails naming the cell, the ring and the place of each break.
