@@ -42,13 +42,13 @@ decision_drift: column_slice
 	$(DECISION_BENCH) run --kit $(KIT) -j $(JOBS) --corners $(CORNERS) --samples 0 --param input_step=1 --label hold_12us
 	$(DECISION_BENCH) run --kit $(KIT) -j $(JOBS) --corners $(CORNERS) --samples 0 --param input_step=1 --param longest_hold=112u --label hold_112us
 
-# The offset by groups of devices at tt, and the input-W fault predicted by the pmos pair's
-# own mismatch at a quarter W beside its drawn W at every corner.
+# The offset by groups of devices at tt, and the input-W fault at every corner: all devices and
+# the pmos pair alone at a quarter of its W, then the pair alone at its drawn W.
 offset_groups: column_slice
 	$(PYTHON) studies/offset_groups/groups.py --kit $(KIT) -j $(JOBS)
 
 offset_groups_quarter_w: column_slice
-	$(PYTHON) studies/offset_groups/groups.py --kit $(KIT) -j $(JOBS) --groups "pmos pair" --corners $(CORNERS) --patch tests/faults/input_pair_quarter_w.patch
+	$(PYTHON) studies/offset_groups/groups.py --kit $(KIT) -j $(JOBS) --groups "all,pmos pair" --corners $(CORNERS) --patch tests/faults/input_pair_quarter_w.patch
 	$(PYTHON) studies/offset_groups/groups.py --kit $(KIT) -j $(JOBS) --groups "pmos pair" --corners $(CORNERS)
 
 rings: $(VENV)

@@ -38,11 +38,11 @@ column slice decision levels, offset, gain and delay spread at both reset ends
 .param time_step = 20n                      ; largest step, 0.02 mV on the slow slope
 
 * RESET LEVELS OF THE DELAY RUNS
-* The delay runs are made at both ends of the reset range. The held level VS sets the sample
-* switch's junction capacitance on the held node, so the line bows a little differently at the
-* two ends, and the full form read spreads up to 0.7 ns apart at ff. Set delay_levels to 1 for
-* delay runs at the low end only, with the high end taking its delays.
-.param delay_levels = 2
+* The static runs are made at both ends of the reset range, and the delay runs at the low end
+* only, as the spread row defines them. The high end takes the low end's delays against its own
+* line. Set delay_levels to 2 for delay runs at both ends, which read spreads up to 0.71 ns apart
+* from the low end's and cost the CI form's runs about half as much again.
+.param delay_levels = 1
 
 * STATIC RUNS
 * The ramp slows approach below the input and stays slow up to approach above it. A run

@@ -32,6 +32,11 @@ column slice decision levels, offset, gain and delay spread at both reset ends, 
 .param thold = {tramp - 200n}                     ; HOLD falls
 .param time_step = 20n                      ; largest step, 0.02 mV on the slow slope
 
+* RESET LEVELS OF THE DELAY RUNS
+* As in the CI form, the delay runs are made at the low end only and the high end takes their
+* delays. Set delay_levels to 2 for delay runs at both ends.
+.param delay_levels = 1
+
 * STATIC RUNS
 * The ramp slows approach below the input and stays slow up to approach above it. A run
 * that decides within lead_in of the slow start, or not at all, is repeated with approach
@@ -94,6 +99,7 @@ Xslice vdd vss vin vramp vbn az hold sample ramp count count count count count c
 .csparam reset_high = {reset_high}
 .csparam tramp = {tramp}
 .csparam time_step = {time_step}
+.csparam delay_levels = {delay_levels}
 .csparam approach = {approach}
 .csparam lead_in = {lead_in}
 .csparam attempts = {attempts}
@@ -221,66 +227,68 @@ while side lt 2
   let gain_side = 100 * abs(slope - 1)
 
   * DELAYS AT THE NOMINAL SLOPE
-  let delay_least = 1
-  let delay_largest = -1
-  let delay_last = 0
-  let input = input_least
-  while input le input_largest + input_step / 2
-    let line_time = tramp + (intercept + slope * input) / nominal_slope
-    let stop = line_time + delay_window
-    let slow = 2 * ramp_top
-    let expected = line_time + delay_last
-    let runs = 0
-    let placed = 0
-    while placed eq 0
-      if runs ge 2
-        echo Error: the decision falls outside the fine window twice at input $&input V and reset $&reset V
-        quit 1
+  if side lt delay_levels
+    let delay_least = 1
+    let delay_largest = -1
+    let delay_last = 0
+    let input = input_least
+    while input le input_largest + input_step / 2
+      let line_time = tramp + (intercept + slope * input) / nominal_slope
+      let stop = line_time + delay_window
+      let slow = 2 * ramp_top
+      let expected = line_time + delay_last
+      let runs = 0
+      let placed = 0
+      while placed eq 0
+        if runs ge 2
+          echo Error: the decision falls outside the fine window twice at input $&input V and reset $&reset V
+          quit 1
+        end
+        let fine_begin = expected - fine_before
+        alterparam input_level = $&input
+        alterparam slow_level = $&slow
+        alterparam fine_start = $&fine_begin
+        reset
+        tran $&time_step $&stop 0 $&time_step
+        let reached = time[length(time) - 1]
+        if reached lt stop * (1 - 1e-5)
+          echo Error: transient stopped at $&reached s of $&stop s
+          quit 1
+        end
+        meas tran comp_start find v(comp) at=$&tramp > /dev/null
+        if comp_start lt half
+          echo Error: COMP is low when the ramp starts at input $&input V and reset $&reset V
+          quit 1
+        end
+        let late_low = vecmax((v(comp) lt half) * (time gt tramp))
+        if late_low eq 0
+          echo Error: COMP does not fall within $&delay_window s of the line at input $&input V and reset $&reset V
+          quit 1
+        end
+        let crossing = -1
+        meas tran crossing when v(comp)=$&half fall=1 from=$&tramp > /dev/null
+        if crossing le tramp
+          echo Error: no decision found at input $&input V and reset $&reset V
+          quit 1
+        end
+        if (crossing ge fine_begin) and (crossing le fine_begin + fine_before + fine_after)
+          let placed = 1
+        else
+          let expected = crossing
+          let runs = runs + 1
+        end
+        destroy all
       end
-      let fine_begin = expected - fine_before
-      alterparam input_level = $&input
-      alterparam slow_level = $&slow
-      alterparam fine_start = $&fine_begin
-      reset
-      tran $&time_step $&stop 0 $&time_step
-      let reached = time[length(time) - 1]
-      if reached lt stop * (1 - 1e-5)
-        echo Error: transient stopped at $&reached s of $&stop s
-        quit 1
+      let delay = crossing - line_time
+      let delay_last = delay
+      if delay lt delay_least
+        let delay_least = delay
       end
-      meas tran comp_start find v(comp) at=$&tramp > /dev/null
-      if comp_start lt half
-        echo Error: COMP is low when the ramp starts at input $&input V and reset $&reset V
-        quit 1
+      if delay gt delay_largest
+        let delay_largest = delay
       end
-      let late_low = vecmax((v(comp) lt half) * (time gt tramp))
-      if late_low eq 0
-        echo Error: COMP does not fall within $&delay_window s of the line at input $&input V and reset $&reset V
-        quit 1
-      end
-      let crossing = -1
-      meas tran crossing when v(comp)=$&half fall=1 from=$&tramp > /dev/null
-      if crossing le tramp
-        echo Error: no decision found at input $&input V and reset $&reset V
-        quit 1
-      end
-      if (crossing ge fine_begin) and (crossing le fine_begin + fine_before + fine_after)
-        let placed = 1
-      else
-        let expected = crossing
-        let runs = runs + 1
-      end
-      destroy all
+      let input = input + input_step
     end
-    let delay = crossing - line_time
-    let delay_last = delay
-    if delay lt delay_least
-      let delay_least = delay
-    end
-    if delay gt delay_largest
-      let delay_largest = delay
-    end
-    let input = input + input_step
   end
   let spread_side = 1e9 * (delay_largest - delay_least)
   let pass_side = (abs(offset_side) le offset_pass_mv) * (spread_side le spread_pass_ns)

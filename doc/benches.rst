@@ -1620,7 +1620,8 @@ Kick on the bias line
 ``benches/vbn_kick.sp`` converts one 250 mV input on the nominal ramp with VBN bare and reads
 VBN within 300 ns of the first fall of COMP, and Y and COMP from 20 ns after it. ``make vbn_kick
 KIT=sky130`` runs it at every corner under the sign-off settings (``studies/vbn_kick/kick.toml``,
-whose options a test holds to the sign-off configuration's). On 2026-12-23:
+whose options a test holds to the sign-off configuration's). On 2026-12-24, on the slice with its
+sample stage (SAMPLE falling at 1.4 us, HOLD at 1.76 us and the ramp from 1.96 us):
 
 .. list-table::
    :header-rows: 1
@@ -1631,24 +1632,24 @@ whose options a test holds to the sign-off configuration's). On 2026-12-23:
      - least Y after the fall
      - largest COMP after the fall
    * - tt
-     - 4.48 mV
-     - 1.80 mV
-     - 1.431 V
-     - 0.05 mV
+     - 4.61 mV
+     - 1.76 mV
+     - 1.432 V
+     - 0.04 mV
    * - ss
-     - 4.23 mV
+     - 4.37 mV
      - 1.73 mV
-     - 1.429 V
+     - 1.430 V
      - 0.14 mV
    * - ff
-     - 4.75 mV
+     - 4.86 mV
      - 1.93 mV
-     - 1.432 V
+     - 1.433 V
      - 0.16 mV
    * - ss_85c
-     - 4.38 mV
+     - 4.54 mV
      - 1.96 mV
-     - 1.425 V
+     - 1.426 V
      - 0.31 mV
 
 The line rises as Y rises through the sinks' gate-drain capacitance and dips as COMP falls, and

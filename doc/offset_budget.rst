@@ -126,9 +126,10 @@ section Monte Carlo by group at tt.
 Monte Carlo by group at tt
 --------------------------
 
-``studies/offset_groups/groups.py`` runs the decision bench's static levels at tt with 40
-fixed-seed samples, once with mismatch on every device and once for each group with mismatch on
-that group alone. Every device outside the group gets ``mult=1e12``, which the kit's nfet, pfet
+``studies/offset_groups/groups.py`` (``make offset_groups``) runs the decision bench's static
+levels with 40 fixed-seed samples, once with mismatch on every device and once for each group
+with mismatch on that group alone. The table below is of the slice before its sample stage, at
+tt. The groups now include the sample switch, and the hold capacitor joins the capacitors. Every device outside the group gets ``mult=1e12``, which the kit's nfet, pfet
 and MIM models use only in their mismatch term. The runs are of the repaired slice at the
 sign-off settings, 2026-12-23. The hand column here takes the kit's own threshold coefficients
 (3.36 mV um for the nfet and 5.86 mV um for the pfet, in place of the 5 mV um of the table
@@ -214,7 +215,8 @@ Every corner by hand
 --------------------
 
 The same terms at each locked corner, from operating points of the slice in auto-zero with the
-corner's models (ngspice, 2026-12-23). The charge term takes the same 55 to 45 split at every
+corner's models (ngspice, 2026-12-23), on the slice before its sample stage, with its Monte Carlo
+sigma of the CI run of 2026-12-23. The charge term takes the same 55 to 45 split at every
 corner, and the random terms take the same threshold coefficient, so only the bias moves them.
 
 .. list-table::
@@ -269,62 +271,121 @@ at its own bias) carries the corner dependence.
 Monte Carlo at every corner
 ---------------------------
 
-From ``signoff run signoff/column_slice_sky130.toml`` in the CI run of 2026-12-23, 40 fixed-seed
-samples at each corner, the repaired slice at schematic level under the sign-off settings. The
-nominal offset is the run without mismatch. The sigma of the run before the repair (the default
-tolerances, the bare VBN and the chatter) is given beside it.
+From ``signoff run signoff/column_slice_sky130.toml`` on 2026-12-24, 40 fixed-seed samples at
+each corner, the slice with its sample stage at schematic level under the sign-off settings. The
+nominal offset is the run without mismatch, at the low and the high reset level. The sigma and
+mean before the sample stage are those of the CI run of 2026-12-24 on the slice without it.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - nominal
+     - nominal, 0.9 V / 1.1 V
      - mean of 40
      - sigma of 40
-     - sigma before
+     - before: mean, sigma
      - least and largest sample
      - largest spread
      - largest gain error
    * - tt
-     - -0.40 mV
-     - -0.55 mV
-     - 0.319 mV
-     - 0.303 mV
-     - -1.17 to -0.03 mV
-     - 0.36 ns
-     - 0.18 %
+     - +0.91 / +0.84 mV
+     - +0.82 mV
+     - 0.290 mV
+     - -0.55 mV, 0.319 mV
+     - +0.24 to +1.41 mV
+     - 2.40 ns
+     - 0.21 %
    * - ss
-     - -0.40 mV
-     - -0.48 mV
-     - 0.284 mV
-     - 0.259 mV
-     - -0.91 to +0.09 mV
-     - 2.76 ns
-     - 0.18 %
+     - +0.72 / +0.68 mV
+     - +0.69 mV
+     - 0.254 mV
+     - -0.48 mV, 0.284 mV
+     - +0.26 to +1.25 mV
+     - 2.40 ns
+     - 0.28 %
    * - ff
-     - -0.59 mV
-     - -0.63 mV
-     - 0.345 mV
-     - 0.284 mV
-     - -1.31 to -0.02 mV
-     - 0.38 ns
-     - 0.18 %
+     - +0.92 / +0.78 mV
+     - +0.96 mV
+     - 0.303 mV
+     - -0.63 mV, 0.345 mV
+     - +0.33 to +1.56 mV
+     - 2.92 ns
+     - 0.53 %
    * - ss_85c
-     - -0.46 mV
-     - -0.53 mV
-     - 0.289 mV
-     - 0.236 mV
-     - -0.95 to +0.02 mV
-     - 0.32 ns
-     - 0.19 %
+     - +0.72 / +0.64 mV
+     - +0.70 mV
+     - 0.253 mV
+     - -0.53 mV, 0.289 mV
+     - +0.25 to +1.23 mV
+     - 1.61 ns
+     - 0.33 %
 
 Every sample at every corner passes (|offset| within 2 mV and spread within 10 ns), so the yield
-of the three extreme corners is 40 of 40 each. The sigmas are a little higher than before,
-although the numerical part is gone, because the sinks' and the switch's terms grew (section
-Monte Carlo by group at tt). One sample at ss reads a spread of 2.76 ns where every other sample
-reads under 0.4 ns, which we have not looked into. The mean sits 0.48 to 0.63 mV negative at
-every corner, which is the charge that the auto-zero switch and its dummy leave on G (section
-Stage by stage at tt).
+of the three extreme corners is 40 of 40 each. The sigmas fell by 0.03 to 0.04 mV, because the
+divider's input capacitor is now the larger of the two and a voltage on G reaches the input 6 %
+smaller. The mean moved from about -0.5 mV to about +0.8 mV, the term of the X clamp's charge on
+VS (Column slice, section Sample stage), and the largest sample, +1.56 mV at ff, lies 0.44 mV
+inside the 2 mV of the pass test. The delay spread grew from under 0.4 ns to up to 2.9 ns, the
+bow of the line.
+
+Convergence was shown at tt, nominal and three samples (Primitive testbenches, section
+Convergence). At ss_85c one sample of the two tried, sample 1, reads 0.763, 0.777 and 0.607 mV
+at reltol 3e-5, 1e-5 and 3e-6, while the nominal run and sample 2 agree within 0.004 mV. Its
+held nodes read the same to 1 uV at both reltols up to the ramp, so the difference arises at the
+decision on the slow ramp. We have not found its cause, and the ss_85c sigma carries that
+uncertainty.
+
+Drift
+-----
+
+The held nodes G and VS float from the fall of AZ and SAMPLE to the decision, and the decision
+bench runs at the longest time that the ports allow, the ramp ending 12 us after AZ falls, so the
+drift of that time is inside every figure above. ``make decision_drift KIT=sky130`` reads the
+static levels at that time and with HOLD kept 100 us longer (``longest_hold`` 112 us), nominal at
+every corner (``bench.py run --param input_step=1``, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset at 12 us, 0.9 V / 1.1 V
+     - offset at 112 us, 0.9 V / 1.1 V
+     - change over 100 us
+     - gain error at 12 us / 112 us, 0.9 V
+     - in 12 us at that rate
+   * - tt
+     - +0.914 / +0.835 mV
+     - -0.039 / +0.170 mV
+     - -0.95 / -0.67 mV
+     - 0.09 / 0.27 %
+     - -0.11 mV
+   * - ss
+     - +0.720 / +0.683 mV
+     - -0.144 / +0.064 mV
+     - -0.86 / -0.62 mV
+     - 0.15 / 0.47 %
+     - -0.10 mV
+   * - ff
+     - +0.920 / +0.784 mV
+     - -0.129 / +0.074 mV
+     - -1.05 / -0.71 mV
+     - 0.38 / 0.04 %
+     - -0.13 mV
+   * - ss_85c
+     - +0.721 / +0.639 mV
+     - +0.211 / +0.373 mV
+     - -0.51 / -0.27 mV
+     - 0.19 / 0.52 %
+     - -0.06 mV
+
+The offset falls by 0.5 to 1.05 mV over 100 us, about as fast at 27 C as at 85 C and least at
+ss_85c, so it is channel leakage rather than junction leakage, as before the sample stage, where
+G rose by 0.44 to 0.91 mV over 100 us. Its sign has turned, and the low reset level drifts more
+than the high one, so part of it is now the open sample switch, whose leakage depends on VS. At
+the rate of the extra 100 us, the 12 us of the longest time move the offset by 0.06 to 0.13 mV
+and the gain by about 0.05 % at most. The gain errors are magnitudes, so a change of sign (ff) shows as
+a fall. A hold of 100 us more would still pass the 2 mV of the pass test at every corner, but
+it is outside the ports.
 
 Faults
 ------

@@ -150,7 +150,7 @@ def test_stop_leaves_the_figures_of_the_full_form(tmp_path, values):
 def test_short_form_stops_each_delay_run_after_its_decision(tmp_path):
     code, output = run_deck(tmp_path, "decision")
     assert code == 0
-    assert output.count("condition met: stop") == 18
+    assert output.count("condition met: stop") == 9
     code, output = run_deck(tmp_path, "decision", body=full_form_body())
     assert code == 0
     assert "condition met" not in output

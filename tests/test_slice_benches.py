@@ -161,7 +161,9 @@ WORSE = {
 @pytest.mark.parametrize("worse", ["low", "high"])
 def test_worse_reset_level_is_printed(tmp_path, worse):
     values = WORSE[worse]
-    figures = figures_of(tmp_path, "decision_full", DECISION_FIGURES, **values)
+    code, output = run_deck(tmp_path, "decision_full", body=both_levels("decision_full"), **values)
+    assert code == 0, output[-3000:]
+    figures = read_figures(output, DECISION_FIGURES)
     sides = {side: expected_side(offset=values[f"offset_{side}"], gain=values[f"gain_{side}"],
                                  growth=values[f"growth_{side}"]) for side in ("low", "high")}
     for side, expected in sides.items():
@@ -176,31 +178,37 @@ def test_worse_reset_level_is_printed(tmp_path, worse):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("worse", ["low", "high"])
-def test_ci_form_takes_each_levels_delays(tmp_path, worse):
+def test_ci_form_takes_the_low_ends_delays(tmp_path, worse):
     values = WORSE[worse]
     figures = decision(tmp_path, **values)
+    low = expected_side(offset=values["offset_low"], gain=values["gain_low"], growth=values["growth_low"])
+    for side in ("low", "high"):
+        side_values = expected_side(offset=values[f"offset_{side}"], gain=values[f"gain_{side}"])
+        assert figures[f"reset_{side}_offset_mv"] == pytest.approx(side_values["offset_mv"], abs=2e-3)
+        assert figures[f"reset_{side}_spread_ns"] == pytest.approx(low["spread_ns"], abs=0.02)
+    assert figures["spread_ns"] == pytest.approx(low["spread_ns"], abs=0.02)
+
+
+def both_levels(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    assert ".param delay_levels = 1" in text
+    return text.replace(".param delay_levels = 1", ".param delay_levels = 2")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("bench", ["decision", "decision_full"])
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_two_delay_levels_take_each_levels_delays(tmp_path, bench, worse):
+    values = WORSE[worse]
+    code, output = run_deck(tmp_path, bench, body=both_levels(bench), **values)
+    assert code == 0, output[-3000:]
+    figures = read_figures(output, DECISION_FIGURES)
     sides = {side: expected_side(offset=values[f"offset_{side}"], gain=values[f"gain_{side}"],
                                  growth=values[f"growth_{side}"]) for side in ("low", "high")}
     for side, expected in sides.items():
         assert figures[f"reset_{side}_offset_mv"] == pytest.approx(expected["offset_mv"], abs=2e-3)
         assert figures[f"reset_{side}_spread_ns"] == pytest.approx(expected["spread_ns"], abs=0.02)
     assert figures["spread_ns"] == pytest.approx(sides[worse]["spread_ns"], abs=0.02)
-
-
-@pytest.mark.ngspice
-@pytest.mark.parametrize("worse", ["low", "high"])
-def test_one_delay_level_takes_the_low_ends_delays(tmp_path, worse):
-    values = WORSE[worse]
-    text = (ROOT / "benches" / "decision.sp").read_text().split("\n", 1)[1]
-    assert ".param delay_levels = 2" in text
-    code, output = run_deck(tmp_path, "decision", body=text.replace(".param delay_levels = 2",
-                                                                     ".param delay_levels = 1"), **values)
-    assert code == 0, output[-3000:]
-    figures = read_figures(output, DECISION_FIGURES)
-    low = expected_side(offset=values["offset_low"], gain=values["gain_low"], growth=values["growth_low"])
-    for side in ("low", "high"):
-        assert figures[f"reset_{side}_spread_ns"] == pytest.approx(low["spread_ns"], abs=0.02)
-    assert figures["spread_ns"] == pytest.approx(low["spread_ns"], abs=0.02)
 
 
 @pytest.mark.ngspice
@@ -229,15 +237,15 @@ def test_decision_without_a_crossing_fails(tmp_path, values, message):
         assert not re.search(rf"^{name}\s*=", output, re.MULTILINE), name
 
 
-# Two static runs and nine delay runs at each reset level. A static run that decides within
+# Two static runs at each reset level and nine delay runs at the low one. A static run that decides within
 # 1 mV of its slow start is run again, as is a delay run whose decision falls outside its
-# fine window (the first of each level, the others taking the delay before them).
+# fine window (the first only, the others taking the delay before them).
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("values, transients", [
-    (dict(), 22),
-    (dict(delay_low=350e-9, delay_high=350e-9), 24),
-    (dict(offset_low=-2.5e-3, offset_high=-2.5e-3), 26),  # both static inputs of both levels
+    (dict(), 13),
+    (dict(delay_low=350e-9, delay_high=350e-9), 14),
+    (dict(offset_low=-2.5e-3, offset_high=-2.5e-3), 17),  # both static inputs of both levels
 ], ids=["plain", "outside-the-fine-window", "near-the-slow-start"])
 def test_decision_runs_by_count(tmp_path, values, transients):
     code, output = run_deck(tmp_path, "decision", **values)

@@ -119,7 +119,10 @@ def run(group, kit, samples, jobs, corners=("tt",), source=None):
     print("$ " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{label}.signoff.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    # signoff sim exits 1 when a row misses, which a fault's group is run to show; every run's
+    # figures are still read and checked below.
+    missed = re.search(r"^row \S+, missed", done.stdout, re.MULTILINE)
+    if done.returncode != 0 and not (done.returncode == 1 and missed):
         raise bench.ResultError(f"signoff sim exits {done.returncode} for the group {group}")
     return {corner: sigma_of(folder / "spec" / "decision", samples, corner) for corner in corners}
 
