@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 export PYTHONPATH := $(CURDIR)/src
 VENV := .venv/.installed
 
-.PHONY: demo test primitives signoff capacitors rings column_slice decision_full decision_compare decision_converge decision_drift offset_groups offset_groups_quarter_w sample_charge vbn_kick clean
+.PHONY: demo test primitives signoff capacitors rings column_slice decision_full decision_levels decision_compare decision_converge decision_drift offset_groups offset_groups_quarter_w sample_charge vbn_kick clean
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
@@ -28,6 +28,10 @@ DECISION_BENCH = $(PYTHON) studies/decision_bench/bench.py
 
 decision_full: column_slice
 	$(DECISION_BENCH) full --kit $(KIT) -j $(JOBS)
+
+# The full form with its delay runs at both reset levels, three samples a corner.
+decision_levels: column_slice
+	$(DECISION_BENCH) full --kit $(KIT) -j $(JOBS) --samples 3 --param delay_levels=2 --label full_levels
 
 decision_compare: column_slice
 	$(DECISION_BENCH) compare --kit $(KIT) -j $(JOBS)

@@ -225,7 +225,8 @@ The ramp ends at most 12 us after AZ falls. Over that time G and VS drift by the
 switches, G most while HOLD keeps X at VDD. The decision bench therefore runs at that longest time,
 with SAMPLE falling as early as allowed and HOLD as late, and VIN moved back to its reset level
 after SAMPLE falls, so that the drift, the open switch's leakage and its feedthrough are inside
-every figure.
+every figure. Over those 12 us the offset drifts by 0.06 to 0.13 mV over the corners (Offset
+budget, section Drift).
 
 Trip point and the bias line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -75,9 +75,10 @@ First review
        a 40-sample schematic Monte Carlo. A fault not caught stays on the open list.
      - Both faults are [[fault]] entries of signoff/column_slice_sky130.toml, predicted in the
        Offset budget, section Faults. The doubled bias mirror output is caught on
-       static_current. The quarter-W input device reads 0.501 mV sigma at tt in a 40-sample
-       schematic Monte Carlo, under the 0.6 mV of the row, so it is not caught. It stays as an
-       entry for --release runs and on the open list.
+       static_current. On the slice before its sample stage the quarter-W input device read
+       0.501 mV sigma at tt in a 40-sample schematic Monte Carlo, under the 0.6 mV of the row.
+       With the sample stage it reads 0.617 mV at ss_85c and is caught there by the --release
+       run (R12 below).
    * - R7
      - Two 4 x 4 um SKY130 MIMs match to 1.08 % sigma, which is 2.7 mV at 250 mV, through any
        clamp-and-sample divider.
@@ -549,7 +550,8 @@ with small netlists of its own (ideal capacitors, no junction areas), which we t
        auto-zeroed and the second stage's share is divided by a gain of 67.
      - low
      - List the miss with the analysis, and run its samples at all four corners.
-     - Listed, with its prediction (Offset budget, section Faults). It runs at --release only.
+     - Run at all four corners with the sample stage, where it crosses at ss_85c and the
+       --release run catches it (R12 below). It runs at --release only.
    * - S9
      - The static current's floor is three reference currents, 3.75 uA, which leaves 0.9 uA of
        margin to the 5 uA row at 4.1 uA.
@@ -952,7 +954,7 @@ project's netlist, the last column says so.
      - Fixed. The switch is W 4 um, and SAMPLE falls at least 1 us after VIN has settled (port
        table). With W 4 um on 0.7 pF at ss the step to 0.8 V settles to 0.001 mV in 1 us (probe
        of the two devices, 2026-12-24). The decision bench samples 1 us after VIN settles, and its
-       delay runs end at 0.8 V from both reset levels. At W 0.84 um and the first timing (SAMPLE
+       delay run at 100 mV from the low reset level holds VS at 0.8 V. At W 0.84 um and the first timing (SAMPLE
        50 ns after VIN settled) the decision bench failed at tt, ss and ss_85c.
    * - T2
      - The note gives no counts and no gain per corner. The reviewer took the four corners to use
@@ -1047,7 +1049,11 @@ project's netlist, the last column says so.
      - The input-W fault stays out of reach of the offset row (plan's review).
      - medium
      - Predict it by a one-group Monte Carlo at W/4 at all four corners, and list the miss.
-     - Offset budget, section Faults (``make offset_groups_quarter_w``).
+     - Run at all four corners (Offset budget, section Faults, ``make offset_groups_quarter_w``,
+       2026-12-24). The pmos pair's share at a quarter W predicts 0.44 to 0.48 mV, under the
+       limit, but the run with mismatch on every device of the patched slice reads 0.580 to
+       0.617 mV and crosses at ss_85c, and ``signoff run --release`` catches the fault there
+       (2026-12-24). The miss is no longer listed.
 
 The reviewer found sound the gain formula (derived again by charge and matched by its transient
 within 0.02 % with Cg in the held state), that a large Ch holds the gain across the device

@@ -271,8 +271,8 @@ at its own bias) carries the corner dependence.
 Monte Carlo at every corner
 ---------------------------
 
-From ``signoff run signoff/column_slice_sky130.toml`` on 2026-12-24, 40 fixed-seed samples at
-each corner, the slice with its sample stage at schematic level under the sign-off settings. The
+From ``signoff run signoff/column_slice_sky130.toml`` in the CI run of 2026-12-24 (a clean
+clone of 4f68423 on 2 cores), 40 fixed-seed samples at each corner, the slice with its sample stage at schematic level under the sign-off settings. The
 nominal offset is the run without mismatch, at the low and the high reset level. The sigma and
 mean before the sample stage are those of the CI run of 2026-12-24 on the slice without it.
 
@@ -309,7 +309,7 @@ mean before the sample stage are those of the CI run of 2026-12-24 on the slice 
      - 0.303 mV
      - -0.63 mV, 0.345 mV
      - +0.33 to +1.56 mV
-     - 2.92 ns
+     - 2.70 ns
      - 0.53 %
    * - ss_85c
      - +0.72 / +0.64 mV
@@ -317,16 +317,16 @@ mean before the sample stage are those of the CI run of 2026-12-24 on the slice 
      - 0.253 mV
      - -0.53 mV, 0.289 mV
      - +0.25 to +1.23 mV
-     - 1.61 ns
+     - 1.60 ns
      - 0.33 %
 
-Every sample at every corner passes (|offset| within 2 mV and spread within 10 ns), so the yield
-of the three extreme corners is 40 of 40 each. The sigmas fell by 0.03 to 0.04 mV, because the
+Every sample at every corner passes (an offset within 2 mV either way and a spread within 10 ns), so the yield
+of the three extreme corners is 40 of 40 each. The sigmas fell by 0.03 to 0.04 mV, partly because the
 divider's input capacitor is now the larger of the two and a voltage on G reaches the input 6 %
 smaller. The mean moved from about -0.5 mV to about +0.8 mV, the term of the X clamp's charge on
 VS (Column slice, section Sample stage), and the largest sample, +1.56 mV at ff, lies 0.44 mV
-inside the 2 mV of the pass test. The delay spread grew from under 0.4 ns to up to 2.9 ns, the
-bow of the line.
+inside the 2 mV of the pass test. The delay spread at the low reset level grew from under 0.4 ns to up
+to 2.7 ns, the bow of the line.
 
 Convergence was shown at tt, nominal and three samples (Primitive testbenches, section
 Convergence). At ss_85c one sample of the two tried, sample 1, reads 0.763, 0.777 and 0.607 mV
@@ -394,20 +394,30 @@ Faults
    :header-rows: 1
 
    * - fault
-     - prediction by hand
+     - prediction
      - 40-sample schematic Monte Carlo
      - caught
    * - comparator input W cut to a quarter (0.5 um)
-     - The input device's own mismatch is auto-zeroed. The second stage, the other side of the
-       same pair, gets twice the threshold spread, and in moderate inversion the first stage's
-       gain falls by up to the square root of four, so the second-stage term grows up to four
-       times, 0.145 to 0.58 mV, and the sigma to at most about 0.6 mV, at the limit.
-     - 0.501 mV at tt before the repair of the comparator, with a nominal offset of -1.17 mV,
-       and 0.589 mV after it, with a nominal offset of -0.87 mV (``signoff sim`` of a scratch
-       configuration with the patched sizes at the sign-off settings, static levels only,
-       2026-12-23)
-     - no, listed
+     - The input device's own mismatch is auto-zeroed, and the pair's share is the second stage's
+       offset over the first stage's gain. With mismatch on the pmos pair alone
+       (``make offset_groups_quarter_w``, 2026-12-24) that share grows from 0.134, 0.135, 0.137 and
+       0.137 mV at its drawn W to 0.374, 0.383, 0.386 and 0.426 mV at a quarter W (tt, ss, ff,
+       ss_85c). Put in place of the drawn share in the sign-off sigmas, it predicts 0.454, 0.439,
+       0.471 and 0.476 mV, under the 0.6 mV of the row at every corner.
+     - With mismatch on every device of the patched slice, the same run reads 0.580, 0.591, 0.588
+       and 0.617 mV, so ss_85c crosses the limit by 0.017 mV. The one-group prediction falls 20 to
+       25 % short, because the narrower input device also lowers the first stage's gain and so
+       raises the other groups' shares. The nominal offset moves from about +0.8 mV to about
+       -0.3 mV, because the smaller device holds less of the X clamp's charge (Column slice,
+       section Sample stage), and the gain error rises to about 1 %, because Cg falls.
+     - yes, at ss_85c alone, 0.617 mV, in ``signoff run signoff/column_slice_sky130.toml
+       --release`` (2026-12-24), whose fault check passed. The fault runs with ``--release`` only.
    * - bias mirror output W doubled
      - Each sink carries 2.5 uA, and the static current rises from 4.1 uA to about 6.6 uA.
      - not needed, the row is not statistical
-     - yes, 6.7 to 7.6 uA over the corners in the fault run of ``signoff run``
+     - yes, 6.68 to 7.58 uA over the corners in the fault run of ``signoff run`` (CI run of
+       2026-12-24)
+
+Before the sample stage the quarter-W fault read 0.589 mV at tt (a scratch run of 2026-12-23, tt
+only) and was predicted out of reach. It now crosses at ss_85c alone and by 3 %, while a sigma of
+40 samples is known to about 11 %, so the catch rests on the fixed seeds.

@@ -292,9 +292,9 @@ def main(argv=None):
                         help="converge: a tolerance (reltol, abstol, vntol, chgtol, any option) or a time "
                              "step (time_step, fine_step) in place of the configuration's")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
-                        help="run, converge: a deck parameter of the short form other than a time step "
-                             "(longest_hold, input_step), the same in a tighter run")
-    parser.add_argument("--label", default=None, help="run, converge: name of the candidate's run folders")
+                        help="a deck parameter other than a time step (longest_hold, input_step, delay_levels), "
+                             "the same in a tighter run")
+    parser.add_argument("--label", default=None, help="run, converge, full: name of the run folders")
     args = parser.parse_args(argv)
 
     if args.command == "table":
@@ -302,11 +302,23 @@ def main(argv=None):
             parser.error("table takes two run folders")
         return report(read_runs(args.folders[0]), read_runs(args.folders[1]), "first", "second")
 
+    def fixed(variant):
+        for item in args.param:
+            name, _, value = item.partition("=")
+            if name in STEPS or not value:
+                parser.error(f"--param takes NAME=VALUE of a deck parameter other than a time step, not {item!r}")
+            try:
+                deck_parameter(variant.deck.read_text(), name)
+            except ValueError as error:
+                parser.error(str(error))
+            variant.fixed[name] = value
+        return variant
+
     base = base_config(args.kit)
     stamp = datetime.date.today().isoformat()
     if args.command == "full":
         corners = (args.corners or "tt,ss,ff,ss_85c").split(",")
-        full = ci_variant(base, "full", "decision_full.sp")
+        full = fixed(ci_variant(base, args.label or "full", "decision_full.sp"))
         print(full.describe())
         runs = read_runs(full.run(base, corners, args.samples or 0, args.jobs),
                          expected_runs(corners, args.samples or 0))
@@ -322,8 +334,8 @@ def main(argv=None):
     if args.command == "compare":
         corners = (args.corners or "tt,ss,ff,ss_85c").split(",")
         samples = 3 if args.samples is None else args.samples
-        full = ci_variant(base, "full", "decision_full.sp")
-        short = ci_variant(base, "short", "decision.sp")
+        full = fixed(ci_variant(base, "full", "decision_full.sp"))
+        short = fixed(ci_variant(base, "short", "decision.sp"))
         for variant in (full, short):
             print(variant.describe())
         expected = expected_runs(corners, samples)
@@ -342,15 +354,7 @@ def main(argv=None):
             candidate.params[name] = value
         else:
             candidate.options[name.lower()] = value
-    for item in args.param:
-        name, _, value = item.partition("=")
-        if name in STEPS or not value:
-            parser.error(f"--param takes NAME=VALUE of a deck parameter other than a time step, not {item!r}")
-        try:
-            deck_parameter(candidate.deck.read_text(), name)
-        except ValueError as error:
-            parser.error(str(error))
-        candidate.fixed[name] = value
+    fixed(candidate)
     if args.command == "run":
         print(candidate.describe())
         runs = read_runs(candidate.run(base, corners, samples, args.jobs), expected_runs(corners, samples))

@@ -29,6 +29,7 @@ inside the ranges below, half of them capacitor arrays, builds them and runs `si
 on them, outside CI.
 
 Outside CI, `make decision_full KIT=sky130` runs the full form of the slice's decision bench,
+`make decision_levels KIT=sky130` runs the full form with its delay runs at both reset levels,
 `make decision_compare KIT=sky130` runs the full and the CI form side by side at every corner,
 `make decision_converge KIT=sky130` runs the CI form against settings ten times tighter, and
 `make vbn_kick KIT=sky130` reads the kick on the bias line at a decision. Each exits 1 on a
@@ -44,11 +45,12 @@ contacts and metal and has its kind, and fails naming the cell, the ring and the
 `python -m ostprim --help`, and `--help` after each of its commands (`primitives`, `check`, `slice`, `couplings`),
 describes every option.
 
-`make test` takes about 115 s on 2 cores (1953 passed and 2 strict xfails in the CI run of
+`make test` takes about 120 s on 2 cores (1993 passed and 2 strict xfails in the CI run of
 2026-12-24). `make demo` takes about 80 s on 6 cores (both sweeps built in about 2 s, then
 `signoff run` of each, both SIGNOFF PASS on 2026-12-23). On 2 cores, as CI runs, the sign-off of
-the two sweeps takes about 4 minutes, the column slice's about 27 minutes at its converged
-simulator settings, and the whole of `.ci/run` about 33 minutes (1976 s on 2026-12-24).
+the two sweeps takes about 5 minutes, the column slice's with its sample stage about 38 minutes
+at its converged simulator settings, and the whole of `.ci/run` about 46 minutes (2728 s on
+2026-12-24, with the machine's other cores busy).
 
 The suite holds two strict xfails, which are listed misses and do not fail it:
 
