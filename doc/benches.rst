@@ -1724,6 +1724,8 @@ runs. The 40-sample figures are in Offset budget.
 
 The largest settled current of every corner is still that of the returned state, and the states
 with SAMPLE low and VIN moved away read within the other states' range. The slice's sign-off took
-2301 s of this CI run on 2 cores, against 1598 s before. Study runs kept the machine's other six
-cores busy during this CI run, and a run of the short form alone takes about 19 s against 17 s
-before (section Cost).
+2301 s of this CI run on 2 cores, with study runs on the machine's other six cores, and 2637 s of
+the next CI run of the same day (0f54236, the same figures) with the machine otherwise idle,
+against 1598 s before. The whole CI run took 3082 s, within the hour by about 9 minutes. A run
+of the short form alone takes about 19 s on one core against 17 s before (section Cost), and we
+have not found why the slice's sign-off grew by more than that.

@@ -45,12 +45,12 @@ contacts and metal and has its kind, and fails naming the cell, the ring and the
 `python -m ostprim --help`, and `--help` after each of its commands (`primitives`, `check`, `slice`, `couplings`),
 describes every option.
 
-`make test` takes about 120 s on 2 cores (1993 passed and 2 strict xfails in the CI run of
+`make test` takes about 140 s on 2 cores (1993 passed and 2 strict xfails in the CI run of
 2026-12-24). `make demo` takes about 80 s on 6 cores (both sweeps built in about 2 s, then
 `signoff run` of each, both SIGNOFF PASS on 2026-12-23). On 2 cores, as CI runs, the sign-off of
-the two sweeps takes about 5 minutes, the column slice's with its sample stage about 38 minutes
-at its converged simulator settings, and the whole of `.ci/run` about 46 minutes (2728 s on
-2026-12-24, with the machine's other cores busy).
+the two sweeps takes about 5 minutes, the column slice's with its sample stage about 44 minutes
+at its converged simulator settings, and the whole of `.ci/run` about 51 minutes (3082 s on
+2026-12-24, the machine otherwise idle).
 
 The suite holds two strict xfails, which are listed misses and do not fail it:
 
