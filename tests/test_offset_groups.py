@@ -87,23 +87,27 @@ def test_corner_without_runs_fails(tmp_path):
         groups.sigma_of(tmp_path, 1, "ff")
 
 
+@pytest.fixture
+def source(tmp_path, monkeypatch):
+    """Stand-in netlists of the slice, and a study folder under the project's build folder."""
+    column = tmp_path / "column"
+    column.mkdir()
+    for cell in ("column_slice", "column_bias"):
+        (column / f"{cell}.spice").write_text(NETLIST)
+    out = ROOT / "build" / "test_offset_groups" / tmp_path.name
+    monkeypatch.setattr(groups, "OUT", out)
+    yield column
+    shutil.rmtree(out, ignore_errors=True)
+
+
 @pytest.mark.parametrize("code, stdout", [(1, ""), (2, "row offset_sigma, missed on the schematic: 0.7 mV\n"),
                                           (1, "row offset_sigma, met on the schematic: 0.3 mV\n")],
                          ids=["no-row", "error-exit", "met-rows-only"])
-def test_failed_simulation_fails(tmp_path, monkeypatch, code, stdout):
-    source = tmp_path / "column"
-    source.mkdir()
-    for cell in ("column_slice", "column_bias"):
-        (source / f"{cell}.spice").write_text(NETLIST)
-    out = ROOT / "build" / "test_offset_groups" / tmp_path.name
-    monkeypatch.setattr(groups, "OUT", out)
+def test_failed_simulation_fails(source, monkeypatch, code, stdout):
     failed = groups.subprocess.CompletedProcess([], code, stdout, "Error: no such corner\n")
     monkeypatch.setattr(groups.subprocess, "run", lambda *args, **kwargs: failed)
-    try:
-        with pytest.raises(groups.bench.ResultError, match=f"exits {code}"):
-            groups.run("capacitors", "sky130", 2, 1, ("tt",), source)
-    finally:
-        shutil.rmtree(out, ignore_errors=True)
+    with pytest.raises(groups.bench.ResultError, match=f"exits {code}"):
+        groups.run("capacitors", "sky130", 2, 1, ("tt",), source)
 
 
 def test_patch_that_does_not_apply_fails(tmp_path, monkeypatch):
@@ -124,19 +128,10 @@ def test_fault_patch_builds_a_quarter_w_slice(tmp_path, monkeypatch):
     assert widths and set(widths) == {"0.5"}
 
 
-def test_missed_row_reads_the_runs(tmp_path, monkeypatch):
-    source = tmp_path / "column"
-    source.mkdir()
-    for cell in ("column_slice", "column_bias"):
-        (source / f"{cell}.spice").write_text(NETLIST)
-    out = ROOT / "build" / "test_offset_groups" / tmp_path.name
-    monkeypatch.setattr(groups, "OUT", out)
+def test_missed_row_reads_the_runs(source, monkeypatch):
     missed = groups.subprocess.CompletedProcess([], 1, "row offset_sigma, missed on the schematic: 0.7 mV\n", "")
     monkeypatch.setattr(groups.subprocess, "run", lambda *args, **kwargs: missed)
-    try:
-        folder = out / f"capacitors_{tmp_path.name}" / "runs" / "spec" / "decision"
-        for index, offset in enumerate([0.5, -0.5], start=1):
-            write_log(folder / f"tt_sample_{index}", offset)
-        assert groups.run("capacitors", "sky130", 2, 1, ("tt",), source)["tt"] == pytest.approx((0.0, 0.7071), abs=1e-4)
-    finally:
-        shutil.rmtree(out, ignore_errors=True)
+    folder = groups.OUT / f"capacitors_{source.parent.name}" / "runs" / "spec" / "decision"
+    for index, offset in enumerate([0.5, -0.5], start=1):
+        write_log(folder / f"tt_sample_{index}", offset)
+    assert groups.run("capacitors", "sky130", 2, 1, ("tt",), source)["tt"] == pytest.approx((0.0, 0.7071), abs=1e-4)

@@ -2,10 +2,10 @@ import datetime
 import math
 import os
 import sys
-import tomllib
 
 from mim import KITS
 from ostprim import kits as product_kits
+from ostprim.output import read_toml
 from ostprim.primitives import cap_array
 
 BOLTZMANN = 1.380649e-23
@@ -142,8 +142,7 @@ def main():
             print("    " + " ".join(line))
 
     # SLICE CAPACITORS WITH THE HOLD CAPACITOR
-    with open(SLICE_SIZES, "rb") as stream:
-        sizes = tomllib.load(stream)
+    sizes = read_toml(SLICE_SIZES, "sizes file")
     kit = KITS[sizes["kit"]]
     unit = sizes["caps"]["unit_um"]
     if sizes["hold_caps"]["unit_um"] != unit:
