@@ -51,8 +51,9 @@ Cr unequal:
    vn_in^2 = 2kT (Cin + Cr) / Cin^2 + kT / (Ch + Cin Cr / (Cin + Cr))
 
 For Cin = Cr = C and no hold capacitor this is the 4kT/C above. The slice's counts are set by its
-gain with VS held, not by noise, and they leave the noise inside the limit (section Band-height
-table, Hold capacitor).
+gain with VS held, not by noise, and they leave the kT/C noise of the three samplings, a floor,
+inside the stretch row's 400 uV (section Band-height table, Hold capacitor). The slice's whole
+input-referred noise is not measured (Design review, S5).
 
 We get the same 104 to 124 fF as the plan review (R9). Its 77 um2 on SG13G2 lies between our
 two plate areas. A parasitic capacitance Cp on the summing node raises the input-referred power

@@ -8,7 +8,8 @@ primitives. ``designs/column_slice.toml`` is its one description (ports, phases,
 nets and the two device roles that the faults patch), and ``designs/sizes/sky130.toml`` holds
 every size. ``make column_slice KIT=sky130`` writes ``column_slice.spice`` and
 ``column_bias.spice`` from the primitives' own subcircuits. No ideal element is inside either
-cell. The slice is at schematic level on SKY130 and has no layout yet.
+cell. The slice is at schematic level on SKY130 and has no layout yet. Its figures hold from
+27 C to 85 C, the specification's range. At ss and -20 C it fails the delay row.
 
 Ports
 -----
@@ -153,7 +154,8 @@ by about 0.6 % on G and 0.4 % on VS, so the layout's wiring will move it (Cg gro
 shield), and the counts will be taken again from the extracted capacitances.
 
 A gain above one shortens the range. At ff the 512 mV ramp reaches only inputs up to 510 mV, and
-larger inputs read 1023.
+larger inputs read 1023. The decision delay shortens the range further at every corner (section
+Decided flag).
 
 The sample switch takes its phases from a local chain on SAMPLE, as the auto-zero switch does on
 AZ, so its n gate and its dummy see edges of their own and not the SAMPLE line's. VIN runs from
@@ -231,16 +233,17 @@ budget, section Drift).
 Trip point and the bias line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A dark input leaves the comparator at its trip point from the end of auto-zero on, and an input
-at the top of the ramp leaves it there while the ramp holds its top. There X integrates any
-change of the sink's current, and the sinks' gate-drain capacitance couples every move of X and
-Y into VBN. With Y in its linear range this loop grows. Without the keeper the comparator ran
-away, X relaxed back through the stage's output conductance, and Y swung from rail to rail with
-a period of about 230 ns at tt on the bare bias node. The keeper ends the loop at the first fall
-of COMP, and the third stage bounds the current at any level of Y before that, so the slice
-needs no decoupling of VBN. Under a flat field all columns decide within one count and the line
-steps by about one column's kick however many columns share it, so the benches carry one
-column's share of the line (the bias master's node bare).
+A dark input leaves the comparator at its trip point from the end of auto-zero on, and an input at
+the top of the ramp leaves it there while the ramp holds its top. There X integrates any change of
+the sink's current, and the sinks' gate-drain capacitance couples every move of X and Y into VBN.
+With Y in its linear range this loop grows. Without the keeper the comparator ran away, X relaxed
+back through the stage's output conductance, and Y swung from rail to rail with a period of about
+230 ns at tt on the bare bias node. The keeper ends the loop at the first fall of COMP, and the
+third stage bounds the current at any level of Y before that, so a column on its own master needs
+no decoupling of VBN. Columns that share one bare line disturb one another, because those that
+decide first kick it before the rest decide, and 16 columns on one master fail the one-count delay
+row under a field that is not flat (Design review, K3). The benches carry one column on its own
+master. The shared line is open with the 16-column tile.
 
 X is clamped high rather than Y, because a Y clamp to VSS leaves the second stage's pmos on with
 X below its balance (a dark input with a negative offset), and that current is not bounded. The
@@ -262,19 +265,22 @@ Decided flag
 ~~~~~~~~~~~~
 
 A NOR latch of two NOR gates is reset by AZ and set by a third NOR gate of COMP and RAMPB, so it
-sets once COMP is low while the ramp runs. A zero input sets it as soon as the ramp starts. The
-count latches are open while NOR of the flag and RAMPB is high, so they close at the decision or
-at the end of the ramp, whichever comes first, and stay closed until the next ramp starts (R4). RAMP
-rises after HOLD has released the comparator, so COMP is already high when the flag is armed,
-unless the comparator has already decided at its trip point (a dark input).
+sets once COMP is low while the ramp runs. A zero input sets it one decision delay after the ramp
+starts. Every code carries that delay in counts, so a zero input does not read 0, and inputs within
+the same delay of the ramp's top read 1023 at every corner. The count latches are open while NOR of
+the flag and RAMPB is high, so they close at the decision or at the end of the ramp, whichever
+comes first, and stay closed until the next ramp starts (R4). RAMP rises after HOLD has released
+the comparator, so COMP is already high when the flag is armed, unless the comparator has already
+decided at its trip point (a dark input).
 
 Bias master
 ~~~~~~~~~~~
 
-``column_bias`` is the input side of the bias mirror, one for all columns: a current mirror
-primitive with its output on its own input, so the cell is one diode of four fingers (W 1 um,
-L 0.8 um). The testbench feeds it 1.25 uA. Each side of the slice's sink pair has four fingers of
-the same size, so each carries the reference current.
+``column_bias`` is the input side of the bias mirror, one for each column as the benches use it (a
+shared master is open, section Trip point and the bias line): a current mirror primitive with its
+output on its own input, so the cell is one diode of four fingers (W 1 um, L 0.8 um). The testbench
+feeds it 1.25 uA. Each side of the slice's sink pair has four fingers of the same size, so each
+carries the reference current.
 
 Sizes file
 ----------

@@ -825,6 +825,11 @@ budget). Each finding has its case in a bench or a test.
      - Open. It draws within the limit and does not oscillate, but the static bench, rightly,
        does not read it as settled.
      - Open, the 40-sample static runs of F1 (one sample each at ss, ff and ss_85c).
+   * - F8
+     - The notes claimed a shared bare VBN, a zero input reading 0 and noise inside the limit,
+       and gave no temperature range.
+     - Each now says what holds and what fails.
+     - No bench. K3 and S5 stay open.
    * - R11
      - No decoupling of VBN fits in the slice, and a bench load hides the array's coherent kick.
      - The comparator does not oscillate or chatter on the kick of the bare line, and every deck
